@@ -1,0 +1,64 @@
+#!/usr/bin/env python3
+"""Gain and stability from the S-parameter files and the common-mode kick that benches/small_signal.sp writes.
+
+Arguments: the held states whose S-parameters were written as sp_STATE.txt; the first is the
+trimmed state, where gain is read. mu_min is printed only when every common-mode response of
+kick.txt dies away, since the S-parameters see the differential mode alone.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from measure import rf, sparam  # noqa: E402
+from measure.data import MeasurementError, figure, read_table, scale_of  # noqa: E402
+
+CARRIER = 26e9
+BAND = (1e9, 60e9)
+KICK_COLUMNS = ["time", "cm_main", "cm_p1", "cm_p2", "cm_drv"]
+KICK_TIME = 1e-9
+KICK_WINDOW = 1e-9
+DECAYED = 0.3
+
+
+def measure(folder, states):
+    folder = Path(folder)
+    worst = []
+    gain = None
+    for state in states:
+        table = read_table(folder / f"sp_{state}.txt", ["frequency", "s_1_1", "s_1_2", "s_2_1", "s_2_2"])
+        frequency = scale_of(table, "frequency")
+        factor = sparam.mu(table["s_1_1"], table["s_1_2"], table["s_2_1"], table["s_2_2"])
+        worst.append((*sparam.lowest(frequency, factor, *BAND), state))
+        if gain is None:
+            gain = sparam.at_frequency(frequency, sparam.transducer_gain_db(table["s_2_1"]), CARRIER)
+    least, where, state = min(worst)
+    kick = read_table(folder / "kick.txt", KICK_COLUMNS)
+    time = scale_of(kick, "time")
+    ratios = {name: rf.decay_ratio(time, kick[name], KICK_TIME, KICK_WINDOW) for name in KICK_COLUMNS[1:]}
+    lines = [figure("gain_db", gain), figure("cm_decay_worst", max(ratios.values()))]
+    if max(ratios.values()) > DECAYED:
+        undamped = ", ".join(f"{name} {ratio:.2f}" for name, ratio in ratios.items() if ratio > DECAYED)
+        print(f"small_signal.py: common-mode response does not die away ({undamped}), so mu_min is withheld", file=sys.stderr)
+        return lines
+    lines += [figure("mu_min", least), figure("mu_min_ghz", where / 1e9)]
+    print(f"lowest mu in state {state}", file=sys.stderr)
+    return lines
+
+
+def main(argv):
+    folder = os.environ.get("SIGNOFF_DIR", "")
+    if not folder or len(argv) < 2:
+        print("small_signal.py: usage: SIGNOFF_DIR=FOLDER small_signal.py STATE...", file=sys.stderr)
+        return 2
+    try:
+        print("\n".join(measure(folder, argv[1:])))
+    except MeasurementError as error:
+        print(f"small_signal.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

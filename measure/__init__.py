@@ -1,0 +1,1 @@
+"""RF and S-parameter measurements for the ZEBDA testbenches."""

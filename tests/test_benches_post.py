@@ -1,0 +1,107 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import power_sweep  # noqa: E402
+import small_signal  # noqa: E402
+
+F0 = 26e9
+
+
+def write(path, columns, rows):
+    path.write_text(" ".join(columns) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+
+
+def synthetic_sweep(folder, amplitudes, turn_on=(0.3, 0.5)):
+    """Stepped drive into a gain-compressing amplifier with a known Psat and known peak turn-on drives."""
+    step, points = 1e-9, 2000
+    rows = []
+    full = amplitudes[-1]
+    for index, amplitude in enumerate(amplitudes):
+        time = index * step + np.arange(points) * step / points
+        linear = 4.0 * amplitude
+        out = linear / (1 + (linear / 1.6) ** 2) ** 0.5
+        vout = out * np.cos(2 * np.pi * F0 * time)
+        vdrv = 2.0 * amplitude * np.cos(2 * np.pi * F0 * time)
+        ipa = 0.01 + 0.02 * out
+        lift1 = amplitude - turn_on[0] * full
+        lift2 = amplitude - turn_on[1] * full
+        for k, t in enumerate(time):
+            rows.append((t, amplitude, vout[k], vdrv[k], 1.2, ipa, 1.2, 0.01, 1.1, 1.1 + lift1, 1.1, 1.1 + lift2))
+    write(folder / "sweep.txt", power_sweep.COLUMNS, rows)
+
+
+def test_power_sweep_figures(tmp_path):
+    amplitudes = np.linspace(0.02, 1.0, 25)
+    synthetic_sweep(tmp_path, amplitudes)
+    figures = dict(line.split(" = ") for line in power_sweep.measure(tmp_path))
+    # 3 dB below linear gain: x / sqrt(1 + (x/1.6)^2) = x / sqrt(2), so x = 1.6 and out = 1.6 / sqrt(2).
+    expected = 10 * np.log10((1.6 / np.sqrt(2)) ** 2 / 100 / 1e-3)
+    assert float(figures["psat_dbm"]) == pytest.approx(expected, abs=0.2)
+    # Source amplitude a gives a^2/400 W available and (4a)^2/100 W out when linear: a gain of 64 (18.06 dB).
+    assert float(figures["gain_ss_db"]) == pytest.approx(18.06, abs=0.1)
+    assert float(figures["drv_compression_db"]) == pytest.approx(0.0, abs=0.01)
+    drive_sat = 1.6 / 4.0
+    assert float(figures["p1_turnon_ratio"]) == pytest.approx(0.3 / drive_sat, rel=0.03)
+    assert float(figures["p2_turnon_ratio"]) == pytest.approx(0.5 / drive_sat, rel=0.03)
+    assert float(figures["p1_turnon_ratio"]) < float(figures["p2_turnon_ratio"])
+
+
+def test_power_sweep_missing_folder_fails(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "power_sweep.py"), str(tmp_path / "absent")],
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "no such file" in done.stderr
+
+
+def test_power_sweep_garbled_input_fails(tmp_path):
+    (tmp_path / "sweep.txt").write_text((ROOT / "tests" / "cases" / "garbled_sweep.txt").read_text())
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "power_sweep.py"), str(tmp_path)],
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "not a row of numbers" in done.stderr
+
+
+def write_sparams(path, s11, s12, s21, s22):
+    frequency = np.linspace(1e9, 60e9, 60)
+    rows = [(f, 0.0, *(value for s in (s11, s21, s12, s22) for value in (s.real, s.imag))) for f in frequency]
+    # wrdata writes a complex scale as two columns too
+    path.write_text("frequency s_1_1 s_2_1 s_1_2 s_2_2\n" + "\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows) + "\n")
+
+
+def write_kick(path, ringing):
+    time = np.linspace(0, 4e-9, 4001)
+    decay = 1.0 if ringing else np.exp(-np.maximum(time - 1e-9, 0) / 0.2e-9)
+    wave = np.where(time > 1e-9, decay * np.sin(2 * np.pi * 10e9 * time), 0.0)
+    quiet = np.where(time > 1e-9, np.exp(-np.maximum(time - 1e-9, 0) / 0.2e-9) * np.sin(2 * np.pi * 10e9 * time), 0.0)
+    write(path, small_signal.KICK_COLUMNS, [(t, w, q, q, q) for t, w, q in zip(time, wave, quiet)])
+
+
+def test_small_signal_gain_mu_and_kick(tmp_path):
+    write_sparams(tmp_path / "sp_trim.txt", 0.2 + 0j, 0.01 + 0j, 4.0 + 0j, 0.3 + 0j)
+    write_sparams(tmp_path / "sp_hot.txt", 0.9 + 0j, 0.2 + 0j, 4.0 + 0j, 0.6 + 0j)
+    write_kick(tmp_path / "kick.txt", ringing=False)
+    figures = dict(line.split(" = ") for line in small_signal.measure(tmp_path, ["trim", "hot"]))
+    assert float(figures["gain_db"]) == pytest.approx(20 * np.log10(4.0), abs=1e-6)
+    assert float(figures["mu_min"]) < 1.0
+    delta = 0.9 * 0.6 - 0.2 * 4.0
+    assert float(figures["mu_min"]) == pytest.approx((1 - 0.81) / (abs(0.6 - delta * 0.9) + 0.8), rel=1e-6)
+
+
+def test_small_signal_withholds_mu_when_common_mode_rings(tmp_path):
+    write_sparams(tmp_path / "sp_trim.txt", 0.2 + 0j, 0.01 + 0j, 4.0 + 0j, 0.3 + 0j)
+    write_kick(tmp_path / "kick.txt", ringing=True)
+    figures = dict(line.split(" = ") for line in small_signal.measure(tmp_path, ["trim"]))
+    assert "mu_min" not in figures
+    assert float(figures["cm_decay_worst"]) > 0.9
+
+
+def test_small_signal_missing_state_fails(tmp_path, monkeypatch):
+    write_kick(tmp_path / "kick.txt", ringing=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert small_signal.main(["small_signal.py", "trim"]) == 1
