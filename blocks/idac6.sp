@@ -1,0 +1,54 @@
+* 6-bit binary-weighted PMOS current DAC with a fixed 47-LSB part
+.subckt idac6 d5 d4 d3 d2 d1 d0 out ib vcc gnd nmul=3 ndiv=7 wu=16u
+* unit (LSB) current is 20 uA * nmul/ndiv, nominal current 78.75 units
+.param au={wu*0.34u} pu={2*(wu+0.34u)}
+
+* 20 uA input scaled by device count, so that the LSB ratio is exact
+XMN0 ib ib gnd gnd sg13_lv_nmos w=2u l=4u ng=1 m={ndiv} as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN1 pref ib gnd gnd sg13_lv_nmos w=2u l=4u ng=1 m={nmul} as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XW2 ib gnd cparasitic c=10f
+XMP0 pref pref vcc vcc sg13_lv_pmos w={wu} l=2u ng=1 m=1 as={au} ad={au} ps={pu} pd={pu}
+XC0 pref vcc cap_cmim w=6u l=6u
+XW0 pref gnd cparasitic c=30f
+
+* unit sources, one device a bit with m so that mismatch scales with weight
+XMF s_f pref vcc vcc sg13_lv_pmos w={wu} l=2u ng=1 m=47 as={au} ad={au} ps={pu} pd={pu}
+XM5 s5 pref vcc vcc sg13_lv_pmos w={wu} l=2u ng=1 m=32 as={au} ad={au} ps={pu} pd={pu}
+XM4 s4 pref vcc vcc sg13_lv_pmos w={wu} l=2u ng=1 m=16 as={au} ad={au} ps={pu} pd={pu}
+XM3 s3 pref vcc vcc sg13_lv_pmos w={wu} l=2u ng=1 m=8 as={au} ad={au} ps={pu} pd={pu}
+XM2 s2 pref vcc vcc sg13_lv_pmos w={wu} l=2u ng=1 m=4 as={au} ad={au} ps={pu} pd={pu}
+XM1 s1 pref vcc vcc sg13_lv_pmos w={wu} l=2u ng=1 m=2 as={au} ad={au} ps={pu} pd={pu}
+XM0 s0 pref vcc vcc sg13_lv_pmos w={wu} l=2u ng=1 m=1 as={au} ad={au} ps={pu} pd={pu}
+
+* fixed part straight to the output
+XSF out gnd s_f vcc sg13_lv_pmos w=24u l=0.13u ng=1 m=1 as=8.16p ad=8.16p ps=48.7u pd=48.7u
+
+* switch drivers
+XI5 n5 d5 vcc gnd sg13g2_inv_1
+XB5 p5 d5 vcc gnd sg13g2_buf_1
+XI4 n4 d4 vcc gnd sg13g2_inv_1
+XB4 p4 d4 vcc gnd sg13g2_buf_1
+XI3 n3 d3 vcc gnd sg13g2_inv_1
+XB3 p3 d3 vcc gnd sg13g2_buf_1
+XI2 n2 d2 vcc gnd sg13g2_inv_1
+XB2 p2 d2 vcc gnd sg13g2_buf_1
+XI1 n1 d1 vcc gnd sg13g2_inv_1
+XB1 p1 d1 vcc gnd sg13g2_buf_1
+XI0 n0 d0 vcc gnd sg13g2_inv_1
+XB0 p0 d0 vcc gnd sg13g2_buf_1
+
+* steering pairs, bit high to out, bit low to ground; a steered source never leaves saturation
+XSA5 out n5 s5 vcc sg13_lv_pmos w=16u l=0.13u ng=1 m=1 as=5.44p ad=5.44p ps=32.7u pd=32.7u
+XSB5 gnd p5 s5 vcc sg13_lv_pmos w=16u l=0.13u ng=1 m=1 as=5.44p ad=5.44p ps=32.7u pd=32.7u
+XSA4 out n4 s4 vcc sg13_lv_pmos w=8u l=0.13u ng=1 m=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XSB4 gnd p4 s4 vcc sg13_lv_pmos w=8u l=0.13u ng=1 m=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XSA3 out n3 s3 vcc sg13_lv_pmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XSB3 gnd p3 s3 vcc sg13_lv_pmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XSA2 out n2 s2 vcc sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSB2 gnd p2 s2 vcc sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSA1 out n1 s1 vcc sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSB1 gnd p1 s1 vcc sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSA0 out n0 s0 vcc sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSB0 gnd p0 s0 vcc sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XW1 out gnd cparasitic c=20f
+.ends idac6
