@@ -1,5 +1,5 @@
 * Base-line bias: DAC-fed reference HBTs in a flipped-follower loop
-.subckt bias idac lift line ib vcc gnd nib=20 rlift=200 cc=1p
+.subckt bias idac lift line ib vcc gnd nib=100 rlift=200 cc=1p
 
 * The reference HBTs take the whole DAC current at their collectors (idac), and the pmos follower
 * moves the line until their Vbe carries it. The line thus copies the reference diode with no
@@ -9,10 +9,10 @@ XQR2 idac line lift gnd npn13G2 Nx=1
 XQR3 idac line lift gnd npn13G2 Nx=1
 XQR4 idac line lift gnd npn13G2 Nx=1
 
-* line follower, sinks the line; own n-well tied to the line for a lower Vsg
-XMF gnd idac line line sg13_lv_pmos w=120u l=0.13u ng=24 m=1 as=20p ad=20p ps=180u pd=180u
+* line follower, sinks the line; own n-well tied to the line, and 240 um wide, for a low Vsg at 2 mA
+XMF gnd idac line line sg13_lv_pmos w=240u l=0.13u ng=48 m=1 as=40p ad=40p ps=360u pd=360u
 
-* line pull-up, nib x 20 uA
+* line pull-up, nib x 20 uA; the stage bases draw up to 1.7 mA at full drive
 XMB0 ib ib gnd gnd sg13_lv_nmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMB1 pb ib gnd gnd sg13_lv_nmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMP0 pb pb vcc vcc sg13_lv_pmos w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

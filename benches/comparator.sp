@@ -1,0 +1,70 @@
+comparator: decision after a large overdrive, offset from a slow ramp, output and currents when disabled
+.include board.inc
+.include ../blocks/comparator.sp
+
+Vsup vsup 0 {vdd}
+Xbw vsup vcc bondwire
+Vgnd gpad 0 0
+Xbg gpad gnd bondwire
+
+* bias pushed from a pmos at vcc, as on chip, so that it stops when the comparator is off;
+* the ref pin current is measured, so that the target needs no source correction
+Xib ibd refpull i=20u
+XPB ibd ibd vcc vcc sg13_lv_pmos w=4u l=2u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XPO ibpin ibd vcc vcc sg13_lv_pmos w=4u l=2u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Vmib ibpin ib 0
+Xir refpin refpull i=20.73u
+Vmref ref refpin 0
+
+* replica: 2.667 mA target, LSB 1.27% of it, with the collector's capacitance and an output
+* resistance of 30k; the source is lowered by what that resistance draws at the balance voltage,
+* and the current into rep is measured for the offset
+.param it=2.6667m lsb={0.8/63*2.6667m} rrep=30k irr={(vdd-0.09)/30k}
+Irep repx gnd pwl(0 {it+32*lsb-irr} 1u {it+32*lsb-irr} 1.0001u {it-0.5*lsb-irr} 1.2u {it-0.5*lsb-irr}
++ 1.2001u {it-32*lsb-irr} 1.4u {it-32*lsb-irr} 1.4001u {it+0.5*lsb-irr} 1.6u {it+0.5*lsb-irr}
++ 1.6001u {it-3*lsb-irr} 5.6u {it+3*lsb-irr} 6u {it+3*lsb-irr})
+Rrep repx gnd {rrep}
+Crep repx gnd 150f
+Vmrep rep repx 0
+
+Ven en gnd pwl(0 0 0.1u 0 0.1001u {vdd} 5.8u {vdd} 5.8001u 0)
+Vmcc vcc vccc 0
+Xc rep ref en out ib vccc gnd comparator ratio=128
+Cout out gnd 5f
+
+.control
+set num_threads=1
+save v(out) i(vmcc) i(vmref) i(vmrep) i(vmib)
+tran 0.1n 6.2u
+meas tran iref_pin avg i(vmref) from=1.7u to=5.5u
+meas tran irep_fall find i(vmrep) at=1.1u
+meas tran irep_rise find i(vmrep) at=1.5u
+meas tran tf when v(out)=0.55 fall=1 td=0.9u
+meas tran tr when v(out)=0.55 rise=1 td=1.35u
+meas tran tramp when v(out)=0.55 rise=1 td=1.65u
+meas tran irep_trip find i(vmrep) when v(out)=0.55 rise=1 td=1.65u
+meas tran out_off_v find v(out) at=6.1u
+meas tran icc_pin_on avg i(vmcc) from=1.1u to=1.2u
+meas tran irep_on avg i(vmrep) from=1.1u to=1.2u
+meas tran iref_on avg i(vmref) from=1.1u to=1.2u
+meas tran icc_pin_off avg i(vmcc) from=6.0u to=6.2u
+meas tran irep_off avg i(vmrep) from=6.0u to=6.2u
+meas tran iref_off avg i(vmref) from=6.0u to=6.2u
+meas tran iib_on avg i(vmib) from=1.1u to=1.2u
+meas tran iib_off avg i(vmib) from=6.0u to=6.2u
+let lsb_a = 0.8/63*2.6667m
+let t_decide_fall_ns = (tf - 1.00005u)/1n
+let t_decide_rise_ns = (tr - 1.40005u)/1n
+let decision_ns = max(t_decide_fall_ns, t_decide_rise_ns)
+let step_fall_lsb = (irep_fall/(128*iref_pin) - 1)/(0.8/63)
+let step_rise_lsb = (irep_rise/(128*iref_pin) - 1)/(0.8/63)
+let offset_lsb = (irep_trip/(128*iref_pin) - 1)/(0.8/63)
+* the comparator's own draw from vcc, without the sense and reference currents
+let icc_on_ua = (icc_pin_on - irep_on - iref_on)/1u
+let icc_off_ua = (icc_pin_off - irep_off - iref_off)/1u
+let iib_on_ua = iib_on/1u
+let iib_off_ua = iib_off/1u
+print t_decide_fall_ns t_decide_rise_ns decision_ns step_fall_lsb step_rise_lsb offset_lsb
+print out_off_v icc_on_ua icc_off_ua iib_on_ua iib_off_ua
+.endc
+.end
