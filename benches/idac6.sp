@@ -31,7 +31,7 @@ op
 let const.vsup = v(vsup)
 let const.vhi = v(vsup) - 0.15
 let const.k = 0
-while k < 64
+while k lt 64
   let x5 = floor(k/32)*vsup
   let x4 = (floor(k/16) - 2*floor(k/32))*vsup
   let x3 = (floor(k/8) - 2*floor(k/16))*vsup
@@ -55,16 +55,16 @@ end
 let inom = 78.75*20u*3/7
 let const.lsb = (iout[63] - iout[0])/63
 let const.k = 1
-while k < 64
+while k lt 64
   let d = (iout[k] - iout[k-1])/lsb - 1
-  if abs(d) > dmax
+  if abs(d) gt dmax
     let const.dmax = abs(d)
   end
-  if iout[k] <= iout[k-1]
+  if iout[k] le iout[k-1]
     let const.mono = 0
   end
   let e = (iout[k] - iout[0])/lsb - k
-  if abs(e) > imax
+  if abs(e) gt imax
     let const.imax = abs(e)
   end
   let const.k = k + 1

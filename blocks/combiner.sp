@@ -1,4 +1,9 @@
 * Balun-first three-way Doherty combiner, lumped, 26 GHz
+
+* Inductor loss, 0 for the fixed resistor at Q 15 and 1 for DC plus skin effect. A bench
+* defines it after its includes, since ngspice keeps the last .param of a name.
+.param inductor_skin = 0
+
 .subckt combiner mp mn p1p p1n p2p p2n out vpa gnd
 
 * design values
@@ -36,11 +41,11 @@
 
 * main balun
 Lmpa mp mcta {lpm/(2*(1+kh))}
-Rmpa mcta vpa {w0*lpm/(2*(1+kh))/ql}
+XRmpa mcta vpa combiner_coil r26={w0*lpm/(2*(1+kh))/ql}
 Lmpb vpa mctb {lpm/(2*(1+kh))}
-Rmpb mctb mn {w0*lpm/(2*(1+kh))/ql}
+XRmpb mctb mn combiner_coil r26={w0*lpm/(2*(1+kh))/ql}
 Lms ms msr {lsm}
-Rms msr gnd {w0*lsm/ql}
+XRms msr gnd combiner_coil r26={w0*lsm/ql}
 Kmh Lmpa Lmpb {kh}
 Kmsa Lmpa Lms {ksec}
 Kmsb Lmpb Lms {ksec}
@@ -49,11 +54,11 @@ Rmp mpc mn {1/(w0*cpm*qc)}
 
 * peak-1 balun
 Lapa p1p acta {lpa/(2*(1+kh))}
-Rapa acta vpa {w0*lpa/(2*(1+kh))/ql}
+XRapa acta vpa combiner_coil r26={w0*lpa/(2*(1+kh))/ql}
 Lapb vpa actb {lpa/(2*(1+kh))}
-Rapb actb p1n {w0*lpa/(2*(1+kh))/ql}
+XRapb actb p1n combiner_coil r26={w0*lpa/(2*(1+kh))/ql}
 Las as asr {lsa}
-Ras asr gnd {w0*lsa/ql}
+XRas asr gnd combiner_coil r26={w0*lsa/ql}
 Kah Lapa Lapb {kh}
 Kasa Lapa Las {ksec}
 Kasb Lapb Las {ksec}
@@ -62,11 +67,11 @@ Rap apc p1n {1/(w0*cpa*qc)}
 
 * peak-2 balun
 Lbpa p2p bcta {lpb/(2*(1+kh))}
-Rbpa bcta vpa {w0*lpb/(2*(1+kh))/ql}
+XRbpa bcta vpa combiner_coil r26={w0*lpb/(2*(1+kh))/ql}
 Lbpb vpa bctb {lpb/(2*(1+kh))}
-Rbpb bctb p2n {w0*lpb/(2*(1+kh))/ql}
+XRbpb bctb p2n combiner_coil r26={w0*lpb/(2*(1+kh))/ql}
 Lbs bs bsr {lsb}
-Rbs bsr gnd {w0*lsb/ql}
+XRbs bsr gnd combiner_coil r26={w0*lsb/ql}
 Kbh Lbpa Lbpb {kh}
 Kbsa Lbpa Lbs {ksec}
 Kbsb Lbpb Lbs {ksec}
@@ -77,25 +82,45 @@ Rbl blc n3 {1/(w0*cleak*qc)}
 
 * z14, low-pass tee from the main balun to the output
 L14a ms l14a {z14/w0-leakm}
-R14a l14a n1 {(z14/w0-leakm)*w0/ql}
+XR14a l14a n1 combiner_coil r26={(z14/w0-leakm)*w0/ql}
 C14 n1 c14 {1/(w0*z14)}
 R14c c14 gnd {z14/qc}
 L14b n1 l14b {z14/w0}
-R14b l14b out {z14/ql}
+XR14b l14b out combiner_coil r26={z14/ql}
 
 * z23, low-pass tee from peak-1 to the peak-2 node
 L23a as l23a {z23/w0-leaka}
-R23a l23a n2 {(z23/w0-leaka)*w0/ql}
+XR23a l23a n2 combiner_coil r26={(z23/w0-leaka)*w0/ql}
 C23 n2 c23 {1/(w0*z23)}
 R23c c23 gnd {z23/qc}
 L23b n2 l23b {z23/w0}
-R23b l23b n3 {z23/ql}
+XR23b l23b n3 combiner_coil r26={z23/ql}
 
 * z34, low-pass pi from the peak-2 node to the output
 C34a n3 c34a {1/(w0*z34)}
 R34a c34a gnd {z34/qc}
 L34 n3 l34 {z34/w0}
-R34 l34 out {z34/ql}
+XR34 l34 out combiner_coil r26={z34/ql}
 C34b out c34b {1/(w0*z34)}
 R34b c34b gnd {z34/qc}
+
+* Series loss of one winding, r26 at 26 GHz. The skin model keeps about a quarter of r26 at
+* DC and adds R-L sections at 5 and 15 GHz, so R rises about as sqrt(f) below the carrier.
+* Lx is negative and cancels the sections' inductance at 26 GHz, so the winding and its
+* coupling are unchanged there. It is far smaller than the winding, which stays passive.
+* The fixed model sets every inductor here to 0, which shorts the sections.
+.subckt combiner_coil a b r26=1
+.param w26 = 1.6336e11 w5 = 3.1416e10 w15 = 9.4248e10
+.param r5 = {0.12*r26} r15 = {0.85*r26}
+.param u5 = {w26/w5} u15 = {w26/w15}
+.param rsec = {r5*u5**2/(1+u5**2) + r15*u15**2/(1+u15**2)}
+.param xsec = {r5*u5/(1+u5**2) + r15*u15/(1+u15**2)}
+Rdc a s1 {inductor_skin ? r26-rsec : r26}
+R5g s1 s2 {r5}
+L5g s1 s2 {inductor_skin ? r5/w5 : 0}
+R15g s2 s3 {r15}
+L15g s2 s3 {inductor_skin ? r15/w15 : 0}
+* in parentheses, since ngspice drops a bare minus after the ?
+Lx s3 b {inductor_skin ? (-xsec/w26) : 0}
+.ends combiner_coil
 .ends combiner
