@@ -26,3 +26,20 @@ Csrc pin 0 1p
 Rs src a 50
 Cblk a node 10p
 .ends rfport
+
+* Reference levels at the pins. iref_main is the 2.667 mA replica target over the comparator's
+* ratio of 128, less the 0.1 uA that a 10 Mohm source adds at a pin near 1.1 V.
+.param iref_main=20.73u
+.param ith_peak=20.73u
+.param ical_p1=7.5u
+.param ical_p2=7.5u
+
+* full drive, where both peaks are fully on, as a source's open-circuit amplitude
+.param full_drive=0.165
+.param carrier=26e9
+
+* Held-on levels of the stability and breakdown benches. Held at DC, a peak's line lifted to its
+* full-drive envelope level would carry tens of milliamps, far above its average current under
+* RF, so these levels put each peak stage near the main stage's quiescent density instead.
+.param ical_full=16u
+.param ical_back6=14u

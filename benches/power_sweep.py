@@ -14,7 +14,7 @@ from measure.data import MeasurementError, figure, read_table  # noqa: E402
 CARRIER = 26e9
 SOURCE_OHMS = 50.0
 LOAD_OHMS = 50.0
-WINDOW_PERIODS = 12
+WINDOW_PERIODS = 8
 COLUMNS = ["time", "drive", "vout", "vdrv", "vpa", "ipa", "vcc", "icc", "rep1", "ref1", "rep2", "ref2"]
 
 

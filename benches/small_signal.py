@@ -3,7 +3,8 @@
 
 Arguments: the held states whose S-parameters were written as sp_STATE.txt; the first is the
 trimmed state, where gain is read. mu_min is printed only when every common-mode response of
-kick.txt dies away, since the S-parameters see the differential mode alone.
+the supply and bias kicks (kick_off.txt with the peaks off, kick_on.txt with them held on) dies
+away, since the S-parameters see the differential mode alone.
 """
 
 import os
@@ -16,6 +17,7 @@ from measure.data import MeasurementError, figure, read_table, scale_of  # noqa:
 
 CARRIER = 26e9
 BAND = (1e9, 60e9)
+KICK_FILES = ["kick_off.txt", "kick_on.txt"]
 KICK_COLUMNS = ["time", "cm_main", "cm_p1", "cm_p2", "cm_drv"]
 KICK_TIME = 1e-9
 KICK_WINDOW = 1e-9
@@ -34,9 +36,12 @@ def measure(folder, states):
         if gain is None:
             gain = sparam.at_frequency(frequency, sparam.transducer_gain_db(table["s_2_1"]), CARRIER)
     least, where, state = min(worst)
-    kick = read_table(folder / "kick.txt", KICK_COLUMNS)
-    time = scale_of(kick, "time")
-    ratios = {name: rf.decay_ratio(time, kick[name], KICK_TIME, KICK_WINDOW) for name in KICK_COLUMNS[1:]}
+    ratios = {}
+    for kick_file in KICK_FILES:
+        kick = read_table(folder / kick_file, KICK_COLUMNS)
+        time = scale_of(kick, "time")
+        for name in KICK_COLUMNS[1:]:
+            ratios[f"{name} ({kick_file})"] = rf.decay_ratio(time, kick[name], KICK_TIME, KICK_WINDOW)
     lines = [figure("gain_db", gain), figure("cm_decay_worst", max(ratios.values()))]
     if max(ratios.values()) > DECAYED:
         undamped = ", ".join(f"{name} {ratio:.2f}" for name, ratio in ratios.items() if ratio > DECAYED)

@@ -32,7 +32,7 @@ while trim_bit >= 1
   alter vd1_$trim_stage dc = $&trim_l1
   alter vd0_$trim_stage dc = $&trim_l0
   op
-  if v($trim_cmp) < 0.5*trim_vhi
+  if v($trim_cmp) lt 0.5*trim_vhi
     let const.trim_code = trim_trial
   end
   let const.trim_bit = trim_bit/2

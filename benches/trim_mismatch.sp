@@ -29,7 +29,7 @@ Vd0_main d0 gnd 0
 
 * bias path, stage and replica
 Xdac d5 d4 d3 d2 d1 d0 xdac ib_dac vcc gnd idac6 nmul=3 ndiv=7 wu=16u
-Xbias xdac gnd line ib_bias vcc gnd bias nib=20 cc=1p
+Xbias xdac gnd line ib_bias vcc gnd bias nib=100 cc=1p
 Xbal bin inp inn line gnd balun_stage
 Rbin bin gnd 50
 Vcol vcc col 0

@@ -1,13 +1,15 @@
 * 6-bit binary-weighted PMOS current DAC with a fixed 47-LSB part
-.subckt idac6 d5 d4 d3 d2 d1 d0 out ib vcc gnd nmul=3 ndiv=7 wu=16u
+.subckt idac6 d5 d4 d3 d2 d1 d0 out ib vcc gnd nmul=3 ndiv=7 wu=16u nref=16
 * unit (LSB) current is 20 uA * nmul/ndiv, nominal current 78.75 units
 .param au={wu*0.34u} pu={2*(wu+0.34u)}
 
 * 20 uA input scaled by device count, so that the LSB ratio is exact
 XMN0 ib ib gnd gnd sg13_lv_nmos w=2u l=4u ng=1 m={ndiv} as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMN1 pref ib gnd gnd sg13_lv_nmos w=2u l=4u ng=1 m={nmul} as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN1 pref ib gnd gnd sg13_lv_nmos w=2u l=4u ng=1 m={nmul*nref} as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XW2 ib gnd cparasitic c=10f
-XMP0 pref pref vcc vcc sg13_lv_pmos w={wu} l=2u ng=1 m=1 as={au} ad={au} ps={pu} pd={pu}
+* The reference carries nref units, so that it charges the gates of all 111 unit sources
+* within about 100 ns of power-up; with one unit the main DAC took over a microsecond.
+XMP0 pref pref vcc vcc sg13_lv_pmos w={wu} l=2u ng=1 m={nref} as={au} ad={au} ps={pu} pd={pu}
 XC0 pref vcc cap_cmim w=6u l=6u
 XW0 pref gnd cparasitic c=30f
 

@@ -72,3 +72,25 @@ def figure(name, value):
     if value is None or not math.isfinite(value):
         raise MeasurementError(f"{name} could not be measured (got {value})")
     return f"{name} = {value:.6g}"
+
+
+def read_figures(path, names):
+    """The last 'name = number' line of each name in an ngspice log."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    found = {}
+    for line in path.read_text(errors="replace").split("\n"):
+        parts = line.split("=")
+        if len(parts) != 2:
+            continue
+        name, value = parts[0].strip().lower(), parts[1].split()
+        if name in names and value:
+            try:
+                found[name] = float(value[0])
+            except ValueError:
+                raise MeasurementError(f"{path}: {name} is not a number: {line.strip()!r}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasurementError(f"{path}: no line for {', '.join(missing)}")
+    return found

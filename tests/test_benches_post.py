@@ -85,7 +85,8 @@ def write_kick(path, ringing):
 def test_small_signal_gain_mu_and_kick(tmp_path):
     write_sparams(tmp_path / "sp_trim.txt", 0.2 + 0j, 0.01 + 0j, 4.0 + 0j, 0.3 + 0j)
     write_sparams(tmp_path / "sp_hot.txt", 0.9 + 0j, 0.2 + 0j, 4.0 + 0j, 0.6 + 0j)
-    write_kick(tmp_path / "kick.txt", ringing=False)
+    write_kick(tmp_path / "kick_off.txt", ringing=False)
+    write_kick(tmp_path / "kick_on.txt", ringing=False)
     figures = dict(line.split(" = ") for line in small_signal.measure(tmp_path, ["trim", "hot"]))
     assert float(figures["gain_db"]) == pytest.approx(20 * np.log10(4.0), abs=1e-6)
     assert float(figures["mu_min"]) < 1.0
@@ -95,13 +96,44 @@ def test_small_signal_gain_mu_and_kick(tmp_path):
 
 def test_small_signal_withholds_mu_when_common_mode_rings(tmp_path):
     write_sparams(tmp_path / "sp_trim.txt", 0.2 + 0j, 0.01 + 0j, 4.0 + 0j, 0.3 + 0j)
-    write_kick(tmp_path / "kick.txt", ringing=True)
+    write_kick(tmp_path / "kick_off.txt", ringing=False)
+    write_kick(tmp_path / "kick_on.txt", ringing=True)
     figures = dict(line.split(" = ") for line in small_signal.measure(tmp_path, ["trim"]))
     assert "mu_min" not in figures
     assert float(figures["cm_decay_worst"]) > 0.9
 
 
 def test_small_signal_missing_state_fails(tmp_path, monkeypatch):
-    write_kick(tmp_path / "kick.txt", ringing=False)
+    write_kick(tmp_path / "kick_off.txt", ringing=False)
+    write_kick(tmp_path / "kick_on.txt", ringing=False)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert small_signal.main(["small_signal.py", "trim"]) == 1
+
+
+import top  # noqa: E402
+
+
+def write_top_run(folder, cal_error, replica_lsb, amplitude=1.0):
+    time = np.linspace(0, 1e-9, 4001)
+    write(folder / "rfout.txt", ["time", "v(rf_out)"], [(t, amplitude * np.sin(2 * np.pi * F0 * t)) for t in time])
+    (folder / "run.log").write_text(f"cal_cycles = 5.85e+01\ncal_error_flag = {cal_error}\nreplica_err_lsb = {replica_lsb}\n")
+
+
+def test_top_prints_power_after_sound_calibration(tmp_path):
+    write_top_run(tmp_path, 0, 0.6)
+    figures = dict(line.split(" = ") for line in top.measure(tmp_path))
+    assert float(figures["pout_dbm"]) == pytest.approx(10.0, abs=0.01)
+
+
+@pytest.mark.parametrize("cal_error, replica_lsb", [(1, 0.5), (0, 2.5), (1, 3.0)])
+def test_top_withholds_power_after_bad_calibration(tmp_path, cal_error, replica_lsb):
+    write_top_run(tmp_path, cal_error, replica_lsb)
+    figures = dict(line.split(" = ") for line in top.measure(tmp_path))
+    assert "pout_dbm" not in figures
+    assert float(figures["pout_measured_dbm"]) == pytest.approx(10.0, abs=0.01)
+
+
+def test_top_without_checks_fails(tmp_path):
+    write_top_run(tmp_path, 0, 0.5)
+    (tmp_path / "run.log").write_text("cal_cycles = 58\n")
+    assert top.main(["top.py", str(tmp_path)]) == 1

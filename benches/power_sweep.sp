@@ -1,0 +1,49 @@
+power_sweep: start-up trim, then a stepped drive sweep at 26 GHz
+.include board.inc
+.include ../blocks/zebda.sp
+
+* 16 drive steps of 2.4 dB from 26 dB below full drive to 10 dB above, 0.7 ns each
+.param tstep=0.7n
+.param nsteps=16
+.param step_db=2.4
+.param start_db=-26
+
+* Truncation error at 0.1%, at a quarter of the time points; output power moved 0.01 dB against 1e-4.
+.option reltol=1e-3
+
+Vsup vsup 0 {vdd}
+Vsup_pa vsup_pa 0 {vdd}
+Xbw_cc vsup vcc bondwire
+Xbw_pa vsup_pa vcc_pa bondwire
+.include pins.inc
+.include codes.inc
+
+Bamp amp 0 V={full_drive}*pow(10, (start_db + min(floor(time/tstep), nsteps-1)*step_db)/20)
+Brf rf_src 0 V=v(amp)*sin(2*pi*carrier*time)
+Xsrc rf_in rf_src rfport
+
+Xdut rf_in rf_out vcc vcc_pa 0 iref iref_main ith_p1 ith_p2 ical_p1 ical_p2
++ cm5 cm4 cm3 cm2 cm1 cm0 ca5 ca4 ca3 ca2 ca1 ca0 cb5 cb4 cb3 cb2 cb1 cb0
++ cal_active cmp_main cmp_p1 cmp_p2 zebda
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+.include trim.inc
+
+save amp rf_out xdut.drv_out vcc_pa i(vsup_pa) vcc i(vsup) xdut.rep_p1 ith_p1 xdut.rep_p2 ith_p2
+tran 1p 11.2n 0 2p
+let drive = v(amp)
+let vout = v(rf_out)
+let vdrv = v(xdut.drv_out)
+let vpa = v(vcc_pa)
+let ipa = -i(vsup_pa)
+let icc = -i(vsup)
+let rep1 = v(xdut.rep_p1)
+let ref1 = v(ith_p1)
+let rep2 = v(xdut.rep_p2)
+let ref2 = v(ith_p2)
+wrdata sweep.txt drive vout vdrv vpa ipa vcc icc rep1 ref1 rep2 ref2
+.endc
+.end

@@ -1,0 +1,60 @@
+* ZEBDA top level: driver, splitter, three stages, combiner, bias and calibration path
+.include driver.sp
+.include balun_in.sp
+.include balun_drv.sp
+.include splitter.sp
+.include balun_stage.sp
+.include stage.sp
+.include combiner.sp
+.include biasgen.sp
+.include idac6.sp
+.include bias.sp
+.include comparator.sp
+.include rectifier.sp
+
+.subckt zebda rf_in rf_out vcc vcc_pa gnd iref iref_main ith_p1 ith_p2 ical_p1 ical_p2
++ cm5 cm4 cm3 cm2 cm1 cm0 ca5 ca4 ca3 ca2 ca1 ca0 cb5 cb4 cb3 cb2 cb1 cb0
++ cal_active cmp_main cmp_p1 cmp_p2
+
+* driver
+Xbal_in rf_in drv_inp drv_inn drv_line gnd balun_in
+Xdrv drv_inp drv_inn drv_outp drv_outn drv_line ib_drv vcc gnd driver
+Xbal_drv drv_outp drv_outn drv_out vcc gnd balun_drv
+
+* splitter and stage baluns
+Xsplit drv_out in_main in_p1 in_p2 gnd splitter
+Xbal_main in_main main_inp main_inn line_main gnd balun_stage
+Xbal_p1 in_p1 p1_inp p1_inn line_p1 gnd balun_stage
+Xbal_p2 in_p2 p2_inp p2_inn line_p2 gnd balun_stage
+
+* power stages and combiner; the stages decouple their own collector supply
+Xmain main_inp main_inn main_outp main_outn line_main rep_main vcc_pa gnd stage
+Xpeak1 p1_inp p1_inn p1_outp p1_outn line_p1 rep_p1 vcc_pa gnd stage
+Xpeak2 p2_inp p2_inn p2_outp p2_outn line_p2 rep_p2 vcc_pa gnd stage
+Xcomb main_outp main_outn p1_outp p1_outn p2_outp p2_outn rf_out vcc_pa gnd combiner
+
+* reference currents
+Xgen iref ib_dac_main ib_dac_p1 ib_dac_p2 ib_bias_main ib_bias_p1 ib_bias_p2
++ ib_cmp_main ib_cmp_p1 ib_cmp_p2 ib_rect_p1 ib_rect_p2 ib_drv vcc gnd biasgen
+
+* main stage bias
+Xdac_main cm5 cm4 cm3 cm2 cm1 cm0 idac_main ib_dac_main vcc gnd idac6 nmul=3 ndiv=7 wu=16u
+Xbias_main idac_main gnd line_main ib_bias_main vcc gnd bias nib=100 cc=1p
+Xcmp_main rep_main iref_main cal_active cmp_main ib_cmp_main vcc gnd comparator ratio=128
+
+* peak-1 bias and envelope path
+Xdac_p1 ca5 ca4 ca3 ca2 ca1 ca0 idac_p1 ib_dac_p1 vcc gnd idac6 nmul=1 ndiv=40 wu=2u nref=32
+Xbias_p1 idac_p1 lift_p1 line_p1 ib_bias_p1 vcc gnd bias nib=100 cc=1f rlift=200
+Xcmp_p1 rep_p1 ith_p1 cal_active cmp_p1 ib_cmp_p1 vcc gnd comparator ratio=64
+Xrect_p1 p1_inp p1_inn ical_p1 cal_active lift_p1 ib_rect_p1 vcc gnd rectifier nout=2
+
+* peak-2 bias and envelope path
+Xdac_p2 cb5 cb4 cb3 cb2 cb1 cb0 idac_p2 ib_dac_p2 vcc gnd idac6 nmul=1 ndiv=40 wu=2u nref=32
+Xbias_p2 idac_p2 lift_p2 line_p2 ib_bias_p2 vcc gnd bias nib=100 cc=1f rlift=200
+Xcmp_p2 rep_p2 ith_p2 cal_active cmp_p2 ib_cmp_p2 vcc gnd comparator ratio=64
+Xrect_p2 p2_inp p2_inn ical_p2 cal_active lift_p2 ib_rect_p2 vcc gnd rectifier nout=2
+
+* supply decoupling, 8 x 2.4 pF on each supply
+XCD1 vcc gnd cap_cmim w=40u l=40u m=8
+XCD2 vcc_pa gnd cap_cmim w=40u l=40u m=8
+.ends zebda

@@ -1,0 +1,49 @@
+# Design notes
+
+Each entry is a failure met while designing, with its cause and the fix. Figures name the run that showed them; all are schematic simulations unless they say otherwise.
+
+## Bias path
+
+**Comparator with no gain.** The comparator inputs sit about 90 mV under VCC, so with PMOS diode loads the NMOS input pair had only 50 to 60 mV of Vds and sat in triode. We gave the first stage rppd loads that drop 0.3 V, added a second NMOS pair with a mirror load, and a third PMOS stage matched to that mirror so that it trips at balance. The systematic offset is now under 0.05% (`comparator` bench at tt).
+
+**Reference ratio 0.5% off.** The 10 Mohm source impedance of the board's reference source adds about 0.1 uA at a pin near 1.1 V. The benches set `iref_main` to 20.73 uA so that 20.83 uA (2.667 mA over the ratio of 128) reaches the comparator, and the comparator bench measures the pin current itself.
+
+**DAC full scale three times off.** Width-ratioed PMOS mirrors in weak inversion did not scale after the unit devices were widened. The reference is now one unit of the same geometry as the DAC cells, and the current is set by NMOS device counts (`nmul`, `ndiv` of `idac6`).
+
+**Reference HBT at Vce of 0.16 V at ss_cold.** The PMOS follower of the bias loop needed too much Vsg. A 120 um follower in its own n-well tied to the line brings the reference collector to 0.29 V at ss_cold (`bias` bench).
+
+**Comparator too slow.** After a 32 LSB overdrive the high-impedance node of the second stage sits at a rail, and a 0.5 LSB imbalance slews it back with only about 2 uA, so decisions took 45 to 67 ns against 20 ns (`comparator` bench, tt and ss_cold).
+
+## Calibration logic
+
+**vlnggen output name.** vlnggen names its library after the first argument that ends in `.v`, and with only `.sv` files it wrote a hidden file called `.so`. The make rule links the wrapper in as `cal_cosim.v`. vlnggen also refuses to run beside an old `inputs.h`, so the rule builds in a fresh folder.
+
+**No reset edge at time zero.** Verilator starts every register at 0 and sees no reset edge at time 0, so the codes came up at 0 instead of 32. The library is built with `--x-initial-edge`, and the codes then read 32 within 5 ns.
+
+**Comparisons in control blocks.** In an ngspice `.control` block `>` and `<` are file redirections, so `let x = a > b` quietly wrote a file and gave a wrong value. The decks use `gt` and `lt`.
+
+**Final codes never checked.** The first sequencer dropped `cal_active` on the same edge that latched the last peak decision, so no replica was ever seen at the codes that would be used. The sequencer now keeps the final codes applied for one more bit time with `cal_active` high (done at 58 cycles instead of 54), and the top bench compares each replica with its reference in that window.
+
+## RF chain
+
+**Stage bench oscillated.** With ideal uncoupled chokes the collectors swung to 5.7 V in common mode. The stage needs a low common-mode impedance at its bases and collectors, so the feeds are centre-tapped coupled windings, as in the real baluns, and the stages decouple their own collector supply (`vcc_pa`).
+
+**Branch-line hybrid lost about 2 dB and split the wrong way.** The ratio formula was inverted. It was replaced by a coupled-inductor hybrid with about 0.95 dB of loss.
+
+**Combiner losses.** Baluns that absorbed a whole quarter-wave line were correct without loss but lost badly with it (58% at full power), because the whole winding carries the Q 15 loss. The baluns are now small, with only their leakage taken into tee sections. High-pass sections cost about 10 points because their shunt inductors sit at 50 ohm nodes, so every section is low-pass. Primaries are held at 0.85 nH because the tuning capacitor went negative above about 0.9 nH. The combiner still reaches only 63.7% at full power against the 65% budget (ideal current sources, tt).
+
+**Small-signal run after a transient found a wrong operating point.** It gave 9.9 dB instead of 27 dB, and at ss_hot fell back to a transient operating point. The S-parameters are run before the transients.
+
+**Peaks biased themselves on.** At 5 uA a unit the peaks self-biased from their own RF swing and turned on together. The splitter now gives peak-2 about 3.5 dB less drive than main and peak-1.
+
+**Base-line droop at full drive.** The stage bases draw up to 1.7 mA (main) at full drive, while the first bias block pulled the line up with only 0.4 mA. The pull-up is now 2 mA (`nib` = 100) and the line follower 240 um wide, so that the reference collector keeps 0.23 V at ss_cold (`bias` bench).
+
+## Bringing up the whole amplifier
+
+**Search ended at code 63 with the logic.** The main DAC's reference diode was one unit charging the gates of 111 unit sources (about 35 pF) with 8.6 uA, and the peak DACs' with 0.5 uA, so the bias lines were still rising a microsecond after power-up and every trial read low. The DAC reference now carries `nref` units (16 for the main DAC, 32 for the peaks), the lines settle within about 150 ns, and the top bench raises `cal_en` 400 ns after power-up.
+
+**Peak searches ended at code 0.** The rectifier's held output rises steeply with `ical` (at code 0 the peak-1 replica met its threshold at 16 uA), and with a threshold of 21 uA a unit and 24 uA of `ical` every code read high. The peak comparators now use a ratio of 64 (threshold 83 uA a unit at the turn-on level) and `ical` is 12 uA at tt, which puts both peak codes near mid-scale.
+
+**Operating-point loops are slow.** Every operating point of the trim needs gmin stepping, about 6 s each at tt, so a three-stage search costs about 110 s. Raising itl1 doubled the time. The benches keep the loop but run one search each.
+
+**Transient time.** A nanosecond of the full amplifier at 26 GHz took 45 s at reltol = 1e-4 and 10 s at 1e-3 (1086 and 509 accepted points). The top and power_sweep benches run at reltol = 1e-3. At full drive at tt the two settings gave 14.786 and 14.778 dBm of output power over the same window (a 1.5 ns run of the full amplifier at its reset codes).
