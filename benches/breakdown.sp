@@ -2,8 +2,13 @@ breakdown: peak collector swing at full drive, and breakdown of whole stages and
 .include board.inc
 .include ../blocks/zebda.sp
 
+* The output-stage and spare-driver supplies each carry a ramp, off until the control block
+* switches it on, that sweeps them from 1.2 V to 4 V in 200 ns for the breakdown search.
 Vsup vsup 0 {vdd}
-Vsup_pa vsup_pa 0 {vdd}
+Vsup_pa vsup_pa_dc 0 {vdd}
+Bramp_pa vsup_pa vsup_pa_dc V=v(ramp_on)*((1.2 - vdd) + 2.8*min(time/200n, 1))
+Vramp_on ramp_on 0 0
+Rramp_on ramp_on 0 1meg
 Xbw_cc vsup vcc bondwire
 Xbw_pa vsup_pa vcc_pa bondwire
 .include codes.inc
@@ -32,7 +37,8 @@ Xdut rf_in rf_out vcc vcc_pa 0 iref iref_main ith_p1 ith_p2 ical_p1 ical_p2
 
 * A second driver on its own collector supply, for its breakdown sweep. It takes the
 * chip's own bias chain (balun centre tap, 20 uA reference) and a 50 ohm load.
-Vdrv vdrv 0 {vdd}
+Vdrv vdrv_dc 0 {vdd}
+Bramp_drv vdrv vdrv_dc V=v(ramp_on)*((1.2 - vdd) + 2.8*min(time/200n, 1))
 Xbv_in bv_in bv_inp bv_inn bv_line 0 balun_in
 Rbv_in bv_in 0 50
 Xbv_drv bv_inp bv_inn bv_outp bv_outn bv_line bv_ib vcc 0 driver
@@ -49,8 +55,12 @@ let ical_full = 0
 let twice_stage = 0
 let twice_drv = 0
 .include trim.inc
+let const.ical_full = v(level_full)
 
-* peak collector voltage at full drive; every emitter is at ground
+* Peak collector voltage at full drive; every emitter is at ground. The reset before it
+* keeps the transient's operating point from stalling in gmin stepping after the search.
+reset
+.include apply_codes.inc
 save xdut.main_outp xdut.main_outn xdut.p1_outp xdut.p1_outn xdut.p2_outp xdut.p2_outn xdut.drv_outp xdut.drv_outn
 tran 1p 2.5n 0 2p
 meas tran vc_main_p max v(xdut.main_outp) from=1n to=2.5n
@@ -75,8 +85,11 @@ let const.vce_stage_peak = vce_stage_peak
 let const.vce_drv_peak = vce_drv_peak
 
 * Whole stages on their real bias network, DAC at code 63 and the peak rectifiers held
-* at their full-drive level, swept until the collector current doubles from 1.2 V.
-let const.ical_full = v(level_full)
+* at their held-on level, ramped until the collector current doubles from its value at 1.2 V.
+* The ramp is a slow transient rather than a DC sweep, because DC points past 2 V fell back
+* to ngspice's transient operating point one by one. The reset comes first, because an
+* operating point sought after a transient stalled in gmin stepping.
+reset
 foreach stage main p1 p2
   alter vd5_$stage dc = $&trim_high
   alter vd4_$stage dc = $&trim_high
@@ -88,15 +101,17 @@ end
 alter vcal dc = $&trim_high
 alter iical1 dc = $&ical_full
 alter iical2 dc = $&ical_full
-dc vsup_pa 1.2 5 0.02
+alter vramp_on dc = 1
+save vcc_pa i(vsup_pa) vdrv i(vdrv)
+tran 0.2n 200n
 let ipa = -i(vsup_pa)
-let const.twice_stage = 2*ipa[0]
-meas dc bv_stage find v(vcc_pa) when ipa=$&twice_stage
-
-dc vdrv 1.2 5 0.02
 let idrv = -i(vdrv)
-let const.twice_drv = 2*idrv[0]
-meas dc bv_drv find v(vdrv) when idrv=$&twice_drv
+meas tran ipa_start find ipa at=0
+meas tran idrv_start find idrv at=0
+let const.twice_stage = 2*ipa_start
+let const.twice_drv = 2*idrv_start
+meas tran bv_stage find v(vcc_pa) when ipa=$&twice_stage
+meas tran bv_drv find v(vdrv) when idrv=$&twice_drv
 
 let ratio_stage = const.vce_stage_peak/bv_stage
 let ratio_drv = const.vce_drv_peak/bv_drv

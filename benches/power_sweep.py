@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import rf  # noqa: E402
-from measure.data import MeasurementError, figure, read_table  # noqa: E402
+from measure.data import MeasurementError, figure, read_table, report, run_folder  # noqa: E402
 
 CARRIER = 26e9
 SOURCE_OHMS = 50.0
@@ -67,16 +67,7 @@ def measure(folder):
 
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "")
-    if not folder:
-        print("power_sweep.py: give the run folder, or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        print("\n".join(measure(folder)))
-    except MeasurementError as error:
-        print(f"power_sweep.py: {error}", file=sys.stderr)
-        return 1
-    return 0
-
+    return report("power_sweep.py", lambda: measure(run_folder(folder)))
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

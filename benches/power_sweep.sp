@@ -32,6 +32,10 @@ set wr_singlescale
 set wr_vecnames
 .include trim.inc
 
+* The reset keeps the transient's operating point from stalling in gmin stepping after the search.
+reset
+.include apply_codes.inc
+
 save amp rf_out xdut.drv_out vcc_pa i(vsup_pa) vcc i(vsup) xdut.rep_p1 ith_p1 xdut.rep_p2 ith_p2
 tran 1p 11.2n 0 2p
 let drive = v(amp)

@@ -13,7 +13,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import rf, sparam  # noqa: E402
-from measure.data import MeasurementError, figure, read_table, scale_of  # noqa: E402
+from measure.data import figure, read_table, report, run_folder, scale_of  # noqa: E402
 
 CARRIER = 26e9
 BAND = (1e9, 60e9)
@@ -21,6 +21,7 @@ KICK_FILES = ["kick_off.txt", "kick_on.txt"]
 KICK_COLUMNS = ["time", "cm_main", "cm_p1", "cm_p2", "cm_drv"]
 KICK_TIME = 1e-9
 KICK_WINDOW = 1e-9
+# the kicked transient runs to 6 ns, so the last window lies 4 ns after the first
 DECAYED = 0.3
 
 
@@ -53,17 +54,10 @@ def measure(folder, states):
 
 
 def main(argv):
-    folder = os.environ.get("SIGNOFF_DIR", "")
-    if not folder or len(argv) < 2:
+    if len(argv) < 2:
         print("small_signal.py: usage: SIGNOFF_DIR=FOLDER small_signal.py STATE...", file=sys.stderr)
         return 2
-    try:
-        print("\n".join(measure(folder, argv[1:])))
-    except MeasurementError as error:
-        print(f"small_signal.py: {error}", file=sys.stderr)
-        return 1
-    return 0
-
+    return report("small_signal.py", lambda: measure(run_folder(os.environ.get("SIGNOFF_DIR", "")), argv[1:]))
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

@@ -41,7 +41,6 @@ Xdut rf_in rf_out vcc vcc_pa 0 iref iref_main ith_p1 ith_p2 ical_p1 ical_p2
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-
 setplot const
 let ical_full = 0
 let ical_back6 = 0
@@ -52,35 +51,27 @@ let const.ical_full = v(level_full)
 let const.ical_back6 = v(level_back6)
 sp lin 60 1G 60G
 wrdata sp_trim.txt S_1_1 S_2_1 S_1_2 S_2_2
-save vcc xdut.main_outp xdut.main_outn xdut.p1_outp xdut.p1_outn xdut.p2_outp xdut.p2_outn xdut.drv_outp xdut.drv_outn
-tran 1p 3n 0 5p
-let cm_main = (v(xdut.main_outp) + v(xdut.main_outn))/2
-let cm_p1 = (v(xdut.p1_outp) + v(xdut.p1_outn))/2
-let cm_p2 = (v(xdut.p2_outp) + v(xdut.p2_outn))/2
-let cm_drv = (v(xdut.drv_outp) + v(xdut.drv_outn))/2
-wrdata kick_off.txt cm_main cm_p1 cm_p2 cm_drv
 
-* peaks held on at the full-drive and 6 dB back-off envelope levels
+* Peaks held on at the full-drive and 6 dB back-off levels. A reset comes before each
+* state, because an operating point sought after another analysis here could stall in gmin
+* stepping; apply_codes.inc then sets the trimmed codes again.
+reset
+.include apply_codes.inc
 alter vcal dc = $&trim_high
 alter iical1 dc = $&ical_full
 alter iical2 dc = $&ical_full
 sp lin 60 1G 60G
 wrdata sp_full.txt S_1_1 S_2_1 S_1_2 S_2_2
-tran 1p 3n 0 5p
-let cm_main = (v(xdut.main_outp) + v(xdut.main_outn))/2
-let cm_p1 = (v(xdut.p1_outp) + v(xdut.p1_outn))/2
-let cm_p2 = (v(xdut.p2_outp) + v(xdut.p2_outn))/2
-let cm_drv = (v(xdut.drv_outp) + v(xdut.drv_outn))/2
-wrdata kick_on.txt cm_main cm_p1 cm_p2 cm_drv
+reset
+.include apply_codes.inc
+alter vcal dc = $&trim_high
 alter iical1 dc = $&ical_back6
 alter iical2 dc = $&ical_back6
 sp lin 60 1G 60G
 wrdata sp_back6.txt S_1_1 S_2_1 S_1_2 S_2_2
 
 * quiescent with every code at its extremes
-alter vcal dc = 0
-alter iical1 dc = 0
-alter iical2 dc = 0
+reset
 foreach stage main p1 p2
   alter vd5_$stage dc = 0
   alter vd4_$stage dc = 0
@@ -91,6 +82,7 @@ foreach stage main p1 p2
 end
 sp lin 60 1G 60G
 wrdata sp_code0.txt S_1_1 S_2_1 S_1_2 S_2_2
+reset
 foreach stage main p1 p2
   alter vd5_$stage dc = $&trim_high
   alter vd4_$stage dc = $&trim_high
@@ -108,10 +100,35 @@ reset
 .include apply_codes.inc
 sp lin 60 1G 60G
 wrdata sp_trim_skin.txt S_1_1 S_2_1 S_1_2 S_2_2
+reset
+.include apply_codes.inc
 alter vcal dc = $&trim_high
 alter iical1 dc = $&ical_full
 alter iical2 dc = $&ical_full
 sp lin 60 1G 60G
 wrdata sp_full_skin.txt S_1_1 S_2_1 S_1_2 S_2_2
+
+* common-mode kicks, with the peaks off and then held on
+alterparam inductor_skin=0
+reset
+.include apply_codes.inc
+save vcc xdut.main_outp xdut.main_outn xdut.p1_outp xdut.p1_outn xdut.p2_outp xdut.p2_outn xdut.drv_outp xdut.drv_outn
+tran 1p 6n 0 5p
+let cm_main = (v(xdut.main_outp) + v(xdut.main_outn))/2
+let cm_p1 = (v(xdut.p1_outp) + v(xdut.p1_outn))/2
+let cm_p2 = (v(xdut.p2_outp) + v(xdut.p2_outn))/2
+let cm_drv = (v(xdut.drv_outp) + v(xdut.drv_outn))/2
+wrdata kick_off.txt cm_main cm_p1 cm_p2 cm_drv
+reset
+.include apply_codes.inc
+alter vcal dc = $&trim_high
+alter iical1 dc = $&ical_full
+alter iical2 dc = $&ical_full
+tran 1p 6n 0 5p
+let cm_main = (v(xdut.main_outp) + v(xdut.main_outn))/2
+let cm_p1 = (v(xdut.p1_outp) + v(xdut.p1_outn))/2
+let cm_p2 = (v(xdut.p2_outp) + v(xdut.p2_outn))/2
+let cm_drv = (v(xdut.drv_outp) + v(xdut.drv_outn))/2
+wrdata kick_on.txt cm_main cm_p1 cm_p2 cm_drv
 .endc
 .end

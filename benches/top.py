@@ -13,7 +13,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import rf  # noqa: E402
-from measure.data import MeasurementError, figure, read_figures, read_table, scale_of  # noqa: E402
+from measure.data import figure, read_figures, read_table, report, run_folder, scale_of  # noqa: E402
 
 CARRIER = 26e9
 LOAD_OHMS = 50.0
@@ -38,16 +38,7 @@ def measure(folder):
 
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "")
-    if not folder:
-        print("top.py: give the run folder, or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        print("\n".join(measure(folder)))
-    except MeasurementError as error:
-        print(f"top.py: {error}", file=sys.stderr)
-        return 1
-    return 0
-
+    return report("top.py", lambda: measure(run_folder(folder)))
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

@@ -57,4 +57,11 @@ Xrect_p2 p2_inp p2_inn ical_p2 cal_active lift_p2 ib_rect_p2 vcc gnd rectifier n
 * supply decoupling, 8 x 2.4 pF on each supply
 XCD1 vcc gnd cap_cmim w=40u l=40u m=8
 XCD2 vcc_pa gnd cap_cmim w=40u l=40u m=8
+
+* Snubbers: the bond wire and the decoupling ring near 1.2 GHz, and with the peaks on that
+* ring grew in common mode. 38 pF through about 4 ohm, near the ring's own impedance, damps it.
+XCS1 vcc snub_cc cap_cmim w=40u l=40u m=16
+XRS1 snub_cc gnd gnd rppd w=44u l=0.5u b=0
+XCS2 vcc_pa snub_pa cap_cmim w=40u l=40u m=16
+XRS2 snub_pa gnd gnd rppd w=44u l=0.5u b=0
 .ends zebda

@@ -43,8 +43,9 @@ is.
        edge 2 the analog path had 40 ns against about 46 ns needed, and the
        first trial fell on the edge that switched the comparators on.
      - high
-     - Four cycles a bit, first synchroniser flop at edge 3, SAR register as
-       second flop, four idle cycles after ``cal_active``: 54 cycles.
+     - Four cycles a bit, first synchroniser flop on the fourth edge of a
+       bit, SAR register as second flop, four idle cycles after
+       ``cal_active``: 54 cycles, 58 with the check window of case 10.
      - ``top`` bench at every corner (codes against the replica check of
        case 10); ``rtl`` bench checks the idle gap and the bit timing.
    * - 4
@@ -83,32 +84,38 @@ is.
      - medium
      - mu in three held states, and with a second inductor loss model (DC
        plus skin effect, Q 15 at 26 GHz).
-     - ``small_signal`` bench, held states at both supply ends, every
-       corner.
+     - ``small_signal`` bench: trimmed, codes at 0 and 63, peaks held on at
+       two levels, and the trimmed and held-on states again with the skin
+       loss model (``inductor_skin``), at both supply ends and every corner.
    * - 8
      - Envelope filtered by the calibration line. Through a 5 ns bias line a
        200 MHz envelope component is 16 dB down and 81 degrees late.
      - medium
      - Rectifier reaches the peak base through a path of at least 1 GHz,
        apart from the slow DAC side.
-     - ``bias`` bench prints the lift-to-line bandwidth; ``rectifier`` bench
-       prints its envelope bandwidth.
+     - ``bias`` bench prints the lift-to-line bandwidth and ``rectifier``
+       bench its envelope bandwidth, both held to 1 GHz by project goals at
+       every corner. The two-tone run of a peak stage is pending.
    * - 9
      - The rectifier cannot lift a peak line that the bias block holds at
        40 ohm: a 90 mV lift needs 2.3 mA from a linear source, or 27 mA
        through a diode at 0.8 mA, against about 0.2 mA from the rectifier.
      - high
-     - The rectifier output drives the input of a low-voltage buffer that
-       holds the peak line from under 40 ohm with at least 1 GHz bandwidth.
-     - ``bias`` bench (output resistance at 85 C, lift bandwidth);
-       ``power_sweep`` turn-on drives.
+     - The bias block drives each line from a flipped-follower loop around
+       its reference HBTs. The rectifier pushes current into the reference
+       emitters (``lift``), so the line rises by the lift current times
+       200 ohm with about 1.6 GHz of bandwidth while the loop holds the line
+       impedance under 1 ohm at low frequency.
+     - ``bias`` bench (output resistance, lift bandwidth, goals at every
+       corner); ``power_sweep`` turn-on drives.
    * - 10
      - No figure notices a calibration that ends on wrong codes. With
        ``cmp_p1`` and ``cmp_p2`` swapped the peak codes end at 63 and 0,
        ``cal_error`` rises unread, and output power still passes.
      - high
-     - The top bench measures each replica against its reference at the
-       final codes before ``cal_active`` falls, and withholds
+     - The logic keeps the final codes applied for one more bit time with
+       ``cal_active`` high (done at 58 cycles). The top bench measures each
+       replica against its reference in that window, and withholds
        ``pout_dbm`` if any is more than 2 LSB away or ``cal_error`` is high.
      - ``top`` bench at every corner.
    * - 11

@@ -1,6 +1,7 @@
 """Reading ngspice wrdata tables."""
 
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -13,8 +14,8 @@ class MeasurementError(Exception):
 def read_table(path, columns):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns {name: array} for the scale and each named column. Complex vectors
-    come as two columns and are joined back into one complex array.
+    Returns {name: array} for the scale and each named column. A complex vector
+    comes as two columns under one name, and is joined back into one array.
     """
     path = Path(path)
     if not path.is_file():
@@ -40,15 +41,20 @@ def read_table(path, columns):
     if not np.all(np.isfinite(table)):
         raise MeasurementError(f"{path}: holds nan or inf")
     names = [name.lower() for name in header]
-    complex_data = table.shape[1] == 2 * len(names)
-    if not complex_data and table.shape[1] != len(names):
+    if table.shape[1] != len(names):
         raise MeasurementError(f"{path}: {len(names)} names but {table.shape[1]} columns")
-    found = {}
-    for index, name in enumerate(names):
-        if complex_data:
-            found[name] = table[:, 2 * index] + 1j * table[:, 2 * index + 1]
+    # wrdata names a complex vector twice, over its real and its imaginary column.
+    found, index = {}, 0
+    while index < len(names):
+        name = names[index]
+        if name in found:
+            raise MeasurementError(f"{path}: column {name!r} stands twice apart")
+        if index + 1 < len(names) and names[index + 1] == name:
+            found[name] = table[:, index] + 1j * table[:, index + 1]
+            index += 2
         else:
             found[name] = table[:, index]
+            index += 1
     for name in columns:
         if name.lower() not in found:
             raise MeasurementError(f"{path}: no column {name!r} (has {', '.join(names)})")
@@ -94,3 +100,21 @@ def read_figures(path, names):
     if missing:
         raise MeasurementError(f"{path}: no line for {', '.join(missing)}")
     return found
+
+
+def run_folder(folder):
+    """The run folder a measurement script reads, which must be given."""
+    if not folder:
+        raise MeasurementError("give the run folder as an argument, or set SIGNOFF_DIR")
+    return Path(folder)
+
+
+def report(script, produce):
+    """Print the figures that produce() returns, or the reason that there are none; the exit code."""
+    try:
+        lines = produce()
+    except MeasurementError as error:
+        print(f"{script}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0

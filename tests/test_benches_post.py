@@ -69,9 +69,10 @@ def test_power_sweep_garbled_input_fails(tmp_path):
 
 def write_sparams(path, s11, s12, s21, s22):
     frequency = np.linspace(1e9, 60e9, 60)
-    rows = [(f, 0.0, *(value for s in (s11, s21, s12, s22) for value in (s.real, s.imag))) for f in frequency]
-    # wrdata writes a complex scale as two columns too
-    path.write_text("frequency s_1_1 s_2_1 s_1_2 s_2_2\n" + "\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows) + "\n")
+    rows = [(f, *(value for s in (s11, s21, s12, s22) for value in (s.real, s.imag))) for f in frequency]
+    # as wrdata writes it: the scale once, each complex vector named over both its columns
+    header = "frequency S_1_1 S_1_1 S_2_1 S_2_1 S_1_2 S_1_2 S_2_2 S_2_2"
+    path.write_text(header + "\n" + "\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows) + "\n")
 
 
 def write_kick(path, ringing):

@@ -137,10 +137,17 @@ def test_gain_sign():
 
 def test_read_table_real_and_complex(tmp_path):
     path = tmp_path / "t.txt"
-    path.write_text("frequency s_2_1\n1e9 0 0.5 0.25\n2e9 0 0.4 -0.1\n")
+    path.write_text("frequency s_2_1 s_2_1\n1e9 0.5 0.25\n2e9 0.4 -0.1\n")
     table = read_table(path, ["frequency", "s_2_1"])
     assert table["s_2_1"][1] == pytest.approx(0.4 - 0.1j)
     assert list(scale_of(table, "frequency")) == [1e9, 2e9]
+
+
+def test_read_table_refuses_a_name_twice_apart(tmp_path):
+    path = tmp_path / "t.txt"
+    path.write_text("time v w v\n0 1 2 3\n")
+    with pytest.raises(MeasurementError, match="twice apart"):
+        read_table(path, ["time"])
 
 
 def test_read_table_missing_garbled_or_short(tmp_path):

@@ -47,3 +47,17 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **Operating-point loops are slow.** Every operating point of the trim needs gmin stepping, about 6 s each at tt, so a three-stage search costs about 110 s. Raising itl1 doubled the time. The benches keep the loop but run one search each.
 
 **Transient time.** A nanosecond of the full amplifier at 26 GHz took 45 s at reltol = 1e-4 and 10 s at 1e-3 (1086 and 509 accepted points). The top and power_sweep benches run at reltol = 1e-3. At full drive at tt the two settings gave 14.786 and 14.778 dBm of output power over the same window (a 1.5 ns run of the full amplifier at its reset codes).
+
+**DAC compliance figure misses, by design of the bias loop.** The plan asked the DAC to hold its current within 0.5 LSB down to 0.15 V below VCC, because a diode-fed line would have put its output there. In the flipped-follower bias block the DAC output is the reference collector, which sits near 0.3 V, so the unit sources never come near VCC. The `idac6` bench still prints the error at VCC - 0.15 V (-17.8 LSB at tt) and it is not a goal.
+
+## Envelope path
+
+**Slow envelope response.** The first rectifier reached only 0.4 GHz of envelope bandwidth. Its 25 fF taps also carry the bias line's common mode, and through 5 kohm base feeds each move of the line stayed on the rectifier bases for about a nanosecond and fed back through the lift. With 400 ohm base feeds and a 1.35 pF reference capacitor the bandwidth is 1.4 to 2.3 GHz (`rectifier` bench, tt, ss_cold and ss_hot).
+
+**Hold let the RF through.** Shunt switches from the rectifier bases to the held level could not hold down a node fed through 25 fF, so full RF added about 480 uA at the output during hold. The RF pair is now cut at its emitters while held, and a separate held pair, biased at the calibration level, drives the output (leak under 3 uA).
+
+**Peak-2 lift short of the line that the RF chain wants.** The RF chain's own bench asked for 112 mV of lift above turn-on for peak-1 and 152 mV for peak-2, but peak-2 gets 3.5 dB less drive. A larger output mirror (nout of about 7) gave peak-2 its slope but cut the envelope bandwidth to 0.4 GHz, because the mirror's gate capacitance grows with it. Both peaks use nout = 2, which keeps the bandwidth and both searches in range, and peak-2 gets about half the lift it was designed for. The power sweep shows the result.
+
+**Operating point after a transient.** An operating point sought after a transient in the same run stalled in gmin stepping, and ngspice once ended with a heap error. The small-signal and breakdown benches reset the circuit before any analysis that follows a transient, and apply the trimmed codes again.
+
+**Common-mode ring on the supplies.** The supply kick of the small-signal bench rang near 1.2 GHz on every stage's collectors, the bond wire against the on-chip decoupling, and with the peaks held on the ring grew (the last nanosecond of a 3 ns run swung 1.6 times the first). An RC snubber on each supply (38 pF through about 4 ohm) damps it: with the peaks off the ring fell to 0.14 of its first swing within 2 ns, and with the peaks on it decays at about 0.9 GHz (a scratch run of the kick at 1.08 V, tt). The kick transient now runs 6 ns, so that its last window lies 4 ns after the first.
