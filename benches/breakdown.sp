@@ -2,6 +2,9 @@ breakdown: peak collector swing at full drive, and breakdown of whole stages and
 .include board.inc
 .include ../blocks/zebda.sp
 
+* Truncation error at 0.1%, as in the other transient benches of the whole amplifier.
+.option reltol=1e-3
+
 * The output-stage and spare-driver supplies each carry a ramp, off until the control block
 * switches it on, that sweeps them from 1.2 V to 4 V in 200 ns for the breakdown search.
 Vsup vsup 0 {vdd}
