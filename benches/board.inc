@@ -38,7 +38,7 @@ Cblk a node 10p
 .param full_drive=0.165
 .param carrier=26e9
 
-* Held-on levels of the stability and breakdown benches. Held at DC, a peak's line lifted to its
+* Held-on levels of the stability bench. Held at DC, a peak's line lifted to its
 * full-drive envelope level would carry tens of milliamps, far above its average current under
 * RF, so these levels put each peak stage near the main stage's quiescent density instead.
 .param ical_full=16u

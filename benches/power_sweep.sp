@@ -37,7 +37,9 @@ reset
 .include apply_codes.inc
 
 save amp rf_out xdut.drv_out vcc_pa i(vsup_pa) vcc i(vsup) xdut.rep_p1 ith_p1 xdut.rep_p2 ith_p2
-tran 1p 11.2n 0 2p
+* The run stops 10 ps short of the last step's end: at ss_cold ngspice failed with a vanishing
+* time step on the very last point.
+tran 1p 11.19n 0 2p
 let drive = v(amp)
 let vout = v(rf_out)
 let vdrv = v(xdut.drv_out)

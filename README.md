@@ -18,7 +18,26 @@ logic (cal_sar.sv): clk, rst_n, cal_en, three comparators -> three codes, cal_ac
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the schematic (no layout exists yet), simulated by the project's benches at the specification's corners. They come from `signoff run signoff/zebda.toml`, the CI run of this commit in a clean clone (its table is `build/signoff/zebda/spec/table.md`). tt is 1.2 V and 27 C, the other corners are at 1.08 V.
+
+| figure | limit | tt | ss_hot | ss_cold | ff_cold | bench |
+|---|---|---|---|---|---|---|
+| output power at full drive after the logic's own trim (dBm) | at least 10 | 14.84 | 12.25 | withheld | 14.47 | top |
+| calibration time (cycles of 50 MHz) | at most 80 | 58.5 | 58.5 | 58.5 | 58.5 | top |
+| quiescent power after trim, RF off (mW) | at most 36 at tt | 26.4 | 22.6 | 20.2 | 22.4 | top |
+| saturated output power, 3 dB gain drop (dBm) | at least 10 | 15.07 | 13.67 | 13.76 | 14.38 | power_sweep |
+| collector efficiency at 9.5 dB back-off (%) | at least 12 | 17.8 | 15.1 | 17.2 | 19.3 | power_sweep |
+| small-signal gain at 26 GHz (dB) | at least 10 | 27.5 | 22.7 | not measured | 30.1 | small_signal |
+| lowest mu, 1 to 60 GHz, 1.08 and 1.32 V | above 1 | 1.104 | 1.104 | not measured | 1.104 | small_signal |
+| main quiescent current within 8% after trim, 40 seeds at 1.08 V, 85 C | at least 38 of 40 | 39 of 40 | | | | trim_mismatch |
+
+At ss_cold both peak searches end at code 0, because at -20 C the rectifier's held level lifts the peak lines further than the DAC's 40% can take back. The top bench then withholds its output power (13.46 dBm was measured), and the held-on states of the small-signal bench fail to start. This corner is open in `signoff/pending`. The peaks turn on at 0.33 and 0.44 of the saturating drive at tt (aimed at one third and one half), and the replicas sit within 0.5 LSB of their references after the logic's search at tt and ss_hot.
+
+The drive sweep at tt, from the same run's `sweep.txt` through `scripts/plot_sweep.py`:
+
+![Output power, gain and collector efficiency against input power at tt](doc/power_sweep_tt.png)
+
+CPU time of each bench at one corner, measured at tt on this machine with other runs beside it: top 12 min, power_sweep 10 min, small_signal 13 min (for its three supply points), breakdown BREAKDOWN_TIME, trim_mismatch 10 s a sample, and under 3 minutes for each block bench.
 
 ## Sign-off
 

@@ -61,3 +61,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **Operating point after a transient.** An operating point sought after a transient in the same run stalled in gmin stepping, and ngspice once ended with a heap error. The small-signal and breakdown benches reset the circuit before any analysis that follows a transient, and apply the trimmed codes again.
 
 **Common-mode ring on the supplies.** The supply kick of the small-signal bench rang near 1.2 GHz on every stage's collectors, the bond wire against the on-chip decoupling, and with the peaks held on the ring grew (the last nanosecond of a 3 ns run swung 1.6 times the first). An RC snubber on each supply (38 pF through about 4 ohm) damps it: with the peaks off the ring fell to 0.14 of its first swing within 2 ns, and with the peaks on it decays at about 0.9 GHz (a scratch run of the kick at 1.08 V, tt). The kick transient now runs 6 ns, so that its last window lies 4 ns after the first.
+
+## Breakdown search
+
+**Whole-stage breakdown sweep too slow.** The plan finds breakdown under base drive by sweeping the collector supply of whole stages, DAC at code 63 and peaks held on, to where the stage current doubles from its value at 1.2 V. In that state the three stages drew about 108 mA at 1.2 V (tt, 1.32 V corner), and every DC point above about 2 V fell back to ngspice's transient operating point; a 200 ns and then a 50 ns supply ramp ran for over 20 minutes a corner, and at reltol = 1e-3 the trim's operating points stopped converging. The bench now prints the peak collector voltages at full drive and 1.32 V only (2.68 V on the stages and 1.76 V on the driver at tt), and the breakdown row stays open.
