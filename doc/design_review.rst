@@ -36,8 +36,9 @@ is.
      - high
      - Bias line driven from at most 40 ohm, small DC base resistance,
        breakdown found by sweeping a whole stage on its real bias network.
-     - ``breakdown`` bench: whole stages and the driver swept at 1.32 V,
-       DAC at code 63, rectifier held at its full-drive level, every corner.
+     - ``breakdown`` bench prints the peak collector voltage of every stage
+       and the driver at full drive and 1.32 V at every corner. The
+       whole-stage breakdown search is pending: it ran too long.
    * - 3
      - Calibration window too short. With a two-flop synchroniser sampling at
        edge 2 the analog path had 40 ns against about 46 ns needed, and the

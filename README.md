@@ -30,14 +30,15 @@ All figures below are from the schematic (no layout exists yet), simulated by th
 | small-signal gain at 26 GHz (dB) | at least 10 | 27.5 | 22.7 | not measured | 30.1 | small_signal |
 | lowest mu, 1 to 60 GHz, 1.08 and 1.32 V | above 1 | 1.104 | 1.104 | not measured | 1.104 | small_signal |
 | main quiescent current within 8% after trim, 40 seeds at 1.08 V, 85 C | at least 38 of 40 | 39 of 40 | | | | trim_mismatch |
+| peak collector voltage over breakdown under base drive, 1.32 V | at most 1 | not measured | not measured | not measured | not measured | breakdown |
 
-At ss_cold both peak searches end at code 0, because at -20 C the rectifier's held level lifts the peak lines further than the DAC's 40% can take back. The top bench then withholds its output power (13.46 dBm was measured), and the held-on states of the small-signal bench fail to start. This corner is open in `signoff/pending`. The peaks turn on at 0.33 and 0.44 of the saturating drive at tt (aimed at one third and one half), and the replicas sit within 0.5 LSB of their references after the logic's search at tt and ss_hot.
+At ss_cold both peak searches end at code 0, because at -20 C the rectifier's held level lifts the peak lines further than the DAC's 40% can take back. The top bench then withholds its output power (13.46 dBm was measured), and the held-on states of the small-signal bench fail to start. This corner is open in `signoff/pending`. The breakdown bench prints only the peak collector voltage at full drive and 1.32 V so far (2.68 V on the stages and 1.76 V on the driver at tt), because the whole-stage breakdown search did not finish in reasonable time; that row is open too. The peaks turn on at 0.33 and 0.44 of the saturating drive at tt (aimed at one third and one half), and the replicas sit within 0.5 LSB of their references after the logic's search at tt and ss_hot.
 
 The drive sweep at tt, from the same run's `sweep.txt` through `scripts/plot_sweep.py`:
 
 ![Output power, gain and collector efficiency against input power at tt](doc/power_sweep_tt.png)
 
-CPU time of each bench at one corner, measured at tt on this machine with other runs beside it: top 12 min, power_sweep 10 min, small_signal 13 min (for its three supply points), breakdown BREAKDOWN_TIME, trim_mismatch 10 s a sample, and under 3 minutes for each block bench.
+CPU time of each bench at one corner, measured at tt on this machine with other runs beside it: top 12 min, power_sweep 10 min, small_signal 13 min (for its three supply points), breakdown about 6 min, trim_mismatch 10 s a sample, and under 3 minutes for each block bench.
 
 ## Sign-off
 

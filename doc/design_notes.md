@@ -64,4 +64,4 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 ## Breakdown search
 
-**Whole-stage breakdown sweep too slow.** The plan finds breakdown under base drive by sweeping the collector supply of whole stages, DAC at code 63 and peaks held on, to where the stage current doubles from its value at 1.2 V. In that state the three stages drew about 108 mA at 1.2 V (tt, 1.32 V corner), and every DC point above about 2 V fell back to ngspice's transient operating point; a 200 ns and then a 50 ns supply ramp ran for over 20 minutes a corner, and at reltol = 1e-3 the trim's operating points stopped converging. The bench now prints the peak collector voltages at full drive and 1.32 V only (2.68 V on the stages and 1.76 V on the driver at tt), and the breakdown row stays open.
+**Whole-stage breakdown sweep too slow.** The plan finds breakdown under base drive by sweeping the collector supply of whole stages, DAC at code 63 and peaks held on, to where the stage current doubles from its value at 1.2 V. In that state the three stages drew about 108 mA at 1.2 V (tt, 1.32 V corner), and every DC point above about 2 V fell back to ngspice's transient operating point; a 200 ns and then a 50 ns supply ramp ran for over 20 minutes a corner, and at reltol = 1e-3 the trim's operating points stopped converging. The bench now prints the peak collector voltages at full drive and 1.32 V only (2.68 V on the stages and 1.76 V on the driver at tt, in the run before the search was taken out), and the breakdown row stays open.
