@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the
-specification and the plan. They worked concrete cases through it by hand
-and reported faults with a failing case each. A second reading of the plan
+The plan was read before design work against the specification alone.
+Concrete cases were worked through it by hand, and each fault found was
+written down with a failing case. A second reading of the plan
 added cases 9 to 11. The table keeps each case, how severe it is, what was
 done, and which testbench or run in this project covers it. A row that names
 a pending item is not covered yet, and stays in ``signoff/pending`` until it
@@ -95,8 +95,8 @@ is.
      - Rectifier reaches the peak base through a path of at least 1 GHz,
        apart from the slow DAC side.
      - ``bias`` bench prints the lift-to-line bandwidth and ``rectifier``
-       bench its envelope bandwidth, both held to 1 GHz by project goals at
-       every corner. The two-tone run of a peak stage is pending.
+       bench its envelope bandwidth, both held to 1 GHz by project rows of
+       ``signoff/zebda.toml`` at every corner. The two-tone run of a peak stage is pending.
    * - 9
      - The rectifier cannot lift a peak line that the bias block holds at
        40 ohm: a 90 mV lift needs 2.3 mA from a linear source, or 27 mA
@@ -107,8 +107,8 @@ is.
        emitters (``lift``), so the line rises by the lift current times
        200 ohm with about 1.6 GHz of bandwidth while the loop holds the line
        impedance under 1 ohm at low frequency.
-     - ``bias`` bench (output resistance, lift bandwidth, goals at every
-       corner); ``power_sweep`` turn-on drives.
+     - ``bias`` bench (output resistance, lift bandwidth, project rows at
+       every corner); ``power_sweep`` turn-on drives.
    * - 10
      - No figure notices a calibration that ends on wrong codes. With
        ``cmp_p1`` and ``cmp_p2`` swapped the peak codes end at 63 and 0,
