@@ -47,11 +47,6 @@ let vce_drv_peak = vc_drv_p
 if vc_drv_n gt vce_drv_peak
   let vce_drv_peak = vc_drv_n
 end
-let const.vce_stage_peak = vce_stage_peak
-let const.vce_drv_peak = vce_drv_peak
-
-let vce_stage_peak = const.vce_stage_peak
-let vce_drv_peak = const.vce_drv_peak
 print vce_stage_peak vce_drv_peak
 .endc
 .end
