@@ -2,6 +2,11 @@ small_signal: start-up trim, S-parameters from 1 to 60 GHz in held states, commo
 .include board.inc
 .include ../blocks/zebda.sp
 
+* 1 pS from every node to ground (about 1 pA at the supply), far below any current of the
+* design: without it the operating point of the held-on state with the skin loss model did
+* not converge at ss_hot and 1.32 V (doc/design_notes.md, "Operating points that failed")
+.option rshunt=1e12
+
 * supply and bias kick of the common-mode check, at 1 ns
 .param kick=50m
 Vsup vsup 0 PWL(0 {vdd} 1n {vdd} 1.05n {vdd+kick})

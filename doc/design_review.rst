@@ -118,7 +118,9 @@ is.
        ``cal_active`` high (done at 58 cycles). The top bench measures each
        replica against its reference in that window, and withholds
        ``pout_dbm`` if any is more than 2 LSB away or ``cal_error`` is high.
-     - ``top`` bench at every corner.
+     - ``top`` bench at every corner; the planted fault
+       ``comparator_inputs_swapped_at_top`` (comparator inputs swapped)
+       must fail its typical row.
    * - 11
      - The common-mode kick was promised but belonged to no bench. Cross
        neutralization adds common-mode feedback, and the S-parameter ports

@@ -60,7 +60,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Operating point after a transient.** An operating point sought after a transient in the same run stalled in gmin stepping, and ngspice once ended with a heap error. The small-signal and breakdown benches reset the circuit before any analysis that follows a transient, and apply the trimmed codes again.
 
-**Operating points that failed.** In the CI run of commit 684b749 the operating point of the small-signal bench's held-on state with the skin loss model failed at ss_hot and 1.32 V, and with the comparator fault planted every operating point of mismatch sample 25 failed, so the fault's row gave no value instead of failing. Gmin stepping, source stepping and the transient fallback all ended on a singular matrix inside the rppd strings of the comparators (the kit's r3_cmc model). With itl1 at 500, with 50 gmin and source steps, or with the sparse solver, gmin and source stepping still failed in the small-signal state (scratch reruns of the failing deck, stopped during the transient fallback). A 1 pS shunt from every node to ground (`rshunt = 1e12` in the sign-off options, about 1 pA at the supply) let both converge: in 8 s for the small-signal state, and in 12 s for the fault's sample, whose search ended at code 63 with 67.5% current error.
+**Operating points that failed.** In the CI run of commit 684b749 the operating point of the small-signal bench's held-on state with the skin loss model failed at ss_hot and 1.32 V, and with the comparator fault planted every operating point of mismatch sample 25 failed, so that fault's row gave no value instead of failing. Gmin stepping, source stepping and the transient fallback all ended on a singular matrix inside the rppd strings of the comparators (the kit's r3_cmc model). With itl1 at 500, with 50 gmin and source steps, or with the sparse solver, gmin and source stepping still failed in the small-signal state (scratch reruns of the failing deck, stopped during the transient fallback). A 1 pS shunt from every node to ground (`rshunt = 1e12`, about 1 pA at the supply) let both converge, in 8 s and 12 s. Set for every bench, in the CI run of commit 8e1fad4, it made the small-signal bench converge at every corner but ss_cold, and made mismatch sample 34 of the clean design fail instead (1e11 failed there too; without the shunt that sample trims to code 17 and -1.3%). A transient operating point with ramped sources (`optran 1 1 1 1n 1u 100n`) converged there on a state with almost no stage current (-99.9%), which the transient after it kept for 100 ns. A power-up transient of the same sample at the same code (supply, enable and code bits ramped from 0 over 100 ns, 600 ns run, with and without the shunt) reached 4.07 mA (+1.9%), so that state was not met at power-up there; other samples and corners were not tried. The shunt is now set in the small-signal bench only, and the comparator fault is aimed at the top bench's typical row as well, where its wrong codes withhold the output power.
 
 **Common-mode ring on the supplies.** The supply kick of the small-signal bench rang near 1.2 GHz on every stage's collectors, the bond wire against the on-chip decoupling, and with the peaks held on the ring grew (the last nanosecond of a 3 ns run swung 1.6 times the first). An RC snubber on each supply (38 pF through about 4 ohm) damps it: with the peaks off the ring fell to 0.14 of its first swing within 2 ns, and with the peaks on it decays at about 0.9 GHz (a scratch run of the kick at 1.08 V, tt). The kick transient now runs 6 ns, so that its last window lies 4 ns after the first.
 
