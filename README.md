@@ -18,7 +18,7 @@ logic (cal_sar.sv): clk, rst_n, cal_en, three comparators -> three codes, cal_ac
 
 ## Results
 
-All figures below are from the schematic (no layout exists yet), simulated by the project's benches at the specification's corners. They come from `signoff run signoff/zebda.toml`, the CI run of this commit in a clean clone (its table is `build/signoff/zebda/spec/table.md`). tt is 1.2 V and 27 C, the other corners are at 1.08 V.
+All figures below are from the schematic (no layout exists yet), simulated by the project's benches at the specification's corners. They come from `signoff run signoff/zebda.toml` in the CI run of commit 4c40f6b in a clean clone (its table is `build/signoff/zebda/spec/table.md`; the benches and blocks are unchanged since). tt is 1.2 V and 27 C, the other corners are at 1.08 V.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|
@@ -32,7 +32,7 @@ All figures below are from the schematic (no layout exists yet), simulated by th
 | main quiescent current within 8% after trim, 40 seeds at 1.08 V, 85 C | at least 38 of 40 | 39 of 40 | | | | trim_mismatch |
 | peak collector voltage over breakdown under base drive, 1.32 V | at most 1 | not measured | not measured | not measured | not measured | breakdown |
 
-At ss_cold both peak searches end at code 0, because at -20 C the rectifier's held level lifts the peak lines further than the DAC's 40% can take back. The top bench then withholds its output power (13.46 dBm was measured), and the held-on states of the small-signal bench fail to start. This corner is open in `signoff/pending`. The breakdown bench prints only the peak collector voltage at full drive and 1.32 V so far (2.68 V on the stages and 1.76 V on the driver at tt), because the whole-stage breakdown search did not finish in reasonable time; that row is open too. The peaks turn on at 0.33 and 0.44 of the saturating drive at tt (aimed at one third and one half), and the replicas sit within 0.5 LSB of their references after the logic's search at tt and ss_hot.
+At ss_cold both peak searches end at code 0, because at -20 C the rectifier's held level lifts the peak lines further than the DAC's 40% can take back. The top bench then withholds its output power (13.46 dBm was measured, with the replicas 9.4 LSB from their references and `cal_error` high), and the held-on states of the small-signal bench fail to start. This corner is open in `signoff/pending`. The peak codes also sit near the ends of their range at ss_hot (59) and ff_cold (4), against 15 at tt. The breakdown bench prints only the peak collector voltage at full drive and 1.32 V so far, because the whole-stage breakdown search did not finish in reasonable time; that row is open too. Those peaks are 2.61, 2.34, 2.50 and 3.08 V on the stages and 1.77, 1.62, 1.71 and 1.94 V on the driver at tt, ss_hot, ss_cold and ff_cold. The peaks turn on at 0.33 and 0.44 of the saturating drive at tt (aimed at one third and one half), the driver expands rather than compresses at the Psat drive (-2.3 dB at tt), and the replicas sit within 0.5 LSB of their references after the logic's search at tt and ss_hot (0.87 LSB at ff_cold).
 
 The drive sweep at tt, from the same run's `sweep.txt` through `scripts/plot_sweep.py`:
 
