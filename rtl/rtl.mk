@@ -27,25 +27,24 @@ rtl-test: rtl-lint rtl-bench rtl-reset
 rtl-lint:
 	verilator --lint-only --quiet-stats -Wall --top-module cal_sar $(RTL_SOURCES)
 
-rtl-bench:
+# One Icarus testbench, rtl/tests/$(1).sv: its log must end with a count line "$(3) = N";
+# lines starting with $(2) are shown.
+define icarus_bench
 	mkdir -p $(RTL_TEST_DIR)
-	iverilog -g2012 -Wall -Wno-timescale -o $(RTL_TEST_DIR)/cal_sar_tb.vvp \
-		rtl/tests/cal_sar_tb.sv $(RTL_SOURCES)
-	vvp -n $(RTL_TEST_DIR)/cal_sar_tb.vvp > $(RTL_TEST_DIR)/cal_sar_tb.log 2>&1 \
-		|| { cat $(RTL_TEST_DIR)/cal_sar_tb.log; exit 1; }
-	grep '^FAIL' $(RTL_TEST_DIR)/cal_sar_tb.log || true
-	grep -E '^failures = [0-9]+$$' $(RTL_TEST_DIR)/cal_sar_tb.log \
-		|| { echo "rtl-bench: no failure count in the log"; exit 1; }
+	iverilog -g2012 -Wall -Wno-timescale -o $(RTL_TEST_DIR)/$(1).vvp \
+		rtl/tests/$(1).sv $(RTL_SOURCES)
+	vvp -n $(RTL_TEST_DIR)/$(1).vvp > $(RTL_TEST_DIR)/$(1).log 2>&1 \
+		|| { cat $(RTL_TEST_DIR)/$(1).log; exit 1; }
+	grep '^$(2)' $(RTL_TEST_DIR)/$(1).log || true
+	grep -E '^$(3) = [0-9]+$$' $(RTL_TEST_DIR)/$(1).log \
+		|| { echo "$@: no '$(3)' count in the log"; exit 1; }
+endef
+
+rtl-bench:
+	$(call icarus_bench,cal_sar_tb,FAIL,failures)
 
 rtl-reset:
-	mkdir -p $(RTL_TEST_DIR)
-	iverilog -g2012 -Wall -Wno-timescale -o $(RTL_TEST_DIR)/cal_sar_reset_tb.vvp \
-		rtl/tests/cal_sar_reset_tb.sv $(RTL_SOURCES)
-	vvp -n $(RTL_TEST_DIR)/cal_sar_reset_tb.vvp > $(RTL_TEST_DIR)/cal_sar_reset_tb.log 2>&1 \
-		|| { cat $(RTL_TEST_DIR)/cal_sar_reset_tb.log; exit 1; }
-	grep '^unknown output' $(RTL_TEST_DIR)/cal_sar_reset_tb.log || true
-	grep -E '^reset_unknowns = [0-9]+$$' $(RTL_TEST_DIR)/cal_sar_reset_tb.log \
-		|| { echo "rtl-reset: no unknown count in the log"; exit 1; }
+	$(call icarus_bench,cal_sar_reset_tb,unknown output,reset_unknowns)
 
 # stock OpenROAD flow, about five minutes on two cores
 flow:
