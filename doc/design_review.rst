@@ -60,7 +60,9 @@ is.
        ``cal_error`` when a search ends at 0 or 63.
      - ``power_sweep`` prints each peak's turn-on drive and final code at
        every corner; ``top`` withholds output power when ``cal_error`` is
-       high.
+       high. Not closed: at ss_cold both peak searches still end at code 0,
+       and at ss_hot and ff_cold they end at 59 and 4 (schematic, CI run of
+       commit 19a98d1); pending ``zebda:spec:function``.
    * - 5
      - Systematic trim error. A PMOS mirror held the replica collector near
        0.66 V, so the replica ran cooler and read 3.6% low, and only about
@@ -105,8 +107,9 @@ is.
      - The bias block drives each line from a flipped-follower loop around
        its reference HBTs. The rectifier pushes current into the reference
        emitters (``lift``), so the line rises by the lift current times
-       200 ohm with about 1.6 GHz of bandwidth while the loop holds the line
-       impedance under 1 ohm at low frequency.
+       200 ohm with 1.3 to 1.8 GHz of bandwidth while the loop holds the
+       line at 0.05 to 0.47 ohm at low frequency (schematic, CI run of
+       commit 19a98d1, every corner).
      - ``bias`` bench (output resistance, lift bandwidth, project rows at
        every corner); ``power_sweep`` turn-on drives.
    * - 10

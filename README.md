@@ -38,7 +38,7 @@ The drive sweep at tt, from the same run's `sweep.txt` through `scripts/plot_swe
 
 ![Output power, gain and collector efficiency against input power at tt](doc/power_sweep_tt.png)
 
-CPU time of each bench at one corner, measured at tt on this machine with other runs beside it: top 12 min, power_sweep 10 min, small_signal 13 min (for its three supply points), breakdown about 6 min, trim_mismatch 10 s a sample, and under 3 minutes for each block bench.
+Run time of each bench at tt, one ngspice thread a run, from the file times of the CI run of commit 19a98d1 on this machine (8 cores, with other runs beside it): top 14.2 min, power_sweep 10.2 min, small_signal 13.5 min for its three supply points, breakdown 7.9 min, trim_mismatch 15 s a sample, rectifier 5.5 min, comparator 55 s, bias 39 s and idac6 5 s. The logic's own bench and the flow run once, not at a corner.
 
 ## Sign-off
 

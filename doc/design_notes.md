@@ -67,3 +67,5 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 ## Breakdown search
 
 **Whole-stage breakdown sweep too slow.** The plan finds breakdown under base drive by sweeping the collector supply of whole stages, DAC at code 63 and peaks held on, to where the stage current doubles from its value at 1.2 V. In that state the three stages drew about 108 mA at 1.2 V (tt, 1.32 V corner), and every DC point above about 2 V fell back to ngspice's transient operating point; a 200 ns and then a 50 ns supply ramp ran for over 20 minutes a corner, and at reltol = 1e-3 the trim's operating points stopped converging. The bench now prints the peak collector voltages at full drive and 1.32 V only (2.68 V on the stages and 1.76 V on the driver at tt, in the run before the search was taken out), and the breakdown row stays open.
+
+**Breakdown bench voided by its own copies.** After the search was taken out, the bench copied its two figures into the const plot and back before printing them. ngspice printed the figures but also `Error: RHS "const.vce_stage_peak" invalid`, and sign-off discards a run with an ngspice error, so in the CI run of commit 684b749 the bench gave nothing at any corner. The copies are gone, and in the CI run of commit 19a98d1 every corner printed its peaks (2.34 to 3.08 V on the stages, 1.62 to 1.94 V on the driver).
