@@ -1,0 +1,12 @@
+* Instance values of the blocks as zebda.sp places them, shared with the block testbenches
+
+* main-stage bias
+.param dac_main_nmul=3 dac_main_ndiv=7 dac_main_wu=16u dac_main_nref=16
+.param bias_main_nib=100 bias_main_cc=1p
+.param cmp_main_ratio=128
+
+* peak-stage bias and envelope path
+.param dac_peak_nmul=1 dac_peak_ndiv=40 dac_peak_wu=2u dac_peak_nref=32
+.param bias_peak_nib=100 bias_peak_cc=1f bias_peak_rlift=200
+.param cmp_peak_ratio=64
+.param rect_nout=2
