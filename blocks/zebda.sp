@@ -4,7 +4,7 @@
 .include balun_drv.sp
 .include splitter.sp
 .include balun_stage.sp
-.include stage.sp
+.include core.sp
 .include combiner.sp
 .include biasgen.sp
 .include idac6.sp
@@ -29,9 +29,9 @@ Xbal_p1 in_p1 p1_inp p1_inn line_p1 gnd balun_stage
 Xbal_p2 in_p2 p2_inp p2_inn line_p2 gnd balun_stage
 
 * power stages and combiner; the stages decouple their own collector supply
-Xmain main_inp main_inn main_outp main_outn line_main rep_main vcc_pa gnd stage
-Xpeak1 p1_inp p1_inn p1_outp p1_outn line_p1 rep_p1 vcc_pa gnd stage
-Xpeak2 p2_inp p2_inn p2_outp p2_outn line_p2 rep_p2 vcc_pa gnd stage
+Xcore main_inp main_inn main_outp main_outn line_main rep_main
++ p1_inp p1_inn p1_outp p1_outn line_p1 rep_p1
++ p2_inp p2_inn p2_outp p2_outn line_p2 rep_p2 vcc_pa gnd core
 Xcomb main_outp main_outn p1_outp p1_outn p2_outp p2_outn rf_out vcc_pa gnd combiner
 
 * reference currents
