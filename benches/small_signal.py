@@ -2,9 +2,10 @@
 """Gain and stability from the S-parameter files and the common-mode kick that benches/small_signal.sp writes.
 
 Arguments: the held states whose S-parameters were written as sp_STATE.txt; the first is the
-trimmed state, where gain is read. mu_min is printed only when every common-mode response of
-the supply and bias kicks (kick_off.txt with the peaks off, kick_on.txt with them held on) dies
-away, since the S-parameters see the differential mode alone.
+trimmed state, where gain is read. mu_min is printed with the frequency where it lies and the
+index of its state in the argument list (0 for the first), and only when every common-mode
+response of the supply and bias kicks (kick_off.txt with the peaks off, kick_on.txt with them
+held on) dies away, since the S-parameters see the differential mode alone.
 """
 
 import os
@@ -29,14 +30,14 @@ def measure(folder, states):
     folder = Path(folder)
     worst = []
     gain = None
-    for state in states:
+    for index, state in enumerate(states):
         table = read_table(folder / f"sp_{state}.txt", ["frequency", "s_1_1", "s_1_2", "s_2_1", "s_2_2"])
         frequency = scale_of(table, "frequency")
         factor = sparam.mu(table["s_1_1"], table["s_1_2"], table["s_2_1"], table["s_2_2"])
-        worst.append((*sparam.lowest(frequency, factor, *BAND), state))
+        worst.append((*sparam.lowest(frequency, factor, *BAND), index))
         if gain is None:
             gain = sparam.at_frequency(frequency, sparam.transducer_gain_db(table["s_2_1"]), CARRIER)
-    least, where, state = min(worst)
+    least, where, index = min(worst)
     ratios = {}
     for kick_file in KICK_FILES:
         kick = read_table(folder / kick_file, KICK_COLUMNS)
@@ -48,8 +49,8 @@ def measure(folder, states):
         undamped = ", ".join(f"{name} {ratio:.2f}" for name, ratio in ratios.items() if ratio > DECAYED)
         print(f"small_signal.py: common-mode response does not die away ({undamped}), so mu_min is withheld", file=sys.stderr)
         return lines
-    lines += [figure("mu_min", least), figure("mu_min_ghz", where / 1e9)]
-    print(f"lowest mu in state {state}", file=sys.stderr)
+    lines += [figure("mu_min", least), figure("mu_min_ghz", where / 1e9), figure("mu_min_state", index)]
+    print(f"lowest mu in state {index} ({states[index]})", file=sys.stderr)
     return lines
 
 

@@ -93,6 +93,8 @@ def test_small_signal_gain_mu_and_kick(tmp_path):
     assert float(figures["mu_min"]) < 1.0
     delta = 0.9 * 0.6 - 0.2 * 4.0
     assert float(figures["mu_min"]) == pytest.approx((1 - 0.81) / (abs(0.6 - delta * 0.9) + 0.8), rel=1e-6)
+    assert float(figures["mu_min_state"]) == 1
+    assert float(figures["mu_min_ghz"]) == pytest.approx(1.0)
 
 
 def test_small_signal_withholds_mu_when_common_mode_rings(tmp_path):
@@ -109,6 +111,69 @@ def test_small_signal_missing_state_fails(tmp_path, monkeypatch):
     write_kick(tmp_path / "kick_on.txt", ringing=False)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert small_signal.main(["small_signal.py", "trim"]) == 1
+
+
+import stage_stability  # noqa: E402
+
+
+def write_stage_run(folder, ringing=False, points=214, dip_state=5):
+    """Eight stable states, one with a dip of mu near 5 GHz, and a kick that dies away or rings."""
+    frequency = np.logspace(9, np.log10(60e9), points)
+    for state in range(8):
+        s11 = np.full(points, 0.5 + 0j)
+        s12 = np.full(points, 0.02 + 0j)
+        s21 = np.full(points, 3.0 + 0j)
+        s22 = np.full(points, 0.5 + 0j)
+        if state == dip_state:
+            s11 = np.where(np.abs(frequency - 5e9) < 0.3e9, 0.9 + 0j, s11)
+        rows = [(f, *(value for s in (a, c, b, d) for value in (s.real, s.imag)))
+                for f, a, b, c, d in zip(frequency, s11, s12, s21, s22)]
+        header = "frequency S_1_1 S_1_1 S_2_1 S_2_1 S_1_2 S_1_2 S_2_2 S_2_2"
+        (folder / f"sp_{state}.txt").write_text(header + "\n" + "\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows) + "\n")
+    lift = np.arange(-1.0e-3, -0.35e-3, 5e-6)
+    current = 4e-3 * np.exp((lift + 0.7e-3) * 200 / 0.026)
+    for name in ("dc_code0.txt", "dc_code32.txt"):
+        write(folder / name, ["i-sweep", "i(vtap_coll)", "v(line)", "v(lift)"], [(x, y, 0.8, 0.0) for x, y in zip(lift, current)])
+    (folder / "run.log").write_text("lift_at_idle = -9.0e-04\nlift_at_quiescent = -7.0e-04\n"
+                                    "lift_at_back6 = -6.5e-04\nlift_at_full = -6.0e-04\n")
+    time = np.linspace(0, 3e-9, 3001)
+    envelope = 1.0 if ringing else np.exp(-np.maximum(time - 0.1e-9, 0) / 0.1e-9)
+    wave = np.where(time > 0.1e-9, envelope * np.sin(2 * np.pi * 20e9 * time), 0.0)
+    write(folder / "kick.txt", ["time", "dm_base", "dm_coll"], [(t, w, 3 * w) for t, w in zip(time, wave)])
+
+
+def test_stage_stability_figures(tmp_path):
+    write_stage_run(tmp_path)
+    lines, decayed = stage_stability.measure(tmp_path)
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in lines)}
+    assert decayed
+    assert figures["mu_min_state"] == 5
+    assert figures["mu_min_ghz"] == pytest.approx(5.0, rel=0.07)
+    assert figures["mu_min"] == pytest.approx((1 - 0.81) / (abs(0.5 - (0.45 - 0.06) * 0.9) + 0.06), rel=1e-6)
+    assert figures["i_quiescent_ma"] == pytest.approx(4.0, rel=1e-3)
+    assert figures["kick_decay"] < 1e-3
+
+
+def test_stage_stability_withholds_mu_when_kick_rings(tmp_path, monkeypatch):
+    write_stage_run(tmp_path, ringing=True)
+    lines, decayed = stage_stability.measure(tmp_path)
+    assert not decayed
+    assert not any(line.startswith("mu_min") for line in lines)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert stage_stability.main() == 1
+
+
+def test_stage_stability_coarse_grid_fails(tmp_path, monkeypatch):
+    write_stage_run(tmp_path, points=150)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert stage_stability.main() == 1
+
+
+def test_stage_stability_missing_lift_fails(tmp_path, monkeypatch):
+    write_stage_run(tmp_path)
+    (tmp_path / "run.log").write_text("lift_at_idle = -9.0e-04\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert stage_stability.main() == 1
 
 
 import top  # noqa: E402
