@@ -72,6 +72,6 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 ## Stage stability
 
-**Power stage only potentially stable.** The `stage_stability` bench judges one power stage alone, as a differential two-port between its stage balun and its combiner primary, with 100 ohm ports and the common mode terminated by the real balun and primary. mu is below 1 at every corner and supply end, in every state, from 1 GHz up to 30 to 60 GHz. The lowest is 0.410 at ff_cold and 1.32 V (4.06 GHz, main quiescent state with the skin loss model), and even the best corner, ss_hot at 1.08 V, reaches only 0.885 (signoff sim at commit ad2d944, schematic). Both ports are nearly lossless at low frequency (at 4 GHz |S11| is about 0.993 and |S22| about 0.997), so the small feedback left by the neutralization (S12 near -54 dB there and -35 dB at 26 GHz) is enough. The differential kick dies away with the ports' own terminations, so the stage does not oscillate on its own, but some passive source and load would make it. The amplifier's mu of 1.104 is set by the combiner and does not see this.
+**Power stage only potentially stable.** The `stage_stability` bench judges one power stage alone, as a differential two-port between its stage balun and its combiner primary, with 100 ohm ports and the common mode terminated by the real balun and primary. mu is below 1 at every corner and supply end, in every state, from 1 GHz up to between 14 and 60 GHz by corner and state. The lowest is 0.410 at ff_cold and 1.32 V (4.06 GHz, main quiescent state with the skin loss model), and even the best corner, ss_hot at 1.08 V, reaches only 0.885 (signoff sim at commit ad2d944, schematic). Both ports are nearly lossless at low frequency (at 4 GHz, ff_cold and 1.32 V, |S11| is about 0.993 and |S22| about 0.997), so the small feedback left by the neutralization (S12 near -54 dB there and -35 dB at 26 GHz) is enough. The differential kick dies away with the ports' own terminations, so the stage does not oscillate on its own, but some passive source and load would make it. The amplifier's mu of 1.104 is set by the combiner and does not see this.
 
 The neutralization is already near its best. In scratch runs at tt and 1.32 V, 0.9 and 0.8 times the capacitor area gave 0.62 and 0.31 against 0.58, and 1.3 times (the planted fault) gave -0.12 at 28.7 GHz. Resistive loading restores the margin. An ideal 300 ohm across the bases gave 0.99 at tt and at ff_cold (1.32 V), and with 600 ohm across the collectors as well 1.16 at both, for about 2.5 dB less stage gain at 26 GHz in the 100 ohm fixture. We propose rppd loading at both ports, made frequency-selective where the balun and combiner allow it, with the stage balun's match, the power sweep and the combiner efficiency run again. blocks/stage.sp is unchanged and the row is open.
