@@ -63,6 +63,9 @@ Xdut inp inn outp outn line rep vcc_pa 0 stage
 * the block presents exactly its centre-tap path, to the bias line at the bases and to
 * vcc_pa at the collectors, and loads the differential mode not at all. The other primaries
 * of the combiner are left open, so the other stages reach this one only through vcc_pa.
+* Whether mu exceeds 1 does not depend on the ports' reference impedance, only its value does.
+* The ports keep their 100 ohm in the transient, so the kick tests the stage as mu assumes it,
+* stable with its own port terminations.
 Vport1 inp inn dc 0 ac 1 portnum 1 z0 100
 Vport2 outp outn dc 0 ac 0 portnum 2 z0 100
 
