@@ -1,5 +1,6 @@
 bias line: output resistance, settling after a 32-LSB step, envelope bandwidth from lift
 .include board.inc
+.include ../blocks/values.inc
 .include ../blocks/idac6.sp
 .include ../blocks/bias.sp
 .include ../blocks/balun_stage.sp
@@ -24,8 +25,8 @@ Vm3 m3 gnd 0
 Vm2 m2 gnd 0
 Vm1 m1 gnd 0
 Vm0 m0 gnd 0
-Xdac_m m5 m4 m3 m2 m1 m0 xm ib_dac_m vcc gnd idac6 nmul=3 ndiv=7 wu=16u
-Xbias_m xm gnd line_m ib_bias_m vcc gnd bias nib=100 cc=1p
+Xdac_m m5 m4 m3 m2 m1 m0 xm ib_dac_m vcc gnd idac6 nmul={dac_main_nmul} ndiv={dac_main_ndiv} wu={dac_main_wu} nref={dac_main_nref}
+Xbias_m xm gnd line_m ib_bias_m vcc gnd bias nib={bias_main_nib} cc={bias_main_cc}
 Xbal_m bin_m inp_m inn_m line_m gnd balun_stage
 Rbin_m bin_m gnd 50
 Xst_m inp_m inn_m vcc vcc line_m vcc vcc gnd stage
@@ -38,8 +39,8 @@ Vp3 p3 gnd 0
 Vp2 p2 gnd 0
 Vp1 p1 gnd 0
 Vp0 p0 gnd 0
-Xdac_p p5 p4 p3 p2 p1 p0 xp ib_dac_p vcc gnd idac6 nmul=1 ndiv=40 wu=2u
-Xbias_p xp lift_p line_p ib_bias_p vcc gnd bias nib=100 rlift=200 cc=1f
+Xdac_p p5 p4 p3 p2 p1 p0 xp ib_dac_p vcc gnd idac6 nmul={dac_peak_nmul} ndiv={dac_peak_ndiv} wu={dac_peak_wu} nref={dac_peak_nref}
+Xbias_p xp lift_p line_p ib_bias_p vcc gnd bias nib={bias_peak_nib} rlift={bias_peak_rlift} cc={bias_peak_cc}
 Xbal_p bin_p inp_p inn_p line_p gnd balun_stage
 Rbin_p bin_p gnd 50
 Xst_p inp_p inn_p vcc vcc line_p vcc vcc gnd stage

@@ -1,5 +1,6 @@
 idac6: output current over all codes, linearity, range and compliance
 .include board.inc
+.include ../blocks/values.inc
 .include ../blocks/idac6.sp
 
 Vsup vsup 0 {vdd}
@@ -14,7 +15,7 @@ Vd3 d3 0 0
 Vd2 d2 0 0
 Vd1 d1 0 0
 Vd0 d0 0 0
-Xd d5 d4 d3 d2 d1 d0 out ib vcc 0 idac6 nmul=3 ndiv=7 wu=16u
+Xd d5 d4 d3 d2 d1 d0 out ib vcc 0 idac6 nmul={dac_main_nmul} ndiv={dac_main_ndiv} wu={dac_main_wu} nref={dac_main_nref}
 .control
 set num_threads=1
 let iout = vector(64)

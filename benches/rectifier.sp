@@ -1,5 +1,6 @@
 rectifier: lift against drive amplitude, ripple, envelope bandwidth, held level
 .include board.inc
+.include ../blocks/values.inc
 .include ../blocks/idac6.sp
 .include ../blocks/bias.sp
 .include ../blocks/balun_stage.sp
@@ -9,7 +10,7 @@ rectifier: lift against drive amplitude, ripple, envelope bandwidth, held level
 * Full drive is the source amplitude into the balun that gives peak-1's 355 mV a side at the
 * stage bases at tt, with the lift loop closed. The staircase runs from 0.3 to 1.2 of it.
 .param afull=0.675
-.param f0=26e9 nrect=3
+.param f0=26e9 nrect={rect_nout}
 .param aam={0.65*afull} mam=0.08 tam=22n
 .param ical1=5u ical2=10u
 
@@ -30,8 +31,8 @@ Vd3 d3 gnd 0
 Vd2 d2 gnd 0
 Vd1 d1 gnd 0
 Vd0 d0 gnd 0
-Xdac d5 d4 d3 d2 d1 d0 xdac ib_dac vcc gnd idac6 nmul=1 ndiv=40 wu=2u
-Xbias xdac lift line ib_bias vcc gnd bias nib=20 rlift=200 cc=1f
+Xdac d5 d4 d3 d2 d1 d0 xdac ib_dac vcc gnd idac6 nmul={dac_peak_nmul} ndiv={dac_peak_ndiv} wu={dac_peak_wu} nref={dac_peak_nref}
+Xbias xdac lift line ib_bias vcc gnd bias nib={bias_peak_nib} rlift={bias_peak_rlift} cc={bias_peak_cc}
 
 * peak stage and its balun
 Xbal bin inp inn line gnd balun_stage

@@ -1,5 +1,6 @@
 trim_mismatch: main-stage search over mismatch, quiescent current at the found code
 .include board.inc
+.include ../blocks/values.inc
 .include ../blocks/idac6.sp
 .include ../blocks/bias.sp
 .include ../blocks/comparator.sp
@@ -28,13 +29,13 @@ Vd1_main d1 gnd 0
 Vd0_main d0 gnd 0
 
 * bias path, stage and replica
-Xdac d5 d4 d3 d2 d1 d0 xdac ib_dac vcc gnd idac6 nmul=3 ndiv=7 wu=16u
-Xbias xdac gnd line ib_bias vcc gnd bias nib=100 cc=1p
+Xdac d5 d4 d3 d2 d1 d0 xdac ib_dac vcc gnd idac6 nmul={dac_main_nmul} ndiv={dac_main_ndiv} wu={dac_main_wu} nref={dac_main_nref}
+Xbias xdac gnd line ib_bias vcc gnd bias nib={bias_main_nib} cc={bias_main_cc}
 Xbal bin inp inn line gnd balun_stage
 Rbin bin gnd 50
 Vcol vcc col 0
 Xst inp inn col col line rep vcc gnd stage
-Xcmp rep ref_main en cmp_main ib_cmp vcc gnd comparator ratio=128
+Xcmp rep ref_main en cmp_main ib_cmp vcc gnd comparator ratio={cmp_main_ratio}
 Ccmp cmp_main gnd 5f
 
 .control
