@@ -31,8 +31,8 @@ Cblk a node 10p
 * ratio of 128, less the 0.1 uA that a 10 Mohm source adds at a pin near 1.1 V.
 .param iref_main=20.73u
 .param ith_peak=20.73u
-.param ical_p1=7.5u
-.param ical_p2=7.5u
+.param ical_p1=53u
+.param ical_p2=53u
 
 * full drive, where both peaks are fully on, as a source's open-circuit amplitude
 .param full_drive=0.165
@@ -41,5 +41,5 @@ Cblk a node 10p
 * Held-on levels of the stability bench. Held at DC, a peak's line lifted to its
 * full-drive envelope level would carry tens of milliamps, far above its average current under
 * RF, so these levels put each peak stage near the main stage's quiescent density instead.
-.param ical_full=16u
-.param ical_back6=14u
+.param ical_full=140u
+.param ical_back6=100u

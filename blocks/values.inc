@@ -6,7 +6,7 @@
 .param cmp_main_ratio=128
 
 * peak-stage bias and envelope path
-.param dac_peak_nmul=1 dac_peak_ndiv=40 dac_peak_wu=2u dac_peak_nref=32
-.param bias_peak_nib=100 bias_peak_cc=1f bias_peak_rlift=200
+.param dac_peak_nmul=1 dac_peak_ndiv=7 dac_peak_wu=16u dac_peak_nref=16
+.param bias_peak_nib=100 bias_peak_cc=1f bias_peak_nxref=10
+.param rect_rlift=400
 .param cmp_peak_ratio=64
-.param rect_nout=2

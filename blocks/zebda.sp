@@ -9,6 +9,7 @@
 .include biasgen.sp
 .include idac6.sp
 .include bias.sp
+.include bias_peak.sp
 .include comparator.sp
 .include rectifier.sp
 .include values.inc
@@ -36,7 +37,7 @@ Xcomb main_outp main_outn p1_outp p1_outn p2_outp p2_outn rf_out vcc_pa gnd comb
 
 * reference currents
 Xgen iref ib_dac_main ib_dac_p1 ib_dac_p2 ib_bias_main ib_bias_p1 ib_bias_p2
-+ ib_cmp_main ib_cmp_p1 ib_cmp_p2 ib_rect_p1 ib_rect_p2 ib_drv vcc gnd biasgen
++ ib_cmp_main ib_cmp_p1 ib_cmp_p2 ib_ref_p1 ib_ref_p2 ib_drv vcc gnd biasgen
 
 * main stage bias
 Xdac_main cm5 cm4 cm3 cm2 cm1 cm0 idac_main ib_dac_main vcc gnd idac6 nmul={dac_main_nmul} ndiv={dac_main_ndiv} wu={dac_main_wu} nref={dac_main_nref}
@@ -44,16 +45,18 @@ Xbias_main idac_main gnd line_main ib_bias_main vcc gnd bias nib={bias_main_nib}
 Xcmp_main rep_main iref_main cal_active cmp_main ib_cmp_main vcc gnd comparator ratio={cmp_main_ratio}
 
 * peak-1 bias and envelope path
-Xdac_p1 ca5 ca4 ca3 ca2 ca1 ca0 idac_p1 ib_dac_p1 vcc gnd idac6 nmul={dac_peak_nmul} ndiv={dac_peak_ndiv} wu={dac_peak_wu} nref={dac_peak_nref}
-Xbias_p1 idac_p1 lift_p1 line_p1 ib_bias_p1 vcc gnd bias nib={bias_peak_nib} cc={bias_peak_cc} rlift={bias_peak_rlift}
+Xdac_p1 ca5 ca4 ca3 ca2 ca1 ca0 lift_p1 ib_dac_p1 vcc gnd idac6 nmul={dac_peak_nmul} ndiv={dac_peak_ndiv} wu={dac_peak_wu} nref={dac_peak_nref}
+Xbias_p1 ib_ref_p1 lift_p1 line_p1 ib_bias_p1 vcc gnd bias_peak nib={bias_peak_nib} cc={bias_peak_cc}
++ nxref={bias_peak_nxref}
 Xcmp_p1 rep_p1 ith_p1 cal_active cmp_p1 ib_cmp_p1 vcc gnd comparator ratio={cmp_peak_ratio}
-Xrect_p1 p1_inp p1_inn ical_p1 cal_active lift_p1 ib_rect_p1 vcc gnd rectifier nout={rect_nout}
+Xrect_p1 p1_inp p1_inn ical_p1 cal_active lift_p1 vcc gnd rectifier rlift={rect_rlift}
 
 * peak-2 bias and envelope path
-Xdac_p2 cb5 cb4 cb3 cb2 cb1 cb0 idac_p2 ib_dac_p2 vcc gnd idac6 nmul={dac_peak_nmul} ndiv={dac_peak_ndiv} wu={dac_peak_wu} nref={dac_peak_nref}
-Xbias_p2 idac_p2 lift_p2 line_p2 ib_bias_p2 vcc gnd bias nib={bias_peak_nib} cc={bias_peak_cc} rlift={bias_peak_rlift}
+Xdac_p2 cb5 cb4 cb3 cb2 cb1 cb0 lift_p2 ib_dac_p2 vcc gnd idac6 nmul={dac_peak_nmul} ndiv={dac_peak_ndiv} wu={dac_peak_wu} nref={dac_peak_nref}
+Xbias_p2 ib_ref_p2 lift_p2 line_p2 ib_bias_p2 vcc gnd bias_peak nib={bias_peak_nib} cc={bias_peak_cc}
++ nxref={bias_peak_nxref}
 Xcmp_p2 rep_p2 ith_p2 cal_active cmp_p2 ib_cmp_p2 vcc gnd comparator ratio={cmp_peak_ratio}
-Xrect_p2 p2_inp p2_inn ical_p2 cal_active lift_p2 ib_rect_p2 vcc gnd rectifier nout={rect_nout}
+Xrect_p2 p2_inp p2_inn ical_p2 cal_active lift_p2 vcc gnd rectifier rlift={rect_rlift}
 
 * supply decoupling, 8 x 2.4 pF on each supply
 XCD1 vcc gnd cap_cmim w=40u l=40u m=8
