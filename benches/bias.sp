@@ -1,8 +1,11 @@
 bias line: output resistance, settling after a 32-LSB step, envelope bandwidth from lift
 .include board.inc
 .include ../blocks/values.inc
+.include ../blocks/biasgen.sp
 .include ../blocks/idac6.sp
 .include ../blocks/bias.sp
+.include ../blocks/bias_peak.sp
+.include ../blocks/rectifier.sp
 .include ../blocks/balun_stage.sp
 .include ../blocks/stage.sp
 
@@ -32,18 +35,23 @@ Rbin_m bin_m gnd 50
 Xst_m inp_m inn_m vcc vcc line_m vcc vcc gnd stage
 Iz gnd line_m dc 0 ac 1
 
-* peak path at mid code, lift driven by a test current
+* peak path at mid code, released, lift driven by a test current
 Vp5 p5 gnd {vdd}
 Vp4 p4 gnd 0
 Vp3 p3 gnd 0
 Vp2 p2 gnd 0
 Vp1 p1 gnd 0
 Vp0 p0 gnd 0
-Xdac_p p5 p4 p3 p2 p1 p0 xp ib_dac_p vcc gnd idac6 nmul={dac_peak_nmul} ndiv={dac_peak_ndiv} wu={dac_peak_wu} nref={dac_peak_nref}
-Xbias_p xp lift_p line_p ib_bias_p vcc gnd bias nib={bias_peak_nib} rlift={bias_peak_rlift} cc={bias_peak_cc}
+Xdac_p p5 p4 p3 p2 p1 p0 lift_p ib_dac_p vcc gnd idac6 nmul={dac_peak_nmul} ndiv={dac_peak_ndiv} wu={dac_peak_wu} nref={dac_peak_nref}
+Xi5 iref_p refpush i=20u
+Xgen_p iref_p gnd gnd gnd gnd gnd gnd gnd gnd gnd ib_ref_p gnd gnd vcc gnd biasgen mref={peak_ref_m}
+Xbias_p ib_ref_p lift_p line_p ib_bias_p vcc gnd bias_peak nib={bias_peak_nib} cc={bias_peak_cc} nxref={bias_peak_nxref}
 Xbal_p bin_p inp_p inn_p line_p gnd balun_stage
 Rbin_p bin_p gnd 50
 Xst_p inp_p inn_p vcc vcc line_p vcc vcc gnd stage
+Xical_p ical_p refpush i={ical_p1}
+Vhold_p hold_p gnd 0
+Xrect_p inp_p inn_p ical_p hold_p lift_p vcc gnd rectifier rlift={rect_rlift}
 Ilift gnd lift_p dc 0 ac 0
 
 .control

@@ -31,8 +31,11 @@ Cblk a node 10p
 * ratio of 128, less the 0.1 uA that a 10 Mohm source adds at a pin near 1.1 V.
 .param iref_main=20.73u
 .param ith_peak=20.73u
-.param ical_p1=53u
-.param ical_p2=53u
+
+* Calibration levels: the held rectifier current that matches each peak's turn-on envelope
+* (one third of full drive for peak-1, one half for peak-2, which gets 3.5 dB less drive), set at tt
+.param ical_p1=34u
+.param ical_p2=42u
 
 * full drive, where both peaks are fully on, as a source's open-circuit amplitude
 .param full_drive=0.165

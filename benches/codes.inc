@@ -1,4 +1,5 @@
 * DAC codes and cal_active from the bench, changed between operating points by trim.inc
+.csparam trim_high={vdd}
 
 Vd5_main cm5 0 0
 Vd4_main cm4 0 0

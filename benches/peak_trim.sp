@@ -17,7 +17,7 @@ Xbg gpad gnd bondwire
 
 * reference distribution of the product, with the outputs that other blocks take dumped to ground
 Xiref iref refpush i=20u
-Xgen iref gnd ib_dac gnd gnd ib_bias gnd gnd ib_cmp gnd ib_ref gnd gnd vcc gnd biasgen
+Xgen iref gnd ib_dac gnd gnd ib_bias gnd gnd ib_cmp gnd ib_ref gnd gnd vcc gnd biasgen mref={peak_ref_m}
 Xith ith refpull i={ith_peak}
 Xical ical refpush i={ical_p1}
 Vhold hold gnd {vdd}

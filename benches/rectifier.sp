@@ -10,7 +10,7 @@ rectifier: lift current against base amplitude, held level, ripple and envelope 
 
 * Full drive is the source amplitude into the balun that gives about 355 mV a side at the
 * stage bases at tt. The staircase runs from 0.2 to 1.2 of it, 1 ns a step, and ends on a
-* step from 0.5 to 0.6 of it for the envelope response.
+* step from 0.5 to 0.6 of it, 2 ns each, for the envelope response.
 .param afull=0.675 f0=26e9 tstep=1n
 
 Vsup vsup 0 {vdd}
@@ -20,7 +20,7 @@ Xbg gpad gnd bondwire
 
 * reference distribution of the product, with the outputs that other blocks take dumped to ground
 Xiref iref refpush i=20u
-Xgen iref gnd ib_dac gnd gnd ib_bias gnd gnd gnd gnd ib_ref gnd gnd vcc gnd biasgen
+Xgen iref gnd ib_dac gnd gnd ib_bias gnd gnd gnd gnd ib_ref gnd gnd vcc gnd biasgen mref={peak_ref_m}
 
 * peak-1 path at mid code, released
 Vd5 d5 gnd {vdd}
@@ -40,7 +40,7 @@ Xrect inp inn ical hold lift vcc gnd rectifier rlift={rect_rlift}
 * drive staircase
 Venv env 0 pwl(0 0 1n 0 1.02n {0.2*afull} 2n {0.2*afull} 2.02n {0.33*afull} 3n {0.33*afull}
 + 3.02n {0.5*afull} 4n {0.5*afull} 4.02n {0.7*afull} 5n {0.7*afull} 5.02n {afull} 6n {afull}
-+ 6.02n {1.2*afull} 7n {1.2*afull} 7.02n {0.5*afull} 8n {0.5*afull} 8.01n {0.6*afull} 10n {0.6*afull})
++ 6.02n {1.2*afull} 7n {1.2*afull} 7.02n {0.5*afull} 9n {0.5*afull} 9.01n {0.6*afull} 11n {0.6*afull})
 Bsrc src 0 v = v(env)*sin(2*pi*f0*time)
 Rsrc src bin 50
 
@@ -49,12 +49,17 @@ Brc rc 0 v = v(line)*cos(2*pi*f0*time)
 Brs rs 0 v = v(line)*sin(2*pi*f0*time)
 Bhc hc 0 v = v(line)*cos(4*pi*f0*time)
 Bhs hs 0 v = v(line)*sin(4*pi*f0*time)
-Bsq sq 0 v = (v(inp) - v(inn))*(v(inp) - v(inn))
+* the base difference is clamped, since gmin stepping in the held run can overflow its square
+Bsq sq 0 v = max(min(v(inp) - v(inn), 10), -10)*max(min(v(inp) - v(inn), 10), -10)
 
 .control
 set num_threads=1
 save v(sq) v(rc) v(rs) v(hc) v(hs) v(line) v(lift) v(vsup)
-tran 1p 10n 0 2p
++ @q.xrect.xqp.qnpn13g2[ic] @q.xrect.xqp.qnpn13g2[ib] @q.xrect.xqn.qnpn13g2[ic] @q.xrect.xqn.qnpn13g2[ib]
+tran 1p 11n 0 2p
+
+* rectifier output, the two diodes' cathode current
+let irect = @q.xrect.xqp.qnpn13g2[ic] + @q.xrect.xqp.qnpn13g2[ib] + @q.xrect.xqn.qnpn13g2[ic] + @q.xrect.xqn.qnpn13g2[ib]
 
 * idle and each step, last 13 periods; amplitude a side at the stage bases
 meas tran lift_idle avg v(lift) from=0.5n to=1n
@@ -95,21 +100,21 @@ let ripple2_db = 20*log10(2*sqrt(hc5^2 + hs5^2)/(l5 - lift_idle))
 print amp_02 amp_033 amp_05 amp_07 amp_full amp_12
 print lift_02_mv lift_033_mv lift_05_mv lift_07_mv lift_full_mv lift_12_mv line_full_v ripple_db ripple2_db
 
-* Envelope response to the 0.5 to 0.6 step, from the lift averaged over each carrier
-* period, so that the ripple does not trip the crossing: time to 63% of the settled change
-meas tran i_before avg v(lift) from=7.5n to=8n
-meas tran i_after avg v(lift) from=9.5n to=10n
+* Envelope response to the 0.5 to 0.6 step, from the rectifier current averaged over each
+* carrier period, so that the ripple does not trip the crossing: time to 63% of the change
+meas tran i_before avg irect from=8.5n to=9n
+meas tran i_after avg irect from=10.5n to=11n
 let i_63 = i_before + 0.632*(i_after - i_before)
 let period = 1/26e9
 let k = 0
 let t63 = 0
 while k lt 40
-  let t_from = 8.005n + k*period
+  let t_from = 9.005n + k*period
   let t_to = t_from + period
-  meas tran i_k avg v(lift) from=$&t_from to=$&t_to
+  meas tran i_k avg irect from=$&t_from to=$&t_to
   if t63 eq 0
     if i_k gt i_63
-      let t63 = t_from + period/2 - 8.005n
+      let t63 = t_from + period/2 - 9.005n
     end
   end
   let k = k + 1

@@ -27,6 +27,7 @@ Vd3_main d3 gnd 0
 Vd2_main d2 gnd 0
 Vd1_main d1 gnd 0
 Vd0_main d0 gnd 0
+.csparam trim_high={vdd}
 
 * bias path, stage and replica
 Xdac d5 d4 d3 d2 d1 d0 xdac ib_dac vcc gnd idac6 nmul={dac_main_nmul} ndiv={dac_main_ndiv} wu={dac_main_wu} nref={dac_main_nref}
@@ -42,7 +43,6 @@ Ccmp cmp_main gnd 5f
 set num_threads=1
 set trim_stage = main
 set trim_cmp = cmp_main
-set trim_supply = vsup
 .include trim_loop.inc
 
 * quiescent current at the found code

@@ -1,13 +1,18 @@
 * Peak-stage base line: fixed-current reference HBTs in a flipped-follower loop over the lift node
 .subckt bias_peak iref lift line ib vcc gnd nib=100 cc=1f nxref=8
 
-* The reference carries a fixed 40 uA at about 1.2 uA per Nx=1 area, so that the line sits near
-* 110 mV of lift below the replica's threshold density. The DAC and the rectifier push their
-* currents into lift, the rectifier's load resistor, so every LSB moves the line by the same step.
+* The reference carries a fixed 40 uA at about 0.5 uA per Nx=1 area, so that the line sits a
+* whole lift (about 140 mV at tt) below the replica's threshold density. The DAC and the
+* rectifier push their currents into lift, the rectifier's load resistor, so every LSB moves
+* the line by the same step.
 XQR1 iref line lift gnd npn13G2 Nx={nxref}
 XQR2 iref line lift gnd npn13G2 Nx={nxref}
 XQR3 iref line lift gnd npn13G2 Nx={nxref}
 XQR4 iref line lift gnd npn13G2 Nx={nxref}
+XQR5 iref line lift gnd npn13G2 Nx={nxref}
+XQR6 iref line lift gnd npn13G2 Nx={nxref}
+XQR7 iref line lift gnd npn13G2 Nx={nxref}
+XQR8 iref line lift gnd npn13G2 Nx={nxref}
 
 * line follower, sinks the line; own n-well tied to the line, wide for a low Vsg at 2 mA
 XMF gnd iref line line sg13_lv_pmos w=240u l=0.13u ng=48 m=1 as=40p ad=40p ps=360u pd=360u

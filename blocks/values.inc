@@ -9,4 +9,5 @@
 .param dac_peak_nmul=1 dac_peak_ndiv=7 dac_peak_wu=16u dac_peak_nref=16
 .param bias_peak_nib=100 bias_peak_cc=1f bias_peak_nxref=10
 .param rect_rlift=400
-.param cmp_peak_ratio=64
+.param peak_ref_m=2
+.param cmp_peak_ratio=96

@@ -37,7 +37,7 @@ Xcomb main_outp main_outn p1_outp p1_outn p2_outp p2_outn rf_out vcc_pa gnd comb
 
 * reference currents
 Xgen iref ib_dac_main ib_dac_p1 ib_dac_p2 ib_bias_main ib_bias_p1 ib_bias_p2
-+ ib_cmp_main ib_cmp_p1 ib_cmp_p2 ib_ref_p1 ib_ref_p2 ib_drv vcc gnd biasgen
++ ib_cmp_main ib_cmp_p1 ib_cmp_p2 ib_ref_p1 ib_ref_p2 ib_drv vcc gnd biasgen mref={peak_ref_m}
 
 * main stage bias
 Xdac_main cm5 cm4 cm3 cm2 cm1 cm0 idac_main ib_dac_main vcc gnd idac6 nmul={dac_main_nmul} ndiv={dac_main_ndiv} wu={dac_main_wu} nref={dac_main_nref}
