@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps top test pytest signoff pending clean
+.PHONY: all deps top test pytest signoff pending crossed clean
 
 all: cosim
 
@@ -32,6 +32,40 @@ signoff: deps cosim pending
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 test: pytest signoff
+
+# Crossed corners, outside CI: each block's short bench once at every crossing of the ranges,
+# one log a run in build/crossed. The rectifier takes about 5.5 minutes a run, so it runs at
+# crossings 1 to 3 only.
+CROSSED_CORNERS := x1_ff_hot x2_ss_bcs_cold x2_ss_bcs_hot x3_ff_wcs_cold x3_ff_wcs_hot \
+	x4_hbt_wcs_cap_bcs_cold x4_hbt_wcs_cap_bcs_hot x5_hbt_bcs_cap_wcs_cold x5_hbt_bcs_cap_wcs_hot
+CROSSED_BENCHES := idac6 bias comparator driver stage_stability core_ratio
+CROSSED_RECTIFIER := x1_ff_hot x2_ss_bcs_cold x3_ff_wcs_hot
+CROSSED_LOGS := $(foreach corner,$(CROSSED_RECTIFIER),build/crossed/rectifier-$(corner).log) \
+	$(foreach bench,$(CROSSED_BENCHES),$(foreach corner,$(CROSSED_CORNERS),build/crossed/$(bench)-$(corner).log))
+
+crossed_config = $(if $(filter core_ratio,$(1)),corners/crossed_core.toml,corners/crossed.toml)
+crossed_at = $(if $(filter stage_stability,$(1)),--at vdd=1.08$(comma)1.32)
+comma := ,
+
+crossed: $(CROSSED_LOGS)
+	@grep -h "^row " $(CROSSED_LOGS) > build/crossed/rows.txt || true
+	@cat build/crossed/rows.txt
+
+# A run that fails keeps its log, and make carries on with the others under -k. The log holds
+# what signoff printed, then every figure that the deck printed, since signoff shortens long lines.
+build/crossed/%.log: corners/crossed.toml corners/crossed_core.toml
+	@mkdir -p build/crossed
+	$(eval bench := $(firstword $(subst -, ,$*)))
+	$(eval corner := $(word 2,$(subst -, ,$*)))
+	@echo "signoff sim $(call crossed_config,$(bench)) $(bench) --corner $(corner) $(call crossed_at,$(bench))" > $@.tmp
+	@$(SIGNOFF) sim -j 1 --out build/crossed/run/$* $(call crossed_config,$(bench)) $(bench) \
+		--corner $(corner) $(call crossed_at,$(bench)) >> $@.tmp 2>&1; status=$$?; \
+	echo "exit status $$status" >> $@.tmp; \
+	for log in $$(find build/crossed/run/$* -name run.log | sort); do \
+		echo "figures of $$log" >> $@.tmp; \
+		grep -E "^[a-z_0-9]+ += +[-+0-9.eE]+$$|^[a-z_0-9]+ += +nan|^[a-z_0-9]+ += +inf|Error|error" $$log >> $@.tmp; \
+	done; \
+	mv $@.tmp $@; test $$status -eq 0
 
 clean:
 	rm -rf build
