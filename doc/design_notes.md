@@ -14,6 +14,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Comparator too slow.** After a 32 LSB overdrive the high-impedance node of the second stage sits at a rail, and a 0.5 LSB imbalance slews it back with only about 2 uA, so decisions took 45 to 67 ns against 20 ns (`comparator` bench, tt and ss_cold).
 
+**Comparator slow at the hot and fast crossings.** At the crossed corners (`make crossed` at commit b14448f, see doc/crossed_corners.md) the decision after the 32 LSB overdrive took 66.2 ns with ff at 85 C and 1.08 V, 26.1 and 83.3 ns with ff MOS and wcs passives at -20 C, 1.08 V and at 85 C, 1.32 V, and 21.1 and 73.7 ns at 85 C and 1.32 V with tt MOS and bcs or wcs passives, against 20 ns. In every miss the falling decision is the slow one (the rising one stays at 10 to 41 ns), and the bench's steps are still about 0.5 LSB (-0.48 to -0.58), so the overdrive did not shrink. The figures point at the same recovery from the rail as above, slowed by heat, fast MOS and high rppd values (the same tt MOS at 85 C gives 21.1 ns with bcs and 73.7 ns with wcs passives). The ss crossings meet it (9.4 and 12.6 ns). Not mended.
+
 ## Calibration logic
 
 **vlnggen output name.** vlnggen names its library after the first argument that ends in `.v`, and with only `.sv` files it wrote a hidden file called `.so`. The make rule links the wrapper in as `cal_cosim.v`. vlnggen also refuses to run beside an old `inputs.h`, so the rule builds in a fresh folder.
@@ -75,3 +77,5 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **Power stage only potentially stable.** The `stage_stability` bench judges one power stage alone, as a differential two-port between its stage balun and its combiner primary, with 100 ohm ports and the common mode terminated by the real balun and primary. mu is below 1 at every corner and supply end, in every state, from 1 GHz up to between 14 and 60 GHz by corner and state. The lowest is 0.410 at ff_cold and 1.32 V (4.06 GHz, main quiescent state with the skin loss model), and even the best corner, ss_hot at 1.08 V, reaches only 0.885 (signoff sim at commit ad2d944, schematic). Both ports are nearly lossless at low frequency (at 4 GHz, ff_cold and 1.32 V, |S11| is about 0.993 and |S22| about 0.997), so the small feedback left by the neutralization (S12 near -54 dB there and -35 dB at 26 GHz) is enough. The differential kick dies away with the ports' own terminations, so the stage does not oscillate on its own, but some passive source and load would make it. The amplifier's mu of 1.104 is set by the combiner and does not see this.
 
 The neutralization is already near its best. In scratch runs at tt and 1.32 V, 0.9 and 0.8 times the capacitor area gave 0.62 and 0.31 against 0.58, and 1.3 times (the planted fault) gave -0.12 at 28.7 GHz. Resistive loading restores the margin. An ideal 300 ohm across the bases gave 0.99 at tt and at ff_cold (1.32 V), and with 600 ohm across the collectors as well 1.16 at both, for about 2.5 dB less stage gain at 26 GHz in the 100 ohm fixture. We propose rppd loading at both ports, made frequency-selective where the balun and combiner allow it, with the stage balun's match, the power sweep and the combiner efficiency run again. blocks/stage.sp is unchanged and the row is open.
+
+**Neutralization balance at the crossings.** The crossed corners (`make crossed` at commit b14448f) move the stage's mu much further than the locked corners do, because the HBT's own feedback capacitance and the cap_cmim that cancels it come from separate process corners. With the HBT at wcs against bcs capacitors the stage is under-neutralized, with mu 0.345 at 3.7 GHz in the quiescent state (-20 C, 1.08 V). With the HBT at bcs against wcs capacitors it is over-neutralized, with mu down to -0.092 at 28.2 GHz in the full-drive state with the skin loss model (-20 C, 1.32 V), much like the planted 1.3 times capacitor. The kick still dies away at every point. The resistive loading proposed above has to hold mu above 1 across this spread as well, and the neutralization capacitor would track better if it were matched to the HBT's own capacitance rather than to a separate MIM corner. Not applied.
