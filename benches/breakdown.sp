@@ -27,11 +27,13 @@ Xdut rf_in rf_out vcc vcc_pa 0 iref iref_main ith_p1 ith_p2 ical_p1 ical_p2
 + code_hi code_hi code_hi code_hi code_hi code_hi
 + cal_active cmp_main cmp_p1 cmp_p2 zebda
 
-* line resistance probes, AC only
+* Line resistance probes, AC only. The driver line is about 300 times the resistance of a
+* stage line, and 1 A into it moves the stage lines by 10 to 20% of their own reading, so its
+* probe is 1 mA. The stage lines move each other by under 0.1%.
 Iprobe_main 0 xdut.line_main dc 0 ac 1
 Iprobe_p1 0 xdut.line_p1 dc 0 ac 1
 Iprobe_p2 0 xdut.line_p2 dc 0 ac 1
-Iprobe_drv 0 xdut.drv_line dc 0 ac 1
+Iprobe_drv 0 xdut.drv_line dc 0 ac 1e-3
 
 * Breakdown units, one for each stage line and one for the driver, each with the 50 ohm
 * ballast of its block and fed from the Thevenin equivalent of its base network. Source
@@ -96,7 +98,7 @@ ac lin 1 1e6 1e6
 let const.rline_main = mag(v(xdut.line_main))
 let const.rline_p1 = mag(v(xdut.line_p1))
 let const.rline_p2 = mag(v(xdut.line_p2))
-let const.rline_drv = mag(v(xdut.drv_line))
+let const.rline_drv = mag(v(xdut.drv_line))/1e-3
 
 * DC resistance of half a secondary; its skin-effect sections short at DC
 let const.rhalf_main = @r.xdut.xbal_main.xrsa.rdc[resistance]
