@@ -28,7 +28,7 @@ Xdut rf_in rf_out vcc vcc_pa 0 iref iref_main ith_p1 ith_p2 ical_p1 ical_p2
 + cal_active cmp_main cmp_p1 cmp_p2 zebda
 
 * Line resistance probes, AC only. The driver line is about 300 times the resistance of a
-* stage line, and 1 A into it moves the stage lines by 10 to 20% of their own reading, so its
+* stage line, and 1 A into it moves the stage lines by 7 to 23% of their own reading, so its
 * probe is 1 mA. The stage lines move each other by under 0.1%.
 Iprobe_main 0 xdut.line_main dc 0 ac 1
 Iprobe_p1 0 xdut.line_p1 dc 0 ac 1
@@ -182,10 +182,10 @@ foreach unit main p1 p2 drv
     let bv_ok = 0
   end
 end
-print bv_main bv_p1 bv_p2 bv_drv
 
 * each kind against its own breakdown, the stages against the lowest of their lines
 if bv_ok gt 0
+  print bv_main bv_p1 bv_p2 bv_drv
   let bv_stage = bv_main
   if bv_p1 lt bv_stage
     let bv_stage = bv_p1

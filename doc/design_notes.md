@@ -66,6 +66,38 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 ## Breakdown search
 
-**Whole-stage breakdown sweep too slow.** The plan finds breakdown under base drive by sweeping the collector supply of whole stages, DAC at code 63 and peaks held on, to where the stage current doubles from its value at 1.2 V. In that state the three stages drew about 108 mA at 1.2 V (tt, 1.32 V corner), and every DC point above about 2 V fell back to ngspice's transient operating point; a 200 ns and then a 50 ns supply ramp ran for over 20 minutes a corner, and at reltol = 1e-3 the trim's operating points stopped converging. The bench now prints the peak collector voltages at full drive and 1.32 V only (2.68 V on the stages and 1.76 V on the driver at tt, in the run before the search was taken out), and the breakdown row stays open.
+**Whole-stage breakdown sweep too slow.** The first bench found breakdown under base drive by sweeping the collector supply of whole stages, DAC at code 63 and peaks held on, to where the stage current doubled from its value at 1.2 V. In that state the three stages drew about 108 mA at 1.2 V (tt, 1.32 V corner), and every DC point above about 2 V fell back to ngspice's transient operating point; a 200 ns and then a 50 ns supply ramp ran for over 20 minutes a corner. The bench now sweeps single units instead. Each stage line and the driver line feed one isolated npn13G2 unit, with the 50 ohm rppd ballast of its block, from the Thevenin equivalent of that line. The source voltage is the line's average over the last 13 carrier cycles of a 1.5 ns full-drive transient at code 63, so the peak lines carry their envelope lift. The source resistance is the line's own resistance times its 24 RF units (20 on the driver line) plus the DC resistance of half the balun secondary times the 12 units of a side (10 on the driver). A 1 MHz AC probe at code 63 reads the line resistance, and the winding resistance is read from the balun's own element, so no source value is typed in. Each unit's breakdown is the Vce at which its collector current has doubled from its value at 1.2 V. The highest stage peak is held against the lowest of the three stage-line breakdowns, the driver peak against the driver unit's, and `breakdown.swing_ratio` is the worse of the two ratios. A corner takes 2 to 3 minutes of CPU (113 to 175 s on one thread, with other runs on the machine), almost all of it the transient: at full drive and code 63 the amplifier needs about 50 s a nanosecond at reltol = 1e-3, and each of the four whole-circuit operating points about 4 s. The unit sweep adds about 10 s.
+
+| figure at 1.32 V | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| highest stage peak Vce (V) | 2.724 | 2.346 | 2.598 | 3.292 |
+| lowest stage-line breakdown (V) | 3.005 | 3.094 | 3.076 | 2.813 |
+| driver peak Vce (V) | 1.776 | 1.621 | 1.713 | 1.961 |
+| driver breakdown (V) | 2.670 | 2.618 | 2.815 | 2.663 |
+| swing_ratio | 0.906 | 0.758 | 0.845 | 1.170 |
+
+These are from `signoff sim` of the breakdown bench at commit ed106cf, on the schematic.
 
 **Breakdown bench voided by its own copies.** After the search was taken out, the bench copied its two figures into the const plot and back before printing them. ngspice printed the figures but also `Error: RHS "const.vce_stage_peak" invalid`, and sign-off discards a run with an ngspice error, so in the CI run of commit 684b749 the bench gave nothing at any corner. The copies are gone, and in the CI run of commit 19a98d1 every corner printed its peaks (2.34 to 3.08 V on the stages, 1.62 to 1.94 V on the driver).
+
+**Forced collector voltage ran away.** A DC sweep of the collector voltage itself stopped just past breakdown, with "timestep too small" at 3.04 V on the peak-1 unit (tt). With the whole amplifier in the deck, ngspice then spent 4.5 minutes retrying the operating point and dropped the sweep. A collector forced by a current source did not reach an operating point at all. Each collector is now fed from the swept source through a resistor of 1 V over its own current at 1.2 V, after an operating point at exactly 1.2 V, and the source runs from 2.2 to 7.2 V. The sweep thus starts at 1.2 V and the current stays bounded past breakdown. Breakdown is read as the unit's own collector voltage when its current reaches twice the start, which the resistor does not move. A unit that never doubles leaves its measure unset, the bench names it and prints no ratio, and the row then fails.
+
+**Figures lost between analyses.** `let const.name = ...` only updates a vector that already exists in the const plot, and creates nothing otherwise, so a later read of it fails. The bench creates every figure it keeps in the const plot before the first analysis, updates them by name, and reads them without the prefix.
+
+**Stage-line readings upset by the driver probe.** With all four AC probes at 1 A, the driver line (about 35 ohm) moved the stage lines by 7 to 23% of their own readings. At tt the main line read 0.107 ohm instead of 0.100 ohm, and the peak lines 0.069 ohm instead of 0.078 ohm (scratch runs with one probe at a time). The driver probe is now 1 mA, and the stage lines move each other by under 0.1%. At ss_hot the peak lines read 3.4 ohm at code 63, far above the bias bench's main line at mid code, and the bench uses that value.
+
+**Code 63 instead of the trimmed codes.** The transient runs with every DAC at code 63, which saves the search. To check that this gives at least the peak swing of the trimmed codes, scratch copies of the deck ran the search of `trim.inc` and `apply_codes.inc` before the same transient, with the same peak window from 0.5 to 1.5 ns (scratch copies of the deck as of commit 201190b).
+
+| 1.32 V | codes (main, peak-1, peak-2) | stage peak (V) | driver peak (V) |
+|---|---|---|---|
+| tt | trimmed (18, 3, 3) | 2.636 | 1.7758 |
+| tt | 63 | 2.724 | 1.7756 |
+| ff_cold | trimmed (14, 0, 0) | 3.164 | 1.943 |
+| ff_cold | 63 | 3.292 | 1.961 |
+
+The stage peaks are 88 and 128 mV higher at code 63. The driver peak at tt is 0.2 mV (0.014%) lower at code 63, well inside the transient's relative tolerance of 0.1%, and the driver ratio there is 0.66 against 0.91 for the stages.
+
+**Line resistance raised tenfold.** A scratch copy of the bench with ten times each line's resistance in the Thevenin source (tt, 1.32 V, commit 201190b, which still probed all lines at 1 A) found lower breakdowns everywhere: main 3.567 to 3.512 V, peak-1 3.005 to 2.979 V, peak-2 3.063 to 3.036 V and driver 2.670 to 2.099 V. swing_ratio rose from 0.906 to 0.914. With ten times its line resistance the driver unit sees about 7 kohm, close to an open base, while the stage units stay dominated by their 50 ohm ballast and the winding.
+
+**Peak-1 over breakdown at ff_cold.** At ff_cold and 1.32 V the peak-1 collectors reach 3.292 V at full drive and code 63, while a unit on the peak-1 line, driven at the code-63 line level with its lift (0.885 V, 0.72 mA a unit at 1.2 V), doubles its current at 2.813 V (swing_ratio 1.170). The breakdown here follows the line's DC level far more than its resistance. In scratch decks of the unit alone with the ff_cold models, 0.866 V on the line (its level at the trimmed codes) gave 3.06 V, 0.850 V gave 3.36 V, while a source resistance of zero gave only 2.84 V and half the ballast 2.83 V. Even at the trimmed codes the peak-1 swing (3.16 V) lies above the 3.06 V that its own line level allows. The row stays open (see `signoff/pending`).
+
