@@ -93,7 +93,8 @@ let side_stage = 12
 let units_drv = 20
 let side_drv = 10
 
-* line resistance at 1 MHz
+* Line resistance at 1 MHz, as a magnitude. At code 63 the main line's real part is slightly
+* negative (about -0.1 ohm from 1 kHz up at tt), and a positive source is the safe side here.
 ac lin 1 1e6 1e6
 let const.rline_main = mag(v(xdut.line_main))
 let const.rline_p1 = mag(v(xdut.line_p1))

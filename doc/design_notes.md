@@ -84,7 +84,7 @@ These are from `signoff sim` of the breakdown bench at commit ed106cf, on the sc
 
 **Figures lost between analyses.** `let const.name = ...` only updates a vector that already exists in the const plot, and creates nothing otherwise, so a later read of it fails. The bench creates every figure it keeps in the const plot before the first analysis, updates them by name, and reads them without the prefix.
 
-**Stage-line readings upset by the driver probe.** With all four AC probes at 1 A, the driver line (about 35 ohm) moved the stage lines by 7 to 23% of their own readings. At tt the main line read 0.107 ohm instead of 0.100 ohm, and the peak lines 0.069 ohm instead of 0.078 ohm (scratch runs with one probe at a time). The driver probe is now 1 mA, and the stage lines move each other by under 0.1%. At ss_hot the peak lines read 3.4 ohm at code 63, far above the bias bench's main line at mid code, and the bench uses that value.
+**Stage-line readings upset by the driver probe.** With all four AC probes at 1 A, the driver line (about 35 ohm) moved the stage lines by 7 to 23% of their own readings. At tt the main line read 0.107 ohm instead of 0.100 ohm, and the peak lines 0.069 ohm instead of 0.078 ohm (scratch runs with one probe at a time). The driver probe is now 1 mA, and the stage lines move each other by under 0.1%. At ss_hot the peak lines read 3.4 ohm at code 63, far above the bias bench's main line at mid code, and the bench uses that value. The main line's impedance at code 63 has a real part of -0.098 ohm from 1 kHz to 1 MHz at tt (a scratch AC sweep), so the reversed base current of an avalanching stage would lower the line, not raise it. The bench takes the magnitude, which errs toward a lower breakdown.
 
 **Code 63 instead of the trimmed codes.** The transient runs with every DAC at code 63, which saves the search. To check that this gives at least the peak swing of the trimmed codes, scratch copies of the deck ran the search of `trim.inc` and `apply_codes.inc` before the same transient, with the same peak window from 0.5 to 1.5 ns (scratch copies of the deck as of commit 201190b).
 
