@@ -36,7 +36,11 @@ set wr_vecnames
 reset
 .include apply_codes.inc
 
-save amp rf_out xdut.drv_out vcc_pa i(vsup_pa) vcc i(vsup) xdut.rep_p1 ith_p1 xdut.rep_p2 ith_p2
+* The collectors' DC current is read in the combiner primaries' half windings, where it leaves
+* the centre taps, so that the bond wire's ring against the decoupling stays out of it.
+save amp rf_out xdut.drv_out vcc_pa vcc i(vsup) xdut.rep_p1 ith_p1 xdut.rep_p2 ith_p2
++ i(l.xdut.xcomb.lmpa) i(l.xdut.xcomb.lmpb) i(l.xdut.xcomb.lapa) i(l.xdut.xcomb.lapb)
++ i(l.xdut.xcomb.lbpa) i(l.xdut.xcomb.lbpb)
 * The run stops 10 ps short of the last step's end: at ss_cold ngspice failed with a vanishing
 * time step on the very last point.
 tran 1p 11.19n 0 2p
@@ -44,7 +48,8 @@ let drive = v(amp)
 let vout = v(rf_out)
 let vdrv = v(xdut.drv_out)
 let vpa = v(vcc_pa)
-let ipa = -i(vsup_pa)
+let ipa = i(l.xdut.xcomb.lmpb) - i(l.xdut.xcomb.lmpa) + i(l.xdut.xcomb.lapb) - i(l.xdut.xcomb.lapa)
++ + i(l.xdut.xcomb.lbpb) - i(l.xdut.xcomb.lbpa)
 let icc = -i(vsup)
 let rep1 = v(xdut.rep_p1)
 let ref1 = v(ith_p1)

@@ -44,13 +44,17 @@ Bcode_p1 code_p1 0 V=(32*v(ca5)+16*v(ca4)+8*v(ca3)+4*v(ca2)+2*v(ca1)+v(ca0))/v(v
 Bcode_p2 code_p2 0 V=(32*v(cb5)+16*v(cb4)+8*v(cb3)+4*v(cb2)+2*v(cb1)+v(cb0))/v(vcc)
 Rcode_main code_main 0 1meg
 Rcode_p1 code_p1 0 1meg
+* thermal voltage at the run's temperature, and the nominal line step of a peak DAC code
+Bvtherm vtherm 0 V=8.617333e-5*(temper + 273.15)
+Rvtherm vtherm 0 1meg
+.csparam peak_step={rect_rlift*20u*dac_peak_nmul/dac_peak_ndiv}
 Rcode_p2 code_p2 0 1meg
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vsup vsup_pa i(vsup) i(vsup_pa) vcc cal_en cal_done cal_error cal_active rf_out
+save vtherm vsup vsup_pa i(vsup) i(vsup_pa) vcc cal_en cal_done cal_error cal_active rf_out
 + code_main code_p1 code_p2 iref_main ith_p1 ith_p2 xdut.rep_main xdut.rep_p1 xdut.rep_p2
 
 * The print step of 200 ps also caps the time step during calibration; the RF part
@@ -77,11 +81,13 @@ meas tran ref_a avg v(ith_p1) from=$&window_start to=$&window_stop
 meas tran rep_b avg v(xdut.rep_p2) from=$&window_start to=$&window_stop
 meas tran ref_b avg v(ith_p2) from=$&window_start to=$&window_stop
 meas tran vcc_cal avg v(vcc) from=$&window_start to=$&window_stop
-* The replica current moves with the DAC current, which is (47 + code) LSB,
-* so a ratio error of x is x (47 + code) LSB.
+* The main replica current moves with its DAC current, which is (47 + code) LSB, so a ratio
+* error of x is x (47 + code) LSB. A peak DAC moves its line by a fixed step, so a peak replica
+* current moves by a factor exp(step/Vt) a code and a ratio r is ln(r) Vt/step codes away.
 let err_main_lsb = abs((vcc_cal - rep_m)/(vcc_cal - ref_m) - 1)*(47 + nint(code_m))
-let err_p1_lsb = abs((vcc_cal - rep_a)/(vcc_cal - ref_a) - 1)*(47 + nint(code_a))
-let err_p2_lsb = abs((vcc_cal - rep_b)/(vcc_cal - ref_b) - 1)*(47 + nint(code_b))
+meas tran vt_cal avg v(vtherm) from=$&window_start to=$&window_stop
+let err_p1_lsb = abs(ln((vcc_cal - rep_a)/(vcc_cal - ref_a)))*vt_cal/peak_step
+let err_p2_lsb = abs(ln((vcc_cal - rep_b)/(vcc_cal - ref_b)))*vt_cal/peak_step
 let replica_err_lsb = err_main_lsb
 if err_p1_lsb gt replica_err_lsb
   let replica_err_lsb = err_p1_lsb
