@@ -1,4 +1,4 @@
-peak_trim: peak-1 turn-on search over every DAC code, held at its calibration level
+peak_trim: both peak searches with the holds closed, and each replica's distance from its threshold
 .include board.inc
 .include ../blocks/values.inc
 .include ../blocks/biasgen.sp
@@ -17,44 +17,73 @@ Xbg gpad gnd bondwire
 
 * reference distribution of the product, with the outputs that other blocks take dumped to ground
 Xiref iref refpush i=20u
-Xgen iref gnd ib_dac gnd gnd ib_bias gnd gnd ib_cmp gnd ib_ref gnd gnd vcc gnd biasgen mref={peak_ref_m}
-Xith ith refpull i={ith_peak}
-Xical ical refpush i={ical_p1}
+Xgen iref gnd ib_dac1 ib_dac2 gnd ib_bias1 ib_bias2 gnd ib_cmp1 ib_cmp2 ib_ref1 ib_ref2 gnd vcc gnd biasgen mref={peak_ref_m}
+
+* pins as the board drives them, holds closed
+Xith1 ith1 refpull i={ith_peak}
+Xith2 ith2 refpull i={ith_peak}
+Xical1 ical1 refpush i={ical_p1}
+Xical2 ical2 refpush i={ical_p2}
 Vhold hold gnd {vdd}
 
-* Code swept as a voltage; each bit is the code's binary digit at the logic level
-Vcode code gnd 0
-Bd5 d5 gnd v = {vdd}*(floor((v(code)+0.25)/32) - 2*floor((v(code)+0.25)/64))
-Bd4 d4 gnd v = {vdd}*(floor((v(code)+0.25)/16) - 2*floor((v(code)+0.25)/32))
-Bd3 d3 gnd v = {vdd}*(floor((v(code)+0.25)/8) - 2*floor((v(code)+0.25)/16))
-Bd2 d2 gnd v = {vdd}*(floor((v(code)+0.25)/4) - 2*floor((v(code)+0.25)/8))
-Bd1 d1 gnd v = {vdd}*(floor((v(code)+0.25)/2) - 2*floor((v(code)+0.25)/4))
-Bd0 d0 gnd v = {vdd}*(floor(v(code)+0.25) - 2*floor((v(code)+0.25)/2))
+* DAC codes from the search
+.csparam trim_high={vdd}
+Vd5_p1 a5 gnd 0
+Vd4_p1 a4 gnd 0
+Vd3_p1 a3 gnd 0
+Vd2_p1 a2 gnd 0
+Vd1_p1 a1 gnd 0
+Vd0_p1 a0 gnd 0
+Vd5_p2 b5 gnd 0
+Vd4_p2 b4 gnd 0
+Vd3_p2 b3 gnd 0
+Vd2_p2 b2 gnd 0
+Vd1_p2 b1 gnd 0
+Vd0_p2 b0 gnd 0
 
-* peak-1 path as zebda.sp places it
-Xdac d5 d4 d3 d2 d1 d0 lift ib_dac vcc gnd idac6 nmul={dac_peak_nmul} ndiv={dac_peak_ndiv} wu={dac_peak_wu} nref={dac_peak_nref}
-Xbias ib_ref lift line ib_bias vcc gnd bias_peak nib={bias_peak_nib} cc={bias_peak_cc} nxref={bias_peak_nxref}
-Xbal bin inp inn line gnd balun_stage
-Rbin bin gnd 50
-Vcol vcc col 0
-Xst inp inn col col line rep vcc gnd stage
-Xcmp rep ith hold cmp ib_cmp vcc gnd comparator ratio={cmp_peak_ratio}
-Ccmp cmp gnd 5f
-Xrect inp inn ical hold lift vcc gnd rectifier rlift={rect_rlift}
+* both peak paths as zebda.sp places them, each stage's input balun on 50 ohm
+Xdac1 a5 a4 a3 a2 a1 a0 lift1 ib_dac1 vcc gnd idac6 nmul={dac_peak_nmul} ndiv={dac_peak_ndiv} wu={dac_peak_wu} nref={dac_peak_nref}
+Xbias1 ib_ref1 lift1 line1 ib_bias1 vcc gnd bias_peak nib={bias_peak_nib} cc={bias_peak_cc} nxref={bias_peak_nxref}
+Xbal1 bin1 inp1 inn1 line1 gnd balun_stage
+Rbin1 bin1 gnd 50
+Xst1 inp1 inn1 vcc vcc line1 rep1 vcc gnd stage
+Xcmp1 rep1 ith1 hold cmp_p1 ib_cmp1 vcc gnd comparator ratio={cmp_peak_ratio}
+Xrect1 inp1 inn1 ical1 hold lift1 vcc gnd rectifier rlift={rect_rlift}
+Ccmp1 cmp_p1 gnd 5f
+Xdac2 b5 b4 b3 b2 b1 b0 lift2 ib_dac2 vcc gnd idac6 nmul={dac_peak_nmul} ndiv={dac_peak_ndiv} wu={dac_peak_wu} nref={dac_peak_nref}
+Xbias2 ib_ref2 lift2 line2 ib_bias2 vcc gnd bias_peak nib={bias_peak_nib} cc={bias_peak_cc} nxref={bias_peak_nxref}
+Xbal2 bin2 inp2 inn2 line2 gnd balun_stage
+Rbin2 bin2 gnd 50
+Xst2 inp2 inn2 vcc vcc line2 rep2 vcc gnd stage
+Xcmp2 rep2 ith2 hold cmp_p2 ib_cmp2 vcc gnd comparator ratio={cmp_peak_ratio}
+Xrect2 inp2 inn2 ical2 hold lift2 vcc gnd rectifier rlift={rect_rlift}
+Ccmp2 cmp_p2 gnd 5f
+
+* thermal voltage at the run's temperature, and the nominal line step of a code
+Bvtherm vtherm 0 V=8.617333e-5*(temper + 273.15)
+Rvtherm vtherm 0 1meg
+.csparam peak_step={rect_rlift*20u*dac_peak_nmul/dac_peak_ndiv}
 
 .control
 set num_threads=1
-dc vcode 0 63 1
-let vline = v(line)
-let vlift = v(lift)
-let decide = v(cmp)
-wrdata codes.txt vline vlift decide
-* first code at which the replica exceeds its threshold
-meas dc code_flip when v(cmp)=0.6 rise=1
-meas dc line_mid find v(line) at=32
-meas dc lift_mid find v(lift) at=32
-meas dc lift_step_mv find v(lift) at=33
-let lsb_mv = (lift_step_mv - lift_mid)*1000
-print code_flip line_mid lift_mid lsb_mv
+.include trim_peaks.inc
+let code_p1 = const.code_p1
+let code_p2 = const.code_p2
+
+* Each replica against its threshold at the found code, as a line offset: the replica current
+* follows exp(line/Vt), so a current ratio r is Vt ln(r) of line
+let const.bits_code = code_p1
+set bits_stage = p1
+.include set_bits.inc
+let const.bits_code = code_p2
+set bits_stage = p2
+.include set_bits.inc
+op
+let offset_p1_mv = 1000*v(vtherm)*ln((v(vcc) - v(rep1))/(v(vcc) - v(ith1)))
+let offset_p2_mv = 1000*v(vtherm)*ln((v(vcc) - v(rep2))/(v(vcc) - v(ith2)))
+let offset_p1_codes = offset_p1_mv/(1000*peak_step)
+let offset_p2_codes = offset_p2_mv/(1000*peak_step)
+let codes_in_range = (code_p1 ge 4)*(code_p1 le 59)*(code_p2 ge 4)*(code_p2 le 59)
+print code_p1 code_p2 offset_p1_mv offset_p2_mv offset_p1_codes offset_p2_codes codes_in_range
 .endc
 .end

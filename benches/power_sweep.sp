@@ -2,8 +2,9 @@ power_sweep: start-up trim, then a stepped drive sweep at 26 GHz
 .include board.inc
 .include ../blocks/zebda.sp
 
-* 16 drive steps of 2.4 dB from 26 dB below full drive to 10 dB above, 0.7 ns each
-.param tstep=0.7n
+* 16 drive steps of 2.4 dB from 26 dB below full drive to 10 dB above, 0.9 ns each, after which
+* the collectors' DC power lies within 0.3% of its value 3 ns into a step
+.param tstep=0.9n
 .param nsteps=16
 .param step_db=2.4
 .param start_db=-26
@@ -43,7 +44,7 @@ save amp rf_out xdut.drv_out vcc_pa vcc i(vsup) xdut.rep_p1 ith_p1 xdut.rep_p2 i
 + i(l.xdut.xcomb.lbpa) i(l.xdut.xcomb.lbpb)
 * The run stops 10 ps short of the last step's end: at ss_cold ngspice failed with a vanishing
 * time step on the very last point.
-tran 1p 11.19n 0 2p
+tran 1p 14.39n 0 2p
 let drive = v(amp)
 let vout = v(rf_out)
 let vdrv = v(xdut.drv_out)

@@ -4,12 +4,6 @@
 * The found code is left in const.trim_code and applied to the bit sources.
 setplot const
 let bits_code = 0
-let bits_b5 = 0
-let bits_b4 = 0
-let bits_b3 = 0
-let bits_b2 = 0
-let bits_b1 = 0
-let bits_b0 = 0
 let trim_code = 0
 let trim_bit = 32
 set bits_stage = $trim_stage

@@ -66,6 +66,20 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Common-mode ring on the supplies.** The supply kick of the small-signal bench rang near 1.2 GHz on every stage's collectors, the bond wire against the on-chip decoupling, and with the peaks held on the ring grew (the last nanosecond of a 3 ns run swung 1.6 times the first). An RC snubber on each supply (38 pF through about 4 ohm) damps it: with the peaks off the ring fell to 0.14 of its first swing within 2 ns, and with the peaks on it decays at about 0.9 GHz (a scratch run of the kick at 1.08 V, tt). The kick transient now runs 6 ns, so that its last window lies 4 ns after the first.
 
+## Peak trim lever
+
+**Peak trim range too narrow over temperature.** The first peak bias fed its DAC into the reference HBTs' collectors and lifted the line through 200 ohm with the rectifier current, so the DAC moved the line only by Vt ln(110/47) plus 63 x 0.5 uA x 200 ohm, about 29 mV over all 64 codes, and the held level was a fixed 45 mV over the rectifier junction. At ss_cold both searches ended at code 0 and at ss_hot and ff_cold at 59 and 4 (CI run of commit 19a98d1). The peak DAC now pushes its current into the lift node, where the rectifier's 400 ohm load resistor turns it into a line offset of about 1.1 mV a code (1.17 to 1.32 mV measured, ±36 mV over the range), and the reference HBTs carry a fixed 40 uA from the bias generator (`bias_peak`). With the held level also set by a current (see below), the peak-1 search by a DC sweep of the code with the hold closed lands on code 36.5 at tt, 37.6 at ss_hot, 20.6 at ss_cold and 29.6 at ff_cold (`peak_trim` bench, schematic, at the calibration level of 53 uA).
+
+**Reference loop too slow at low current density.** The DAC's fixed 47 codes and the reference current itself now flow through the lift resistor, so the line sits a whole lift (about 140 mV at tt) above the reference junction, and the reference must run about 60 times below the replica's threshold density. Four Nx = 10 reference HBTs at 20 uA gave a lift-to-line bandwidth of only about 0.2 GHz (a bench whose ideal 20 uA source carried 1 pF on its pin; with the bias generator's PMOS output instead, 40 uA gave 1.50 GHz and 80 uA 1.86 GHz with 1.9 times peaking). We use eight Nx = 10 HBTs at 40 uA, which keep the search near mid-code and give 1.04 to 1.40 GHz at the four corners (`bias` bench, schematic), and the peak comparators use a ratio of 96 (threshold 2.0 mA in the replica) so that the codes sit near 32 without a larger reference.
+
+**Diode rectifier with too little lift.** The rectifier is now the specified pair of diode-connected HBTs, each hanging from its stage base through an rppd and a bypass cap_cmim, with their cathodes on the lift node, whose rppd and cap_cmim are the filter. With Nx = 1 diodes, 1 kohm feeds and a 200 ohm load, full drive lifted the line by only 12 mV, because the idling diodes carry about 1 uA and need some 200 mV of swing before they conduct strongly. Nx = 10 diodes on 200 ohm feeds and 100 fF bypass capacitors, into 400 ohm, lift the line by 99 mV at full drive at tt and 94 mV at ff_cold (`rectifier` bench, schematic).
+
+**Held level that tracks the junction.** A held level set as a voltage over the rectifier junction carries a current that moves with exp(V/Vt), 30% high at -20 C. While held, PMOS switches open the diodes' DC feeds and ical enters the anodes, so the diodes themselves carry ical and the held lift is ical less the diodes' idle current times the load resistor, whatever the temperature. PMOS switches are used because the anodes sit within a few hundred mV of vcc, where an NMOS would not conduct at ss_cold.
+
+**Envelope response measured on the wrong node.** Timing the lift node's voltage after a drive step gave 0.17 GHz at tt and never settled at ss_cold, because the line and the stage's own base current settle after every drive step, and the 0.5 level before the step had not settled after the step down from 1.2 of full drive. The bench now times the rectifier's own cathode current, after a 2 ns plateau, and the lift-to-line path is held to its own row in the `bias` bench.
+
+**Search by operating points.** The old search also needed the supply level from an operating point before its first trial; it now comes from `.csparam trim_high={vdd}`, and both peak searches run side by side as the logic runs them, which saves one operating point in three. `let const.name = ...` sets only a vector that already exists in the const plot, so the search creates every vector it updates first.
+
 ## Breakdown search
 
 **Whole-stage breakdown sweep too slow.** The first bench found breakdown under base drive by sweeping the collector supply of whole stages, DAC at code 63 and peaks held on, to where the stage current doubled from its value at 1.2 V. In that state the three stages drew about 108 mA at 1.2 V (tt, 1.32 V corner), and every DC point above about 2 V fell back to ngspice's transient operating point; a 200 ns and then a 50 ns supply ramp ran for over 20 minutes a corner. The bench now sweeps single units instead. Each stage line and the driver line feed one isolated npn13G2 unit, with the 50 ohm rppd ballast of its block, from the Thevenin equivalent of that line. The source voltage is the line's average over the last 13 carrier cycles of a 1.5 ns full-drive transient at code 63, so the peak lines carry their envelope lift. The source resistance is the line's own resistance times its 24 RF units (20 on the driver line) plus the DC resistance of half the balun secondary times the 12 units of a side (10 on the driver). A 1 MHz AC probe at code 63 reads the line resistance, and the winding resistance is read from the balun's own element, so no source value is typed in. Each unit's breakdown is the Vce at which its collector current has doubled from its value at 1.2 V. The highest stage peak is held against the lowest of the three stage-line breakdowns, the driver peak against the driver unit's, and `breakdown.swing_ratio` is the worse of the two ratios. A corner takes 2 to 3 minutes of CPU (113 to 175 s on one thread, with other runs on the machine), almost all of it the transient: at full drive and code 63 the amplifier needs about 50 s a nanosecond at reltol = 1e-3, and each of the four whole-circuit operating points about 4 s. The unit sweep adds about 10 s.
