@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps top test pytest signoff pending crossed clean
+.PHONY: all deps top test pytest signoff pending crossed clean core-layout
 
 all: cosim
 
@@ -27,8 +27,24 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@sed -e 's/^/  /' signoff/pending
 
+# The drawn power-stage core. Magic writes the GDS, and a KLayout step adds the EXTBlock
+# marker that Magic leaves out of the rppd cells, without which LVS finds no resistor.
+MAGIC ?= magic
+PYTHON_EXE ?= python3
+CORE_GDS := build/core/core.gds
+
+core-layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/core.tcl scripts/add_extblock.py
+	@mkdir -p build/core
+	cd build/core && CORE_GDS=$(abspath $@) $(MAGIC) -dnull -noconsole \
+		-rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+		$(abspath layout/core.tcl) > magic.log 2>&1 || (tail -20 magic.log; false)
+	@test -s $@ || (tail -20 build/core/magic.log; false)
+	$(PYTHON_EXE) scripts/add_extblock.py $@
+
 # Every configuration, whole, as CI runs it
-signoff: deps cosim pending
+signoff: deps cosim pending core-layout
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 test: pytest signoff

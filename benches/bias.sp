@@ -8,6 +8,7 @@ bias line: output resistance, settling after a 32-LSB step, envelope bandwidth f
 .include ../blocks/rectifier.sp
 .include ../blocks/balun_stage.sp
 .include ../blocks/stage.sp
+.include ../blocks/stage_wires.sp
 
 * supply
 Vsup vsup 0 {vdd}
@@ -33,6 +34,7 @@ Xbias_m xm gnd line_m ib_bias_m vcc gnd bias nib={bias_main_nib} cc={bias_main_c
 Xbal_m bin_m inp_m inn_m line_m gnd balun_stage
 Rbin_m bin_m gnd 50
 Xst_m inp_m inn_m vcc vcc line_m vcc vcc gnd stage
+Xwst_m inp_m inn_m vcc vcc line_m vcc gnd stage_wires
 Iz gnd line_m dc 0 ac 1
 
 * peak path at mid code, released, lift driven by a test current
@@ -49,6 +51,7 @@ Xbias_p ib_ref_p lift_p line_p ib_bias_p vcc gnd bias_peak nib={bias_peak_nib} c
 Xbal_p bin_p inp_p inn_p line_p gnd balun_stage
 Rbin_p bin_p gnd 50
 Xst_p inp_p inn_p vcc vcc line_p vcc vcc gnd stage
+Xwst_p inp_p inn_p vcc vcc line_p vcc gnd stage_wires
 Xical_p ical_p refpush i={ical_p1}
 Vhold_p hold_p gnd 0
 Xrect_p inp_p inn_p ical_p hold_p lift_p vcc gnd rectifier rlift={rect_rlift}

@@ -7,6 +7,7 @@ peak_trim: peak-1 turn-on search over every DAC code, held at its calibration le
 .include ../blocks/comparator.sp
 .include ../blocks/balun_stage.sp
 .include ../blocks/stage.sp
+.include ../blocks/stage_wires.sp
 .include ../blocks/rectifier.sp
 
 * supply and ground pins
@@ -38,6 +39,7 @@ Xbal bin inp inn line gnd balun_stage
 Rbin bin gnd 50
 Vcol vcc col 0
 Xst inp inn col col line rep vcc gnd stage
+Xwst inp inn col col line rep gnd stage_wires
 Xcmp rep ith hold cmp ib_cmp vcc gnd comparator ratio={cmp_peak_ratio}
 Ccmp cmp gnd 5f
 Xrect inp inn ical hold lift vcc gnd rectifier rlift={rect_rlift}

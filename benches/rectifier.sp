@@ -6,6 +6,7 @@ rectifier: lift current against base amplitude, held level, ripple and envelope 
 .include ../blocks/bias_peak.sp
 .include ../blocks/balun_stage.sp
 .include ../blocks/stage.sp
+.include ../blocks/stage_wires.sp
 .include ../blocks/rectifier.sp
 
 * Full drive is the source amplitude into the balun that gives about 355 mV a side at the
@@ -33,6 +34,7 @@ Xdac d5 d4 d3 d2 d1 d0 lift ib_dac vcc gnd idac6 nmul={dac_peak_nmul} ndiv={dac_
 Xbias ib_ref lift line ib_bias vcc gnd bias_peak nib={bias_peak_nib} cc={bias_peak_cc} nxref={bias_peak_nxref}
 Xbal bin inp inn line gnd balun_stage
 Xst inp inn vcc vcc line vcc vcc gnd stage
+Xwst inp inn vcc vcc line vcc gnd stage_wires
 Xical ical refpush i={ical_p1}
 Vhold hold gnd 0
 Xrect inp inn ical hold lift vcc gnd rectifier rlift={rect_rlift}

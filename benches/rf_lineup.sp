@@ -6,6 +6,7 @@ ZEBDA RF chain from rf_in to rf_out, stepped drive at 26 GHz and small-signal ch
 .include ../blocks/splitter.sp
 .include ../blocks/balun_stage.sp
 .include ../blocks/stage.sp
+.include ../blocks/stage_wires.sp
 .include ../blocks/combiner.sp
 
 * supplies, the driver side on vcc and the output stages on vpa
@@ -47,18 +48,21 @@ Xsplit dout smain speak1 speak2 0 splitter
 * output stages, each with meters in its collectors, replicas to vcc through 35 ohm
 Xbsmain smain mainbp mainbn mainline 0 balun_stage
 Xmain mainbp mainbn maincp maincn mainline mainrep vpa 0 stage
+Xwmain mainbp mainbn maincp maincn mainline mainrep 0 stage_wires
 Vcollmainp maincp maincpx 0
 Vcollmainn maincn maincnx 0
 Vrepmain vcc mainrepx 0
 Rrepmain mainrepx mainrep 35
 Xbspeak1 speak1 peak1bp peak1bn peak1line 0 balun_stage
 Xpeak1 peak1bp peak1bn peak1cp peak1cn peak1line peak1rep vpa 0 stage
+Xwpeak1 peak1bp peak1bn peak1cp peak1cn peak1line peak1rep 0 stage_wires
 Vcollpeak1p peak1cp peak1cpx 0
 Vcollpeak1n peak1cn peak1cnx 0
 Vreppeak1 vcc peak1repx 0
 Rreppeak1 peak1repx peak1rep 35
 Xbspeak2 speak2 peak2bp peak2bn peak2line 0 balun_stage
 Xpeak2 peak2bp peak2bn peak2cp peak2cn peak2line peak2rep vpa 0 stage
+Xwpeak2 peak2bp peak2bn peak2cp peak2cn peak2line peak2rep 0 stage_wires
 Vcollpeak2p peak2cp peak2cpx 0
 Vcollpeak2n peak2cn peak2cnx 0
 Vreppeak2 vcc peak2repx 0

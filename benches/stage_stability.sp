@@ -4,6 +4,7 @@ stage_stability: one power stage as a differential two-port between its stage ba
 .include ../blocks/bias.sp
 .include ../blocks/balun_stage.sp
 .include ../blocks/stage.sp
+.include ../blocks/stage_wires.sp
 .include ../blocks/combiner.sp
 .include ../blocks/values.inc
 .param inductor_skin = 0
@@ -52,6 +53,7 @@ Clift_src lift 0 1p
 Rrep vcc rep 34
 
 Xdut inp inn outp outn line rep vcc_pa 0 stage
+Xwdut inp inn outp outn line rep 0 stage_wires
 
 * Ports. Port 1 is the differential voltage across the bases, where the stage balun's
 * secondary ends meet them, and port 2 the differential voltage across the collectors,

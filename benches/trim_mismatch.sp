@@ -6,6 +6,7 @@ trim_mismatch: main-stage search over mismatch, quiescent current at the found c
 .include ../blocks/comparator.sp
 .include ../blocks/balun_stage.sp
 .include ../blocks/stage.sp
+.include ../blocks/stage_wires.sp
 
 * supply and ground pins
 Vsup vsup 0 {vdd}
@@ -36,6 +37,7 @@ Xbal bin inp inn line gnd balun_stage
 Rbin bin gnd 50
 Vcol vcc col 0
 Xst inp inn col col line rep vcc gnd stage
+Xwst inp inn col col line rep gnd stage_wires
 Xcmp rep ref_main en cmp_main ib_cmp vcc gnd comparator ratio={cmp_main_ratio}
 Ccmp cmp_main gnd 5f
 

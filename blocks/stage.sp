@@ -98,11 +98,5 @@ XRR16 line br16 gnd rppd w=4u l=0.5u b=0
 * supply decoupling at the stage
 XCD vcc gnd cap_cmim w=36u l=36u
 
-* wire loads
-XWOP outp gnd cparasitic c=15f
-XWON outn gnd cparasitic c=15f
-XWIP inp gnd cparasitic c=10f
-XWIN inn gnd cparasitic c=10f
-XWL line gnd cparasitic c=10f
-XWR rep gnd cparasitic c=10f
+* The estimated wire loads are in stage_wires.sp, so that the drawn core holds only devices.
 .ends stage
