@@ -22,18 +22,21 @@ set ballast_y -5.19
 set tie_y -10.4
 set track_width 0.5
 
-# Collector tracks in the channel, feed tracks under row B (mirrored over row A)
+# Collector tracks in the channel, feed tracks under row B (mirrored over row A). The replica
+# track runs only over the replica units at the row ends, so the two collectors face each
+# other across 1.9 um and nothing else; the line track sits between the two base feeds.
 set collector_track [dict create outp [expr {$channel + 1.2}] rep $channel outn [expr {$channel - 1.2}]]
-set feed_track [dict create line -6.8 inp -8.0 inn -9.2]
+set feed_track [dict create inp -6.8 line -8.0 inn -9.2]
 
 # Site order of row B; row A holds the same sites with the sides swapped, so P, N and R
 # share one centroid in both x and y. Replica units sit at the row ends to keep the
 # collector tracks short (see doc/core_layout.md).
 set row_b_sites [split "RRRRPNPNPNPNPNPNRRRR" ""]
+set replica_end 4
 
 set half_width [expr {$gap / 2.0 + 10 * $pitch}]
 set spine_x [expr {$half_width + 0.5}]
-set joiner_x [dict create line [expr {$half_width + 2.2}] inp [expr {$half_width + 3.4}] inn [expr {$half_width + 4.6}]]
+set joiner_x [dict create line [expr {$half_width + 2.2}]]
 set stage_pitch [expr {2.0 * ($half_width + 5.1)}]
 
 proc fmt {value} { return [format %.3f $value] }
@@ -105,12 +108,12 @@ proc draw_unit {x kind row} {
         place npn13G2 $x 0
         set dir 1.0
         set base_y 0.0
-        set stub_x [expr {$x + 0.45}]
+        set stub_x [expr {$x + 0.75}]
     } else {
         place npn13G2 $x $row_a v
         set dir -1.0
         set base_y $row_a
-        set stub_x [expr {$x - 0.45}]
+        set stub_x [expr {$x - 0.75}]
     }
     set y_of [list apply {{base dir offset} { expr {$base + $dir * $offset} }} $base_y $dir]
 
@@ -118,7 +121,7 @@ proc draw_unit {x kind row} {
     set track [dict get $collector_track $collector]
     rect [expr {$stub_x - 0.25}] [{*}$y_of 1.01] [expr {$stub_x + 0.25}] [{*}$y_of 2.0] m1
     via $stub_x [{*}$y_of 1.75] v1 m1 m2
-    rect [expr {$stub_x - 0.25}] [{*}$y_of 1.5] [expr {$stub_x + 0.25}] [expr {$track - $dir * $half}] m2
+    rect [expr {$stub_x - 0.15}] [{*}$y_of 1.5] [expr {$stub_x + 0.15}] [expr {$track - $dir * $half}] m2
     via $stub_x $track v2 m2 m3
 
     # base: Metal1 strap from the B strip to the inner head of the ballast
@@ -157,7 +160,7 @@ proc port_label {name layer} {
 
 proc draw_stage {center mirror prefix} {
     global x0 sign row_b_sites channel collector_track feed_track joiner_x spine_x half_width
-    global neutral decap tie_y row_a track_width
+    global neutral decap tie_y row_a track_width replica_end pitch
     set x0 $center
     set sign $mirror
 
@@ -190,26 +193,51 @@ proc draw_stage {center mirror prefix} {
     }
 
     # collector tracks over their units, reaching the capacitor taps in the gap
-    foreach net {outp outn rep} {
+    foreach net {outp outn} {
         lassign $span($net) low high
-        set low [expr {min($low, -0.5) - 0.5}]
-        set high [expr {max($high, 3.65) + 0.5}]
+        set low [expr {min($low, -0.5) - 1.25}]
+        set high [expr {max($high, 3.65) + 1.25}]
         track $low $high [dict get $collector_track $net] m3
     }
 
-    # feed tracks on both sides, joined at both stage ends in Metal4
+    # Replica track in two pieces over the replica groups, joined by a Metal4 ring over the
+    # emitter bands of both rows, so that it passes the two neutralization capacitors alike.
+    set inner_left [site_x [expr {$replica_end - 1}]]
+    set inner_right [site_x [expr {20 - $replica_end}]]
+    track [expr {[site_x 0] - 1.25}] [expr {$inner_left + 1.25}] $channel m3
+    track [expr {$inner_right - 1.25}] [expr {[site_x 19] + 1.25}] $channel m3
+    foreach x [list $inner_left $inner_right] {
+        rect [expr {$x - 0.25}] -0.25 [expr {$x + 0.25}] [expr {$row_a + 0.25}] m4
+        via $x $channel v3 m3 m4
+    }
+    track $inner_left $inner_right 0 m4
+    track $inner_left $inner_right $row_a m4
+
+    # Line tracks span the stage and are joined at both ends in Metal4. The base feeds span
+    # the stage units only and are joined in Metal5 where the replica groups begin.
     foreach net {line inp inn} {
-        set joiner [dict get $joiner_x $net]
         set y_b [feed_y $net B]
         set y_a [feed_y $net A]
+        if {$net eq "line"} {
+            set joiner [dict get $joiner_x line]
+            set layer m4
+        } else {
+            set joiner [expr {-$inner_left - $pitch * 0.5 + ($net eq "inp" ? 0.9 : -0.9)}]
+            set layer m5
+        }
         track [expr {-$joiner - 0.25}] [expr {$joiner + 0.25}] $y_b m3
         track [expr {-$joiner - 0.25}] [expr {$joiner + 0.25}] $y_a m3
         foreach side {-1 1} {
             set x [expr {$side * $joiner}]
-            rect [expr {$x - 0.25}] [expr {$y_b - 0.25}] [expr {$x + 0.25}] [expr {$y_a + 0.25}] m4
+            rect [expr {$x - 0.25}] [expr {$y_b - 0.25}] [expr {$x + 0.25}] [expr {$y_a + 0.25}] $layer
             via $x $y_b v3 m3 m4
             via $x $y_a v3 m3 m4
+            if {$layer eq "m5"} {
+                via $x $y_b v4 m4 m5
+                via $x $y_a v4 m4 m5
+            }
         }
+        set feed_joiner($net) $joiner
     }
 
     # Neutralization: CNP (outp over inn) above the channel, CNN (outn over inp) below it.
@@ -246,11 +274,12 @@ proc draw_stage {center mirror prefix} {
     foreach net {outp outn rep} {
         set y [dict get $collector_track $net]
         lassign $span($net) low high
+        if {$net ne "rep"} { set low [expr {$low + 0.75}] }
         rect [expr {$low - 0.2}] [expr {$y - 0.2}] [expr {$low + 0.2}] [expr {$y + 0.2}] m3
         port_label [port_name $prefix $net] m3
     }
     foreach net {inp inn line} {
-        set joiner [dict get $joiner_x $net]
+        set joiner $feed_joiner($net)
         set y [feed_y $net B]
         rect [expr {-$joiner - 0.2}] [expr {$y - 0.2}] [expr {-$joiner + 0.2}] [expr {$y + 0.2}] m3
         port_label [port_name $prefix $net] m3

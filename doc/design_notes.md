@@ -111,3 +111,11 @@ The stage peaks are 88 and 128 mV higher at code 63. The driver peak at tt is 0.
 The neutralization is already near its best. In scratch runs at tt and 1.32 V, 0.9 and 0.8 times the capacitor area gave 0.62 and 0.31 against 0.58, and 1.3 times (the planted fault) gave -0.12 at 28.7 GHz. Resistive loading restores the margin. An ideal 300 ohm across the bases gave 0.99 at tt and at ff_cold (1.32 V), and with 600 ohm across the collectors as well 1.16 at both, for about 2.5 dB less stage gain at 26 GHz in the 100 ohm fixture. We propose rppd loading at both ports, made frequency-selective where the balun and combiner allow it, with the stage balun's match, the power sweep and the combiner efficiency run again. blocks/stage.sp is unchanged and the row is open.
 
 **Neutralization balance at the crossings.** The crossed corners (`make crossed` at commit b14448f) move the stage's mu much further than the locked corners do, because the HBT's own feedback capacitance and the cap_cmim that cancels it come from separate process corners. With the HBT at wcs against bcs capacitors the stage is under-neutralized, with mu 0.345 at 3.7 GHz in the quiescent state (-20 C, 1.08 V). With the HBT at bcs against wcs capacitors it is over-neutralized, with mu down to -0.092 at 28.2 GHz in the full-drive state with the skin loss model (-20 C, 1.32 V), much like the planted 1.3 times capacitor. The kick still dies away at every point. The resistive loading proposed above has to hold mu above 1 across this spread as well, and the neutralization capacitor would track better if it were matched to the HBT's own capacitance rather than to a separate MIM corner. Not applied.
+
+## Core layout
+
+**Wire loads refused by LVS.** signoff's LVS refuses a schematic that holds a cparasitic, since it can't be drawn (a test cell of one unit, one rppd and one cparasitic). The stage's six estimated loads moved unchanged into `blocks/stage_wires.sp`, which hangs beside every schematic stage instance, so the drawn core matches `blocks/core.sp` device for device.
+
+**Replica track between the collectors.** The first drawing ran the replica track between the outp and outn tracks over the whole stage, with the replica units spread through the rows. Each collector then extracted at 21.1 fF, 5.7 fF of it to the replica and 3.5 fF to the other collector, about 24 fF in the differential mode against the 15 fF assumed (`signoff extract`, first drawing). The replica units now take the four outer sites of each row end, their track pieces are joined by a Metal4 ring over the emitter bands, and the collector stubs of the two rows sit 1.5 um apart. Each collector now extracts at 17.2 fF (20.2 fF in the differential mode).
+
+**Base feeds coupled to each other.** With the inp and inn tracks side by side over the whole stage, they coupled by 24.4 fF. The line track now runs between them, and the two feeds span only the stage units, joined in Metal5 where the replica groups begin. The coupling between them fell to 4.1 fF, and most of what remains is to the line, which is an RF ground at the balun's centre tap.
