@@ -7,6 +7,7 @@ peak_trim: both peak searches with the holds closed, and each replica's distance
 .include ../blocks/comparator.sp
 .include ../blocks/balun_stage.sp
 .include ../blocks/stage.sp
+.include ../blocks/stage_wires.sp
 .include ../blocks/rectifier.sp
 
 * supply and ground pins
@@ -47,6 +48,7 @@ Xbias1 ib_ref1 lift1 line1 ib_bias1 vcc gnd bias_peak nib={bias_peak_nib} cc={bi
 Xbal1 bin1 inp1 inn1 line1 gnd balun_stage
 Rbin1 bin1 gnd 50
 Xst1 inp1 inn1 vcc vcc line1 rep1 vcc gnd stage
+Xsw1 inp1 inn1 vcc vcc line1 rep1 gnd stage_wires
 Xcmp1 rep1 ith1 hold cmp_p1 ib_cmp1 vcc gnd comparator ratio={cmp_peak_ratio}
 Xrect1 inp1 inn1 ical1 hold lift1 vcc gnd rectifier rlift={rect_rlift}
 Ccmp1 cmp_p1 gnd 5f
@@ -55,6 +57,7 @@ Xbias2 ib_ref2 lift2 line2 ib_bias2 vcc gnd bias_peak nib={bias_peak_nib} cc={bi
 Xbal2 bin2 inp2 inn2 line2 gnd balun_stage
 Rbin2 bin2 gnd 50
 Xst2 inp2 inn2 vcc vcc line2 rep2 vcc gnd stage
+Xsw2 inp2 inn2 vcc vcc line2 rep2 gnd stage_wires
 Xcmp2 rep2 ith2 hold cmp_p2 ib_cmp2 vcc gnd comparator ratio={cmp_peak_ratio}
 Xrect2 inp2 inn2 ical2 hold lift2 vcc gnd rectifier rlift={rect_rlift}
 Ccmp2 cmp_p2 gnd 5f
