@@ -71,6 +71,8 @@ The figures below are from `signoff run signoff/core.toml` on the layout of this
 | area | 504.7 um x 69.2 um, 34,917 um² |
 | replica_ratio, extracted | 0.44 to 0.65% over the four corners, worst at ff_cold (limit 1%) |
 
+The planted fault `tests/faults/uncrossed_neutralization.patch` draws peak-1's CNP uncrossed, its bottom plate on p1_inp instead of p1_inn, and LVS catches it (`signoff run signoff/core.toml` at commit d0d112d, faults check passed).
+
 Extracted wiring capacitance of the main stage's nets, against the floor plan. The peak stages give the same figures within 0.6 fF.
 
 | net | to ground (fF) | to other nets (fF) | largest coupling (fF) | floor plan (fF) | schematic load (fF) |
