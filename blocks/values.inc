@@ -10,4 +10,4 @@
 .param bias_peak_nib=100 bias_peak_cc=1f bias_peak_nxref=10
 .param rect_rlift=400
 .param peak_ref_m=2
-.param cmp_peak_ratio=96
+.param cmp_peak_ratio=64

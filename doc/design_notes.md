@@ -70,13 +70,15 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Peak trim range too narrow over temperature.** The first peak bias fed its DAC into the reference HBTs' collectors and lifted the line through 200 ohm with the rectifier current, so the DAC moved the line only by Vt ln(110/47) plus 63 x 0.5 uA x 200 ohm, about 29 mV over all 64 codes, and the held level was a fixed 45 mV over the rectifier junction. At ss_cold both searches ended at code 0 and at ss_hot and ff_cold at 59 and 4 (CI run of commit 19a98d1). The peak DAC now pushes its current into the lift node, where the rectifier's 400 ohm load resistor turns it into a line offset of about 1.1 mV a code (1.17 to 1.32 mV measured, ±36 mV over the range), and the reference HBTs carry a fixed 40 uA from the bias generator (`bias_peak`). With the held level also set by a current (see below), the peak-1 search by a DC sweep of the code with the hold closed lands on code 36.5 at tt, 37.6 at ss_hot, 20.6 at ss_cold and 29.6 at ff_cold (`peak_trim` bench, schematic, at the calibration level of 53 uA).
 
-**Reference loop too slow at low current density.** The DAC's fixed 47 codes and the reference current itself now flow through the lift resistor, so the line sits a whole lift (about 140 mV at tt) above the reference junction, and the reference must run about 60 times below the replica's threshold density. Four Nx = 10 reference HBTs at 20 uA gave a lift-to-line bandwidth of only about 0.2 GHz (a bench whose ideal 20 uA source carried 1 pF on its pin; with the bias generator's PMOS output instead, 40 uA gave 1.50 GHz and 80 uA 1.86 GHz with 1.9 times peaking). We use eight Nx = 10 HBTs at 40 uA, which keep the search near mid-code and give 1.04 to 1.40 GHz at the four corners (`bias` bench, schematic), and the peak comparators use a ratio of 96 (threshold 2.0 mA in the replica) so that the codes sit near 32 without a larger reference.
+**Reference loop too slow at low current density.** The DAC's fixed 47 codes and the reference current itself now flow through the lift resistor, so the line sits a whole lift (about 140 mV at tt) above the reference junction, and the reference must run about 60 times below the replica's threshold density. Four Nx = 10 reference HBTs at 20 uA gave a lift-to-line bandwidth of only about 0.2 GHz (a bench whose ideal 20 uA source carried 1 pF on its pin; with the bias generator's PMOS output instead, 40 uA gave 1.50 GHz and 80 uA 1.86 GHz with 1.9 times peaking). We use eight Nx = 10 HBTs at 40 uA, which keep the search near mid-code and give 1.04 to 1.40 GHz at the four corners (`bias` bench, schematic), and the peak comparators keep their ratio of 64 (threshold 1.33 mA in the replica).
 
 **Diode rectifier with too little lift.** The rectifier is now the specified pair of diode-connected HBTs, each hanging from its stage base through an rppd and a bypass cap_cmim, with their cathodes on the lift node, whose rppd and cap_cmim are the filter. With Nx = 1 diodes, 1 kohm feeds and a 200 ohm load, full drive lifted the line by only 12 mV, because the idling diodes carry about 1 uA and need some 200 mV of swing before they conduct strongly. Nx = 10 diodes on 200 ohm feeds and 100 fF bypass capacitors, into 400 ohm, lift the line by 99 mV at full drive at tt and 94 mV at ff_cold (`rectifier` bench, schematic).
 
 **Held level that tracks the junction.** A held level set as a voltage over the rectifier junction carries a current that moves with exp(V/Vt), 30% high at -20 C. While held, PMOS switches open the diodes' DC feeds and ical enters the anodes, so the diodes themselves carry ical and the held lift is ical less the diodes' idle current times the load resistor, whatever the temperature. PMOS switches are used because the anodes sit within a few hundred mV of vcc, where an NMOS would not conduct at ss_cold.
 
 **Envelope response measured on the wrong node.** Timing the lift node's voltage after a drive step gave 0.17 GHz at tt and never settled at ss_cold, because the line and the stage's own base current settle after every drive step, and the 0.5 level before the step had not settled after the step down from 1.2 of full drive. The bench now times the rectifier's own cathode current, after a 2 ns plateau, and the lift-to-line path is held to its own row in the `bias` bench.
+
+**Peaks idling near their threshold.** With a threshold of 2.0 mA in the replica (comparator ratio 96) the codes sat near 40 at tt, and the power sweep showed why a high threshold costs efficiency: the held lift at the turn-on envelope is only 10 to 15 mV, so an idling peak stage carries about exp(-12 mV/Vt), some 0.6 times its threshold current, 1.9 mA a peak stage at tt. Quiescent power rose from 26.4 to 31.6 mW (`top`, tt) and collector efficiency at back-off fell to 14.6% at tt and 13.0% at ss_hot (`power_sweep`, schematic, 0.7 ns steps). The ratio is back at 64, which moves the codes down by about 9 and cuts the idle current by a third. A held lift of several Vt would need a rectifier that conducts well below the turn-on envelope; the diodes idle at a few uA because they copy the reference density, which the lift budget keeps low.
 
 **Search by operating points.** The old search also needed the supply level from an operating point before its first trial; it now comes from `.csparam trim_high={vdd}`, and both peak searches run side by side as the logic runs them, which saves one operating point in three. `let const.name = ...` sets only a vector that already exists in the const plot, so the search creates every vector it updates first.
 
