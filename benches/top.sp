@@ -57,9 +57,10 @@ set wr_vecnames
 save vtherm vsup vsup_pa i(vsup) i(vsup_pa) vcc cal_en cal_done cal_error cal_active rf_out
 + code_main code_p1 code_p2 iref_main ith_p1 ith_p2 xdut.rep_main xdut.rep_p1 xdut.rep_p2
 
-* The print step of 200 ps also caps the time step during calibration; the RF part
-* is resolved by the truncation-error control.
-tran 200p 1.6635u
+* The time step is capped at 1 ns, which the clock edges cut short anyway during calibration;
+* the RF part is resolved by the truncation-error control. A 200 ps cap took 38% more time
+* points for the same output power within 0.01 dB (tt).
+tran 1n 1.6635u 0 1n
 
 * calibration time
 meas tran t_en when v(cal_en)=0.6 rise=1
