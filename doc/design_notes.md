@@ -82,6 +82,10 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Search by operating points.** The old search also needed the supply level from an operating point before its first trial; it now comes from `.csparam trim_high={vdd}`, and both peak searches run side by side as the logic runs them, which saves one operating point in three. `let const.name = ...` sets only a vector that already exists in the const plot, so the search creates every vector it updates first.
 
+## Efficiency measurement
+
+**Collector DC power that depended on the step length.** The drive sweep took the collectors' DC power from the supply current outside the bond wire, which rings against the on-chip decoupling near 1 GHz for longer than a 0.7 ns drive step. One drive level held for 3 ns (tt, the level 6.8 dB below full drive) read 48.3 mW from the bond wire 0.7 ns into the step and 45.2 mW at its end, 7% apart. The sweep now reads the collectors' DC current in the combiner primaries' half windings, where it leaves the centre taps, so the ring stays out. In the same run that gives 44.10 mW at 0.7 ns and 45.09 mW at 3 ns, and the remaining 2.2% is the bias lines and the peak lift still settling after the step, 0.92% at 0.8 ns and 0.24% at 0.9 ns. The steps are now 0.9 ns long (a scratch copy of `power_sweep` with two 3 ns levels, `signoff sim` at tt, schematic).
+
 ## Breakdown search
 
 **Whole-stage breakdown sweep too slow.** The first bench found breakdown under base drive by sweeping the collector supply of whole stages, DAC at code 63 and peaks held on, to where the stage current doubled from its value at 1.2 V. In that state the three stages drew about 108 mA at 1.2 V (tt, 1.32 V corner), and every DC point above about 2 V fell back to ngspice's transient operating point; a 200 ns and then a 50 ns supply ramp ran for over 20 minutes a corner. The bench now sweeps single units instead. Each stage line and the driver line feed one isolated npn13G2 unit, with the 50 ohm rppd ballast of its block, from the Thevenin equivalent of that line. The source voltage is the line's average over the last 13 carrier cycles of a 1.5 ns full-drive transient at code 63, so the peak lines carry their envelope lift. The source resistance is the line's own resistance times its 24 RF units (20 on the driver line) plus the DC resistance of half the balun secondary times the 12 units of a side (10 on the driver). A 1 MHz AC probe at code 63 reads the line resistance, and the winding resistance is read from the balun's own element, so no source value is typed in. Each unit's breakdown is the Vce at which its collector current has doubled from its value at 1.2 V. The highest stage peak is held against the lowest of the three stage-line breakdowns, the driver peak against the driver unit's, and `breakdown.swing_ratio` is the worse of the two ratios. A corner takes 2 to 3 minutes of CPU (113 to 175 s on one thread, with other runs on the machine), almost all of it the transient: at full drive and code 63 the amplifier needs about 50 s a nanosecond at reltol = 1e-3, and each of the four whole-circuit operating points about 4 s. The unit sweep adds about 10 s.
