@@ -27,10 +27,8 @@ Rical1 ical_p1 0 10meg
 Rical2 ical_p2 0 10meg
 
 * held envelope levels, read by the control block
-Vlevel_full level_full 0 {ical_full}
-Vlevel_back6 level_back6 0 {ical_back6}
-Rlevel_full level_full 0 1meg
-Rlevel_back6 level_back6 0 1meg
+.csparam held_full={ical_full}
+.csparam held_back6={ical_back6}
 
 * 50 ohm ports with DC blocks
 Vport1 port1 0 dc 0 ac 1 portnum 1 z0 50
@@ -46,14 +44,9 @@ Xdut rf_in rf_out vcc vcc_pa 0 iref iref_main ith_p1 ith_p2 ical_p1 ical_p2
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-setplot const
-let ical_full = 0
-let ical_back6 = 0
 
 * trimmed, peaks off
 .include trim.inc
-let const.ical_full = v(level_full)
-let const.ical_back6 = v(level_back6)
 sp lin 60 1G 60G
 wrdata sp_trim.txt S_1_1 S_2_1 S_1_2 S_2_2
 
@@ -63,15 +56,15 @@ wrdata sp_trim.txt S_1_1 S_2_1 S_1_2 S_2_2
 reset
 .include apply_codes.inc
 alter vcal dc = $&trim_high
-alter iical1 dc = $&ical_full
-alter iical2 dc = $&ical_full
+alter iical1 dc = $&held_full
+alter iical2 dc = $&held_full
 sp lin 60 1G 60G
 wrdata sp_full.txt S_1_1 S_2_1 S_1_2 S_2_2
 reset
 .include apply_codes.inc
 alter vcal dc = $&trim_high
-alter iical1 dc = $&ical_back6
-alter iical2 dc = $&ical_back6
+alter iical1 dc = $&held_back6
+alter iical2 dc = $&held_back6
 sp lin 60 1G 60G
 wrdata sp_back6.txt S_1_1 S_2_1 S_1_2 S_2_2
 
@@ -108,8 +101,8 @@ wrdata sp_trim_skin.txt S_1_1 S_2_1 S_1_2 S_2_2
 reset
 .include apply_codes.inc
 alter vcal dc = $&trim_high
-alter iical1 dc = $&ical_full
-alter iical2 dc = $&ical_full
+alter iical1 dc = $&held_full
+alter iical2 dc = $&held_full
 sp lin 60 1G 60G
 wrdata sp_full_skin.txt S_1_1 S_2_1 S_1_2 S_2_2
 
@@ -127,8 +120,8 @@ wrdata kick_off.txt cm_main cm_p1 cm_p2 cm_drv
 reset
 .include apply_codes.inc
 alter vcal dc = $&trim_high
-alter iical1 dc = $&ical_full
-alter iical2 dc = $&ical_full
+alter iical1 dc = $&held_full
+alter iical2 dc = $&held_full
 tran 1p 6n 0 5p
 let cm_main = (v(xdut.main_outp) + v(xdut.main_outn))/2
 let cm_p1 = (v(xdut.p1_outp) + v(xdut.p1_outn))/2
