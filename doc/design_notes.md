@@ -132,7 +132,7 @@ The neutralization is already near its best. In scratch runs at tt and 1.32 V, 0
 
 **Neutralization balance at the crossings.** The crossed corners (`make crossed` at commit b14448f) move the stage's mu much further than the locked corners do, because the HBT's own feedback capacitance and the cap_cmim that cancels it come from separate process corners. With the HBT at wcs against bcs capacitors the stage is under-neutralized, with mu 0.345 at 3.7 GHz in the quiescent state (-20 C, 1.08 V). With the HBT at bcs against wcs capacitors it is over-neutralized, with mu down to -0.092 at 28.2 GHz in the full-drive state with the skin loss model (-20 C, 1.32 V), much like the planted 1.3 times capacitor. The kick still dies away at every point. The resistive loading proposed above has to hold mu above 1 across this spread as well, and the neutralization capacitor would track better if it were matched to the HBT's own capacitance rather than to a separate MIM corner. Not applied.
 
-**Stabilizer outside the core, tried and not adopted.** Since the core is drawn, a damping block beside it was tried on a branch: an rppd of 150 ohm across each stage's bases, 1200 ohm across its collectors and a 2.3 fF cap_cmim from each collector to its own base, which takes back part of the neutralization once both ports are damped. It brought the stage's mu to 1.090 to 1.103 at the four corners and both supply ends, and to 1.026 to 1.103 at the crossed corners, and the planted over-neutralization then failed the row (0.909 to 1.002). But the stage lost 3.8 dB of gain at 26 GHz in the 100 ohm fixture (tt, 1.32 V), and one power sweep at tt gave 12.93% collector efficiency at back-off, 14.41 dBm Psat and 2.18 dB of driver compression, with both peaks turning on early (0.252 and 0.404), since the driver had to supply about 4 dB more (`signoff sim` of `stage_stability` and `power_sweep` with that block, schematic). That trades a locked row's margin for a project row, so the block is not in the product. A lighter one (300 and 1500 ohm) cost 2.4 dB but left 0.908 and 0.947 at the crossings. The balance would be better mended in the core, with a neutralization capacitor that tracks the HBT's own feedback capacitance rather than a separate MIM corner, and the row stays open.
+**Stabilizer outside the core, tried and not adopted.** Since the core is drawn, a damping block beside it was tried in scratch runs: an rppd of 150 ohm across each stage's bases, 1200 ohm across its collectors and a 2.3 fF cap_cmim from each collector to its own base, which takes back part of the neutralization once both ports are damped. It brought the stage's mu to 1.090 to 1.103 at the four corners and both supply ends, and to 1.026 to 1.103 at the crossed corners, and the planted over-neutralization then failed the row (0.909 to 1.002). But the stage lost 3.8 dB of gain at 26 GHz in the 100 ohm fixture (tt, 1.32 V), and one power sweep at tt gave 12.93% collector efficiency at back-off, 14.41 dBm Psat and 2.18 dB of driver compression, with both peaks turning on early (0.252 and 0.404), since the driver had to supply about 4 dB more (`signoff sim` of `stage_stability` and `power_sweep` with that block, schematic). That trades a locked row's margin for a project row, so the block is not in the product. A lighter one (300 and 1500 ohm) cost 2.4 dB but left 0.908 and 0.947 at the crossings. The balance would be better mended in the core, with a neutralization capacitor that tracks the HBT's own feedback capacitance rather than a separate MIM corner, and the row stays open.
 
 ## Core layout
 
