@@ -14,6 +14,20 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Comparator too slow.** After a 32 LSB overdrive the high-impedance node of the second stage sits at a rail, and a 0.5 LSB imbalance slews it back with only about 2 uA, so decisions took 45 to 67 ns against 20 ns (`comparator` bench, tt and ss_cold).
 
+**Comparator stays at four gain stages.** The specification asks for a two-stage comparator, and the plan allows 0.25 LSB of offset sigma and 20 ns for a 0.5 LSB decision after a 32 LSB overdrive. A 0.5 LSB step is 0.58 mV at the inputs, which sit 92 mV under VCC. None of the two-stage forms below meets both budgets there. The numbers are from scratch runs at the four corners, 1.08 V except tt:
+
+- First stage. The NMOS pair's Vgs at that level is only 0.23 to 0.31 V (weak inversion, source near 0.7 V). A wide PMOS diode load needs 0.32 to 0.42 V, more than Vgs plus 92 mV, so a mirror-loaded first stage has no Vds. With rppd loads the drains may drop only about 0.19 V before the pair leaves saturation, so the first stage gains 3.7 to 5.2.
+- Second stage. A mirror-loaded NMOS stage driven 0.17 V under VCC gains only 0.05 to 0.2, because its pair has 13 to 23 mV of Vds. Driven 0.47 V under VCC, after a source-follower shift, it gains 15 to 22.
+- Gain of the two stages. That is at most about 5 x 0.9 x 22 = 100, so 0.5 LSB moves the output by at most 60 mV, which is not a logic level. The output rests at VCC - Vsg (0.37 to 0.63 V over corners), and the AND gate switches near VDD/2. Tripping the gate directly therefore costs up to 1 to 1.5 LSB of systematic offset.
+- Adding the matched common-source stage. First stage, follower shift, mirror stage, common-source stage and AND gate were simulated. After a first-stage gain of about 4, the followers and the mirror stage would each need about 0.4 mV of sigma. The simulated sizing (80 and 16 um2) gave 0.45 LSB sigma at tt (40 samples) and decisions of 16 to 42 ns, because its high-impedance node charges slowly.
+- Followers at the inputs, then a textbook two-stage. The followers' Vt mismatch adds one to one, so 0.22 mV needs four devices of at least 1250 um2. The first high-impedance node is then charged by I tanh(0.58 mV / 2nUT), about 1% of the tail, through the drain capacitance of such a device: about 100 ns, by estimate.
+
+The comparator therefore keeps the earlier topology: two rppd-loaded preamplifiers (the second also shifts the level down by 0.3 V), the mirror stage, the common-source stage matched to it, and the AND gate. It is resized for offset. The earlier sizing had 0.40 LSB sigma at tt and 0.55 LSB at 1.08 V and 85 C (DC trip point, 200 mismatch runs each). At 1.08 V and 85 C its input pair (512 um2) contributed 0.24 LSB, its first loads (38 um2) 0.19, its reference string (64 um2) 0.18, its second preamplifier (64 um2) 0.24 and its mirror stage (4 um2 devices) 0.28 (60 runs with one group mismatched at a time). The new one has a 1000 um2 input pair at 400 uA in weak inversion (W/L 1000), 530 um2 loads, a 200 um2 second preamplifier, and a 16 um2 NMOS pair and 8.4 um2 PMOS mirror in the mirror stage. Its sigma is 0.19 LSB at tt, 0.22 LSB at 1.08 V and 85 C, and 0.18 LSB at 1.08 V and -20 C (200 runs each). The ratio-64 instance gives the same. At 1.08 V and 85 C the input pair contributes 0.16 LSB, the second preamplifier 0.10, the mirror stage 0.09, the strings 0.06 and the first loads 0.035 (100 runs with one group mismatched at a time). About a third of the input pair's variance comes from the kit's L deviation (2 nm sigma, drawn once per instance whatever its size). The decision takes 11.4 to 15.2 ns (`comparator` bench). The comparator draws 540 to 580 uA while enabled, against 290 to 310 uA before. It is enabled only during calibration. The 400 uA tail at first slowed the start: 40 bias units of 4u/2u on `nb`, charged by the 20 uA of `ib`, left a 1 LSB input undecided until 144 to 178 ns after enable, and the search samples its first decision 140 ns after `cal_active` rises (seven 20 ns cycles). Bias units of 2u/1u decide it in 93 to 112 ns; the earlier design took 86 to 131 ns (`wake_ns` in the bench). The switch from `ib` is 16 um wide, so that `ib` stays under 0.5 V and its source keeps 20 uA at ss_cold.
+
+**Comparator reference strings of 2,000 units.** The ratio was kept by strings of eight equal rppd units: one string for the reference and `ratio` strings in parallel for the sense, so every unit carried the same voltage. That is 1032 units in the main comparator and 520 in each peak comparator. Equal voltage is not needed. Over 11.5 to 92 mV per unit the kit's rppd is linear to a few parts in 1e8, and self-heating at 92 mV (15 uW a unit) moves a unit by about 1e-5. The reference is now eight units in series and the sense 16 (main) or 8 (peak) of the same unit in parallel: 24 and 16 units, each 6 um by 12.5 um, with 0.06 LSB sigma of ratio mismatch. The kit's rppd mismatch model draws its number of sigmas as gauss(1, 1, 1), whose mean is 1, so every instance is shifted by one sigma of its own size. The old strings mixed instances of m = 1 and m = 128, and so showed a false mean offset of +0.36 LSB at tt and +0.41 LSB at 1.08 V and 85 C in mismatch runs. Every unit is now its own instance, and the mean is 0.02 to 0.03 LSB. The sense is 34 ohm for main, so its wiring needs Kelvin connections when it is drawn.
+
+**Comparator decides in 20 ns only with over-neutralised inputs.** After a 32 LSB step the input pair's gate-source (about 1.5 pF) and gate-drain capacitance put charge on `ref`, which has 4.4 kohm and about 4 pF and takes about 20 ns to let it go. With cross capacitors of 24 um sides the charge left works against the decision at ss_hot and ff_cold (by up to 0.6 LSB), and decisions take up to 45 ns. With 25 um sides they take up to 18.5 ns. With 27 um sides (1.1 pF) the charge left helps the new decision at every corner. When the output crosses, `ref` has then moved 0.5 to 9.1 LSB towards the new decision, most at ss_cold (`ref_kick_fall_lsb` and `ref_kick_rise_lsb` in the `comparator` bench). The earlier design moved it 1.3 to 17.5 LSB. This is short-lived positive feedback that decays with ref's 20 ns. The search decides every 80 ns (four cycles a bit), so by the next decision the kick is down to about 2% (under 0.2 LSB).
+
 ## Calibration logic
 
 **vlnggen output name.** vlnggen names its library after the first argument that ends in `.v`, and with only `.sv` files it wrote a hidden file called `.so`. The make rule links the wrapper in as `cal_cosim.v`. vlnggen also refuses to run beside an old `inputs.h`, so the rule builds in a fresh folder.
