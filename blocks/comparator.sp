@@ -1,11 +1,6 @@
-* Replica current comparator: equal-unit rppd sense and reference, two resistive preamplifiers,
-* then a two-stage core (mirror stage and a common-source stage matched to it), and an AND gate.
-* The specification names a two-stage comparator. With the inputs 90 mV under VCC, two stages
-* give neither the gain to turn 0.5 LSB into a logic level nor the 0.25 LSB offset within 20 ns.
-* So this keeps four gain stages, as before ("Comparator stays at four gain stages" in
-* doc/design_notes.md has the numbers). Offset sigma (200 mismatch runs at tt) is 0.19 LSB, and
-* 0.22 LSB at 1.08 V and 85 C. A 0.5 LSB step after a 32 LSB overdrive is decided in 11.4 to
-* 15.2 ns.
+* Replica current comparator: ratioed rppd sense, two resistive preamplifiers, mirror stage, AND gate
+* Four gain stages, not two: with the inputs 90 mV under vcc, two stages give neither the gain nor
+* the offset that the search needs (doc/design_notes.md, "Comparator stays at four gain stages").
 .subckt comparator rep ref en out ib vcc gnd ratio=128
 
 * Sense and reference are made of the same rppd unit (about 550 ohm, 75 um2), one instance per
