@@ -1,4 +1,4 @@
-rectifier: lift current against base amplitude, held level, ripple and envelope bandwidth
+rectifier: lift against base amplitude, ripple and envelope bandwidth of the peak-1 rectifier
 .include board.inc
 .include ../blocks/values.inc
 .include ../blocks/biasgen.sp
@@ -36,6 +36,7 @@ Xbal bin inp inn line gnd balun_stage
 Xst inp inn vcc vcc line vcc vcc gnd stage
 Xwst inp inn vcc vcc line vcc gnd stage_wires
 Xical ical refpush i={ical_p1}
+* released; the held level shows in the peak searches of the benches that trim
 Vhold hold gnd 0
 Xrect inp inn ical hold lift vcc gnd rectifier rlift={rect_rlift}
 
@@ -51,7 +52,7 @@ Brc rc 0 v = v(line)*cos(2*pi*f0*time)
 Brs rs 0 v = v(line)*sin(2*pi*f0*time)
 Bhc hc 0 v = v(line)*cos(4*pi*f0*time)
 Bhs hs 0 v = v(line)*sin(4*pi*f0*time)
-* the base difference is clamped, since gmin stepping in the held run can overflow its square
+* the base difference is clamped, since gmin stepping can overflow its square
 Bsq sq 0 v = max(min(v(inp) - v(inn), 10), -10)*max(min(v(inp) - v(inn), 10), -10)
 
 .control
@@ -103,7 +104,8 @@ print amp_02 amp_033 amp_05 amp_07 amp_full amp_12
 print lift_02_mv lift_033_mv lift_05_mv lift_07_mv lift_full_mv lift_12_mv line_full_v ripple_db ripple2_db
 
 * Envelope response to the 0.5 to 0.6 step, from the rectifier current averaged over each
-* carrier period, so that the ripple does not trip the crossing: time to 63% of the change
+* carrier period, so that the ripple does not trip the crossing: time to 63% of the change.
+* A response within the first period reads 8.28 GHz, the finest this measure resolves.
 meas tran i_before avg irect from=8.5n to=9n
 meas tran i_after avg irect from=10.5n to=11n
 let i_63 = i_before + 0.632*(i_after - i_before)
@@ -128,12 +130,5 @@ end
 let env_bw_ghz = 1/(2*pi*t63)/1e9
 print env_bw_ghz
 
-* held, RF off: the diodes themselves carry ical into the lift
-meas tran vhigh avg v(vsup) from=0 to=1n
-set idle_lift = "$&lift_idle"
-alter vhold dc = $&vhigh
-op
-let held_lift_mv = (v(lift) - $idle_lift)*1000
-print held_lift_mv
 .endc
 .end

@@ -3,11 +3,14 @@ Design review
 
 The plan was read before design work against the specification alone.
 Concrete cases were worked through it by hand, and each fault found was
-written down with a failing case. A second reading of the plan
-added cases 9 to 11. The table keeps each case, how severe it is, what was
-done, and which testbench or run in this project covers it. A row that names
-a pending item is not covered yet, and stays in ``signoff/pending`` until it
-is.
+written down with a failing case (cases 1 to 8). A second review read the
+first cut as built, its netlists, benches and the figures of a whole CI run,
+and found cases 9 to 16. Cases 17 to 19 were found while the first cut was
+brought up. The table keeps each case, how severe it is, what was done, and
+which testbench or run in this project covers it. A row that names a pending
+item is not covered yet, and stays in ``signoff/pending`` until it is.
+Figures are from the schematic unless they say otherwise; FINALRUN names the
+whole sign-off run that they come from.
 
 .. list-table::
    :header-rows: 1
@@ -26,8 +29,8 @@ is.
      - Class AB driver, at most 8 mA idle, at least 9.5 dBm saturated at
        1.08 V into the real splitter.
      - ``power_sweep`` prints ``drv_compression_db`` at the Psat drive at
-       every corner; ``driver`` bench into the splitter at ss_hot and
-       ss_cold.
+       every corner (project row ``driver_compression``); ``driver`` bench at
+       the crossed corners (doc/crossed_corners.md).
    * - 2
      - Breakdown under shared base drive. All units of a side share one bias
        source, so avalanche current through the bases lowers the breakdown
@@ -35,10 +38,10 @@ is.
        sweep reports about 3.5 V and passes falsely.
      - high
      - Bias line driven from at most 40 ohm, small DC base resistance,
-       breakdown found by sweeping a whole stage on its real bias network.
-     - ``breakdown`` bench prints the peak collector voltage of every stage
-       and the driver at full drive and 1.32 V at every corner. The
-       whole-stage breakdown search is pending: it ran too long.
+       breakdown under base drive found from the Thevenin equivalent of the
+       shared base network (case 13).
+     - ``breakdown`` bench, ``swing_ratio`` at every corner. Unmet at ff_cold
+       (BREAKDOWN_FF); pending ``zebda:spec:breakdown``.
    * - 3
      - Calibration window too short. With a two-flop synchroniser sampling at
        edge 2 the analog path had 40 ns against about 46 ns needed, and the
@@ -46,23 +49,21 @@ is.
      - high
      - Four cycles a bit, first synchroniser flop on the fourth edge of a
        bit, SAR register as second flop, four idle cycles after
-       ``cal_active``: 54 cycles, 58 with the check window of case 10.
+       ``cal_active``: 54 cycles, 58 with the check window of case 18.
      - ``top`` bench at every corner (codes against the replica check of
-       case 10); ``rtl`` bench checks the idle gap and the bit timing.
+       case 18); ``rtl`` bench checks the idle gap and the bit timing.
    * - 4
      - Peak trim out of reach. A fixed calibration voltage set at 27 C sits
        55 mV off the rectifier junction at -20 C and 85 C, so the peak
        searches end at 0 or 63 and peak-1 turns on 3 dB early or late. An
        NMOS hold switch never closes at ss_cold.
      - high
-     - Calibration level applied as a current (``ical``) above the
-       rectifier's own quiescent level, transmission-gate hold,
-       ``cal_error`` when a search ends at 0 or 63.
-     - ``power_sweep`` prints each peak's turn-on drive and final code at
-       every corner; ``top`` withholds output power when ``cal_error`` is
-       high. Not closed: at ss_cold both peak searches still end at code 0,
-       and at ss_hot and ff_cold they end at 59 and 4 (schematic, CI run of
-       commit 19a98d1); pending ``zebda:spec:function``.
+     - Calibration level applied as a current (``ical``), PMOS hold switches,
+       ``cal_error`` when a search ends at 0 or 63; the linear lever of
+       case 9.
+     - ``power_sweep`` rows ``peak1_code``, ``peak2_code``,
+       ``peak1_turnon`` and ``peak2_turnon`` at every corner; ``top``
+       withholds output power when ``cal_error`` is high.
    * - 5
      - Systematic trim error. A PMOS mirror held the replica collector near
        0.66 V, so the replica ran cooler and read 3.6% low, and only about
@@ -71,16 +72,16 @@ is.
      - Replica collector within 100 mV of VCC through a sense rppd, NMOS
        comparator against ``iref_main`` through a ratioed rppd, replica base
        resistors scaled by K/R.
-     - ``trim_mismatch`` prints the signed error beside the yield; a run
-       without mismatch at tt and at 1.08 V, 85 C.
+     - ``trim_mismatch`` prints the signed error beside the yield
+       (IQTRIM); ``core_ratio`` holds the replica-to-stage ratio of the
+       drawn core within 1% (``signoff/core.toml``).
    * - 6
      - CPU time three times the plan: about 270 CPU minutes for a whole run.
      - high
      - MOS DAC cells grouped with m, HBT units separate, trims by
        operating-point loops outside the top bench, one transient for the
-       drive sweep, print step of 20 ps or more during calibration.
-     - CI prints each bench's time; the README table gives the measured
-       times.
+       drive sweep; see case 14.
+     - The README's bench-time table from FINALRUN.
    * - 7
      - Stability never seen with the peaks on, and a fixed series loss gives
        inductor Q near 1.7 at 3 GHz, which overstates low-frequency damping.
@@ -89,47 +90,130 @@ is.
        plus skin effect, Q 15 at 26 GHz).
      - ``small_signal`` bench: trimmed, codes at 0 and 63, peaks held on at
        two levels, and the trimmed and held-on states again with the skin
-       loss model (``inductor_skin``), at both supply ends and every corner.
+       loss model, at both supply ends and every corner; it prints where
+       the lowest mu lies (``mu_min_ghz``, ``mu_min_state``).
    * - 8
      - Envelope filtered by the calibration line. Through a 5 ns bias line a
        200 MHz envelope component is 16 dB down and 81 degrees late.
      - medium
-     - Rectifier reaches the peak base through a path of at least 1 GHz,
-       apart from the slow DAC side.
-     - ``bias`` bench prints the lift-to-line bandwidth and ``rectifier``
-       bench its envelope bandwidth, both held to 1 GHz by project rows of
-       ``signoff/zebda.toml`` at every corner. The two-tone run of a peak stage is pending.
+     - The rectifier reaches the peak line through the lift node of the bias
+       loop, apart from the slow DAC side.
+     - ``bias`` bench (lift-to-line bandwidth, row ``bias_lift_bandwidth``)
+       and ``rectifier`` bench (row ``rectifier_envelope_bandwidth``) at
+       every corner. The two-tone run of a peak stage is pending
+       (``two-tone``).
    * - 9
-     - The rectifier cannot lift a peak line that the bias block holds at
-       40 ohm: a 90 mV lift needs 2.3 mA from a linear source, or 27 mA
-       through a diode at 0.8 mA, against about 0.2 mA from the rectifier.
+     - Peak trim out of range over temperature, and never run with mismatch.
+       The peak DAC moved its line by about 29 mV over all 64 codes and the
+       held level was fixed in volts, so at ss_cold both searches ended at
+       code 0, and at ss_hot and ff_cold at 59 and 4.
      - high
-     - The bias block drives each line from a flipped-follower loop around
-       its reference HBTs. The rectifier pushes current into the reference
-       emitters (``lift``), so the line rises by the lift current times
-       200 ohm with 1.3 to 1.8 GHz of bandwidth while the loop holds the
-       line at 0.05 to 0.47 ohm at low frequency (schematic, CI run of
-       commit 19a98d1, every corner).
-     - ``bias`` bench (output resistance, lift bandwidth, project rows at
-       every corner); ``power_sweep`` turn-on drives.
+     - The peak DAC pushes its current into the lift resistor of the new
+       diode rectifier, a linear lever of about 1.2 mV a code (about
+       plus or minus 38 mV), against a fixed-current reference
+       (``bias_peak``). The rectifying diodes themselves carry ``ical``
+       while held, so the held level does not move with Vt. Codes PEAKCODES.
+     - ``power_sweep`` rows ``peak1_code`` and ``peak2_code`` (4 to 59) at
+       every corner; ``make peak-mismatch`` runs both searches over 40
+       seeds at ss_cold and ss_hot (PEAKMISMATCH).
    * - 10
-     - No figure notices a calibration that ends on wrong codes. With
-       ``cmp_p1`` and ``cmp_p2`` swapped the peak codes end at 63 and 0,
-       ``cal_error`` rises unread, and output power still passes.
+     - Stability row set by the combiner, not the transistors. mu between the
+       50 ohm ports is about 1/abs(S22), 1.104 in every state and corner,
+       and a stage that oscillates inside the chip still gives finite
+       S-parameters.
+     - high
+     - Each stage is judged alone as a differential two-port between its
+       stage balun and its combiner primary. It is only potentially stable
+       (mu below 1 at every corner), and a damping block beside the core
+       that fixed it cost 3.8 dB of stage gain and most of the efficiency
+       margin, so it was not adopted (doc/design_notes.md).
+     - ``stage_stability`` bench and its project row, unmet; pending
+       ``zebda:spec:stage_stability``. The planted over-neutralization
+       (both capacitors 1.3 times) is a listed miss while the clean stage
+       fails the row.
+   * - 11
+     - Efficiency from a supply current taken outside the bond wire, in
+       0.7 ns steps, while the bond wire rings near 1 GHz for longer than a
+       step.
+     - medium
+     - The collectors' DC current is read in the combiner primaries' half
+       windings, and the steps are 0.9 ns long. A level held 3 ns gives the
+       same DC power as the step within 0.3% (bond wire: 7%).
+     - ``power_sweep`` at every corner; the recorded run is in
+       doc/design_notes.md (Efficiency measurement).
+   * - 12
+     - Block bench measures another circuit: the rectifier bench ran the
+       rectifier and the bias block with other values than the top level.
+     - high
+     - Every instance value lives in ``blocks/values.inc``, which
+       ``zebda.sp`` and every block bench include.
+     - ``rectifier``, ``bias``, ``idac6``, ``comparator``, ``peak_trim``
+       and ``trim_mismatch`` benches, run at every corner in FINALRUN.
+   * - 13
+     - Breakdown row never measured: the whole-stage supply sweep did not
+       finish, and open-base breakdown is exceeded, so the base network
+       decides.
+     - high
+     - One unit swept from the Thevenin equivalent of its shared base network
+       at code 63 and the full-drive lift, to where its current doubles from
+       its value at 1.2 V; the driver likewise. A tenfold line resistance
+       lowers every breakdown found.
+     - ``breakdown`` bench, ``swing_ratio`` at every corner; unmet at ff_cold
+       (case 2).
+   * - 14
+     - CPU time: a whole run of about 245 CPU-minutes, 56 minutes on 8
+       cores.
+     - high
+     - The searches run both peaks side by side and take the logic level from
+       a parameter; the top bench's time step is capped at 1 ns instead of
+       200 ps. Not met: FINALCPU.
+     - The README's bench-time table; pending ``cpu-budget``.
+   * - 15
+     - Two blocks differ from the specification's list: the comparator and
+       the rectifier.
+     - medium
+     - The rectifier is now the specified diode-connected HBT pair with an
+       rppd and cap_cmim filter. The comparator keeps four gain stages,
+       because two stages cannot give the gain or the 0.25 LSB offset with
+       its inputs 90 mV under VCC; it now meets both budgets (0.21 LSB
+       sigma, 11 to 15 ns).
+     - ``comparator`` and ``comparator_offset`` benches and rows; the
+       deviation is listed in the README and as ``comparator-topology`` in
+       ``signoff/pending``.
+   * - 16
+     - Layout will upset two balances: the combiner primaries keep only
+       about 3 fF of tuning capacitance, and the neutralization ratio moves
+       4.6% for each fF of extracted coupling. The sense strings hold about
+       2,000 rppd units.
+     - medium
+     - Floor plan first (doc/core_layout.md), mirrored crossings, replica
+       units at the row ends; the sense strings are down to 56 units. The
+       drawn collector is 5.2 fF over the assumed wire load, inside the
+       6.2 fF the combiner can absorb, but the 20 fF margin needs a
+       combiner change.
+     - ``signoff/core.toml``: DRC, LVS, extraction and ``replica_ratio`` on
+       the extracted core; pending ``core-tuning-margin`` and ``extracted``
+       (the amplifier's benches still run the schematic core).
+   * - 17
+     - The rectifier could not lift a peak line that the bias block holds at
+       40 ohm.
+     - high
+     - The bias block drives each line from a flipped-follower loop around its
+       reference HBTs, and the lift enters at their emitters.
+     - ``bias`` bench rows at every corner; ``power_sweep`` turn-on drives.
+   * - 18
+     - No figure noticed a calibration that ends on wrong codes.
      - high
      - The logic keeps the final codes applied for one more bit time with
-       ``cal_active`` high (done at 58 cycles). The top bench measures each
-       replica against its reference in that window, and withholds
-       ``pout_dbm`` if any is more than 2 LSB away or ``cal_error`` is high.
+       ``cal_active`` high, and the top bench withholds ``pout_dbm`` if any
+       replica is more than 2 codes from its reference or ``cal_error`` is
+       high.
      - ``top`` bench at every corner; the planted fault
-       ``comparator_inputs_swapped_at_top`` (comparator inputs swapped)
-       must fail its typical row.
-   * - 11
-     - The common-mode kick was promised but belonged to no bench. Cross
-       neutralization adds common-mode feedback, and the S-parameter ports
-       see only the differential mode.
+       ``comparator_inputs_swapped_at_top``.
+   * - 19
+     - The common-mode kick belonged to no bench.
      - medium
-     - A supply and bias kick in ``small_signal`` at both supply ends, peaks
-       off and on; ``mu_min`` is withheld if any common-mode response does
-       not die away.
+     - A supply and bias kick in ``small_signal`` at both supply ends, peaks off
+       and on; ``mu_min`` is withheld if a common-mode response does not die
+       away.
      - ``small_signal`` bench (``cm_decay_worst``).
