@@ -32,7 +32,7 @@ Vmrep rep repx 0
 
 Ven en gnd pwl(0 0 0.1u 0 0.1001u {vdd} 5.8u {vdd} 5.8001u 0)
 Vmcc vcc vccc 0
-Xc rep ref en out ib vccc gnd comparator ratio={cmp_main_ratio}
+Xc rep rep ref en out ib vccc gnd comparator
 Cout out gnd 5f
 * the instance's ratio, read back by the control block
 Vratio ratio_node 0 {cmp_main_ratio}

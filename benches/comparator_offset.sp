@@ -16,7 +16,7 @@ Vmref ref refpin 0
 Vx x 0 0
 Brep rep 0 I = {cmp_main_ratio}*i(vmref)*(1 + v(x))
 Ven en 0 {vdd}
-Xc rep ref en out ib vcc 0 comparator ratio={cmp_main_ratio}
+Xc rep rep ref en out ib vcc 0 comparator
 
 .control
 set num_threads=1

@@ -49,7 +49,7 @@ Xbal1 bin1 inp1 inn1 line1 gnd balun_stage
 Rbin1 bin1 gnd 50
 Xst1 inp1 inn1 vcc vcc line1 rep1 vcc gnd stage
 Xsw1 inp1 inn1 vcc vcc line1 rep1 gnd stage_wires
-Xcmp1 rep1 ith1 hold cmp_p1 ib_cmp1 vcc gnd comparator ratio={cmp_peak_ratio}
+Xcmp1 rep1 vcc ith1 hold cmp_p1 ib_cmp1 vcc gnd comparator
 Xrect1 inp1 inn1 ical1 hold lift1 vcc gnd rectifier rlift={rect_rlift}
 Ccmp1 cmp_p1 gnd 5f
 Xdac2 b5 b4 b3 b2 b1 b0 lift2 ib_dac2 vcc gnd idac6 nmul={dac_peak_nmul} ndiv={dac_peak_ndiv} wu={dac_peak_wu} nref={dac_peak_nref}
@@ -58,7 +58,7 @@ Xbal2 bin2 inp2 inn2 line2 gnd balun_stage
 Rbin2 bin2 gnd 50
 Xst2 inp2 inn2 vcc vcc line2 rep2 vcc gnd stage
 Xsw2 inp2 inn2 vcc vcc line2 rep2 gnd stage_wires
-Xcmp2 rep2 ith2 hold cmp_p2 ib_cmp2 vcc gnd comparator ratio={cmp_peak_ratio}
+Xcmp2 rep2 vcc ith2 hold cmp_p2 ib_cmp2 vcc gnd comparator
 Xrect2 inp2 inn2 ical2 hold lift2 vcc gnd rectifier rlift={rect_rlift}
 Ccmp2 cmp_p2 gnd 5f
 

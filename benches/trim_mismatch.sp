@@ -38,7 +38,7 @@ Rbin bin gnd 50
 Vcol vcc col 0
 Xst inp inn col col line rep vcc gnd stage
 Xwst inp inn col col line rep gnd stage_wires
-Xcmp rep ref_main en cmp_main ib_cmp vcc gnd comparator ratio={cmp_main_ratio}
+Xcmp rep rep ref_main en cmp_main ib_cmp vcc gnd comparator
 Ccmp cmp_main gnd 5f
 
 .control

@@ -1,18 +1,19 @@
 * Replica current comparator: ratioed rppd sense, two resistive preamplifiers, mirror stage, AND gate
 * Four gain stages, not two: with the inputs 90 mV under vcc, two stages give neither the gain nor
 * the offset that the search needs (doc/design_notes.md, "Comparator stays at four gain stages").
-.subckt comparator rep ref en out ib vcc gnd ratio=128
+.subckt comparator rep bank ref en out ib vcc gnd
 
 * Sense and reference are made of the same rppd unit (about 550 ohm, 75 um2), one instance per
 * unit. The reference is eight units in series. The sense is ratio/8 units in parallel: 16 for
-* the main stage (ratio 128) and 8 for a peak (ratio 64). Main uses 24 units and each peak 16,
-* where the strings of eight used 1032 and 520. A sense unit drops the whole 92 mV and a
+* the main stage (ratio 128) and 8 for a peak (ratio 64), set by the bank strap. Main uses 24
+* units and each peak 16,* where the strings of eight used 1032 and 520. A sense unit drops the whole 92 mV and a
 * reference unit drops 11.5 mV. The kit's rppd is linear to a few parts in 1e8 over that range,
 * and self-heating (15 uW a sense unit) moves the ratio by about 1e-5, so the ratio holds over
 * process and temperature. Mismatch of the two strings is about 0.06 LSB sigma. Each unit is its
 * own instance, not m, because the kit's mismatch model shifts every rppd instance by one sigma
 * of its own size, so instances of unequal size would show a false ratio error in mismatch runs.
-* Only ratio 128 (16 units) and 64 (8 units) are drawn; any other ratio gets 8 units.
+* The second bank of eight ends on the bank pin: tied to rep it doubles the sense for ratio 128,
+* tied to vcc it stays as a dummy for ratio 64.
 XRF1 vcc rf1 gnd rppd w=6u l=12.5u b=0
 XRF2 rf1 rf2 gnd rppd w=6u l=12.5u b=0
 XRF3 rf2 rf3 gnd rppd w=6u l=12.5u b=0
@@ -29,16 +30,14 @@ XRS5 vcc rep gnd rppd w=6u l=12.5u b=0
 XRS6 vcc rep gnd rppd w=6u l=12.5u b=0
 XRS7 vcc rep gnd rppd w=6u l=12.5u b=0
 XRS8 vcc rep gnd rppd w=6u l=12.5u b=0
-.if (ratio == 128)
-XRS9 vcc rep gnd rppd w=6u l=12.5u b=0
-XRS10 vcc rep gnd rppd w=6u l=12.5u b=0
-XRS11 vcc rep gnd rppd w=6u l=12.5u b=0
-XRS12 vcc rep gnd rppd w=6u l=12.5u b=0
-XRS13 vcc rep gnd rppd w=6u l=12.5u b=0
-XRS14 vcc rep gnd rppd w=6u l=12.5u b=0
-XRS15 vcc rep gnd rppd w=6u l=12.5u b=0
-XRS16 vcc rep gnd rppd w=6u l=12.5u b=0
-.endif
+XRS9 vcc bank gnd rppd w=6u l=12.5u b=0
+XRS10 vcc bank gnd rppd w=6u l=12.5u b=0
+XRS11 vcc bank gnd rppd w=6u l=12.5u b=0
+XRS12 vcc bank gnd rppd w=6u l=12.5u b=0
+XRS13 vcc bank gnd rppd w=6u l=12.5u b=0
+XRS14 vcc bank gnd rppd w=6u l=12.5u b=0
+XRS15 vcc bank gnd rppd w=6u l=12.5u b=0
+XRS16 vcc bank gnd rppd w=6u l=12.5u b=0
 
 * Bias in 10 uA units, gated by en. nb is pulled down when off so that no tail leaks. The units
 * are 2u/1u, so nb carries little gate: a 1 LSB input is decided 93 to 112 ns after en rises.

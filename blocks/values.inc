@@ -11,3 +11,6 @@
 .param rect_rlift=400
 .param peak_ref_m=2
 .param cmp_peak_ratio=64
+
+* The comparator ratios above are set by each instance's bank strap in zebda.sp; the benches
+* take them for their sums.
