@@ -70,3 +70,23 @@ The stage's mu at the locked corners is already short of 1 (open as `zebda:spec:
 A few figures are recorded that no row or budget holds. At crossing 2 hot the bias block's reference HBT sits at a Vce of 0.169 V and the line resistance rises to 0.566 ohm, against 0.22 to 0.35 V and under 0.07 ohm elsewhere. The rectifier's leak from full RF while held is 4.8 uA at crossing 2 cold, above the 3 uA of the design notes. The DAC's range reads 0.584 to 1.548 of its nominal current over the crossings (0.629 to 1.478 at tt, `signoff sim` of idac6 at the same commit), and its error at VCC - 0.15 V, which is not a goal, reads -13.8 to -22.4 LSB.
 
 The misses are open in `signoff/pending` under keys that begin with `crossed-`, with their causes in `doc/design_notes.md`. None is mended. The whole-amplifier benches (top, power_sweep, small_signal, breakdown, trim_mismatch, rf_lineup) were not run at the crossings, so the plan's check that the peak codes stay within 4 to 59 at every crossed corner was not made either.
+
+## After the peak trim lever and the comparator rebuild
+
+The peak bias, the rectifier and the comparator changed after the run above, so their benches ran again at every crossing (`make -k -j4 crossed` on the tree of commit 43512c8, with the rectifier bench of commit f9f4837, schematic). The power stage, the core, the DAC and the driver did not change and gave the same figures as before.
+
+| block | crossing | figures (cold / hot) | held to | result |
+|---|---|---|---|---|
+| comparator | 1 | decision 68.5 ns | comparator_decision at most 20 ns | missed |
+| comparator | 2 | 11.4 / 14.8 ns | as above | met |
+| comparator | 3 | 17.2 / 95.3 ns | as above | met cold, missed hot |
+| comparator | 4 | 12.3 / 25.0 ns | as above | met cold, missed hot |
+| comparator | 5 | 12.4 / 44.1 ns | as above | met cold, missed hot |
+| peak bias | 1 | lift bandwidth 0.87 GHz | bias_lift_bandwidth at least 1 GHz | missed |
+| peak bias | 2 | 1.05 / 1.67 GHz | as above | met |
+| peak bias | 3 | 1.31 / 0.97 GHz | as above | met cold, missed hot |
+| peak bias | 4 | 1.07 / 0.91 GHz | as above | met cold, missed hot |
+| peak bias | 5 | 1.29 / 1.19 GHz | as above | met |
+| rectifier | 1, 2 (cold), 3 (hot) | lift 93.7, 100.0 and 94.0 mV at full drive, 15.8, 18.0 and 17.5 mV at one third; envelope response within one carrier period | rectifier_envelope_bandwidth at least 1 GHz | met |
+
+The comparator still misses at every hot crossing with fast MOS or high resistors, now by less at crossings 4 and 5 and by more at crossing 3. Its locked corners decide in 10.5 to 17.0 ns. The peak bias loop runs its reference at a low current density (about 0.5 uA per Nx = 1 area), so its loop is slowest where the follower's gate is largest against the reference's transconductance, at the hot crossings with fast MOS. Both are open in `signoff/pending`. The whole-amplifier benches still did not run at the crossings, so the peak codes there are known only from the locked corners and from one small-signal run at ss_cold and 1.32 V, where the search ended at codes 17 and 14 at 1.08 V and 8 and 4 at 1.32 V (`signoff sim` of small_signal on the tree of commit 523a5ad, before the comparator rebuild, schematic).
