@@ -34,7 +34,7 @@ Cblk a node 10p
 
 * Calibration levels: the held rectifier current that matches each peak's turn-on envelope
 * (one third of full drive for peak-1, one half for peak-2, which gets 3.5 dB less drive), set at tt
-.param ical_p1=38u
+.param ical_p1=36u
 .param ical_p2=49u
 
 * full drive, where both peaks are fully on, as a source's open-circuit amplitude

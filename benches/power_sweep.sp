@@ -12,6 +12,10 @@ power_sweep: start-up trim, then a stepped drive sweep at 26 GHz
 * Truncation error at 0.1%, at a quarter of the time points; output power moved 0.01 dB against 1e-4.
 .option reltol=1e-3
 
+* 1 pS from every node to ground, far below any current of the design: without it two trial
+* operating points of the peak search stalled in gmin and source stepping at ss_hot
+.option rshunt=1e12
+
 Vsup vsup 0 {vdd}
 Vsup_pa vsup_pa 0 {vdd}
 Xbw_cc vsup vcc bondwire
