@@ -87,11 +87,10 @@ clean:
 	rm -rf build
 
 # Peak searches over 40 fixed mismatch seeds at the two corners whose codes sit nearest the ends,
-# outside CI; every sample's codes and offsets go to build/peak_mismatch/samples.txt
+# outside CI; every sample's codes and offsets go to build/peak_mismatch/table.md, failures too
 peak-mismatch:
 	@mkdir -p build/peak_mismatch
 	-$(SIGNOFF) sim corners/peak_mismatch.toml peak_trim --out build/peak_mismatch/run \
 		> build/peak_mismatch/sim.log 2>&1
-	@grep -h "^code_p1\|^code_p2\|^offset_p[12]_mv\|^codes_in_range" \
-		$$(find build/peak_mismatch/run -name run.log | sort) > build/peak_mismatch/samples.txt || true
-	@tail -5 build/peak_mismatch/sim.log
+	@tail -4 build/peak_mismatch/sim.log
+	$(PYTHON) scripts/peak_mismatch_table.py build/peak_mismatch/run > build/peak_mismatch/table.md

@@ -1,5 +1,5 @@
 * Peak-stage base line: fixed-current reference HBTs in a flipped-follower loop over the lift node
-.subckt bias_peak iref lift line ib vcc gnd nib=100 cc=1f nxref=8
+.subckt bias_peak iref lift line ib vcc gnd nib=100 cc=1f nxref=10
 
 * The reference carries a fixed 40 uA at about 0.5 uA per Nx=1 area, so that the line sits a
 * whole lift (about 140 mV at tt) below the replica's threshold density. The DAC and the

@@ -5,7 +5,7 @@
 XINV holdb hold vcc gnd sg13g2_inv_1
 
 * Each diode hangs from its stage base through rs and a switch for DC and cs for the carrier.
-* Its anode idles at the line less a few mV, so with its cathode near the lift node it copies the
+* Its anode idles at the line less a few mV, so with its cathode on the lift node it copies the
 * bias reference's current density and tracks it over temperature. Under RF the cathode current
 * rises with the base swing, since the average current has to come through rs.
 XRSP inp sp gnd rppd w=1u l={rs*1u/260} b=0
@@ -17,8 +17,9 @@ XCSN inn an cap_cmim w={sqrt(cs/1.5e-3)} l={sqrt(cs/1.5e-3)}
 XQP ap ap out gnd npn13G2 Nx={nxd}
 XQN an an out gnd npn13G2 Nx={nxd}
 
-* Filter: the lift resistor, which also carries the DAC and the bias reference, against cf,
-* a pole near 2.6 GHz and 26 dB down at the 52 GHz ripple
+* Filter: the lift resistor, which also carries the DAC and the bias reference, against cf and
+* the node's own capacitance, a pole near 1.5 GHz; the carrier ripple on the line is 39 to 49 dB
+* under the lift
 XRL out gnd gnd rppd w=4u l={rlift*4u/260} b=0
 XCF out gnd cap_cmim w={sqrt(cf/1.5e-3)} l={sqrt(cf/1.5e-3)}
 

@@ -9,8 +9,8 @@ and found cases 9 to 16. Cases 17 to 19 were found while the first cut was
 brought up. The table keeps each case, how severe it is, what was done, and
 which testbench or run in this project covers it. A row that names a pending
 item is not covered yet, and stays in ``signoff/pending`` until it is.
-Figures are from the schematic unless they say otherwise; FINALRUN names the
-whole sign-off run that they come from.
+Figures are from the schematic unless they say otherwise; they come from
+the CI run of commit 56259b3 in a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ whole sign-off run that they come from.
        breakdown under base drive found from the Thevenin equivalent of the
        shared base network (case 13).
      - ``breakdown`` bench, ``swing_ratio`` at every corner. Unmet at ff_cold
-       (BREAKDOWN_FF); pending ``zebda:spec:breakdown``.
+       (``swing_ratio`` 1.155); pending ``zebda:spec:breakdown``.
    * - 3
      - Calibration window too short. With a two-flop synchroniser sampling at
        edge 2 the analog path had 40 ns against about 46 ns needed, and the
@@ -73,7 +73,7 @@ whole sign-off run that they come from.
        comparator against ``iref_main`` through a ratioed rppd, replica base
        resistors scaled by K/R.
      - ``trim_mismatch`` prints the signed error beside the yield
-       (IQTRIM); ``core_ratio`` holds the replica-to-stage ratio of the
+       (39 of 40 within 8%, mean error -0.42%); ``core_ratio`` holds the replica-to-stage ratio of the
        drawn core within 1% (``signoff/core.toml``).
    * - 6
      - CPU time three times the plan: about 270 CPU minutes for a whole run.
@@ -81,7 +81,7 @@ whole sign-off run that they come from.
      - MOS DAC cells grouped with m, HBT units separate, trims by
        operating-point loops outside the top bench, one transient for the
        drive sweep; see case 14.
-     - The README's bench-time table from FINALRUN.
+     - The README's bench-time table.
    * - 7
      - Stability never seen with the peaks on, and a fixed series loss gives
        inductor Q near 1.7 at 3 GHz, which overstates low-frequency damping.
@@ -112,10 +112,10 @@ whole sign-off run that they come from.
        diode rectifier, a linear lever of about 1.2 mV a code (about
        plus or minus 38 mV), against a fixed-current reference
        (``bias_peak``). The rectifying diodes themselves carry ``ical``
-       while held, so the held level does not move with Vt. Codes PEAKCODES.
+       while held, so the held level does not move with Vt. Codes land at 33 and 29 at tt, 31 and 27 at ss_hot, 18 and 14 at ss_cold and 26 and 22 at ff_cold, and the peaks turn on at 0.31 to 0.37 and 0.49 to 0.55 of the saturating drive.
      - ``power_sweep`` rows ``peak1_code`` and ``peak2_code`` (4 to 59) at
        every corner; ``make peak-mismatch`` runs both searches over 40
-       seeds at ss_cold and ss_hot (PEAKMISMATCH).
+       seeds at ss_cold and ss_hot; its 80 searches end at codes 8 to 37, none at an end (doc/peak_mismatch.md).
    * - 10
      - Stability row set by the combiner, not the transistors. mu between the
        50 ohm ports is about 1/abs(S22), 1.104 in every state and corner,
@@ -148,7 +148,7 @@ whole sign-off run that they come from.
      - Every instance value lives in ``blocks/values.inc``, which
        ``zebda.sp`` and every block bench include.
      - ``rectifier``, ``bias``, ``idac6``, ``comparator``, ``peak_trim``
-       and ``trim_mismatch`` benches, run at every corner in FINALRUN.
+       and ``trim_mismatch`` benches, run at every corner.
    * - 13
      - Breakdown row never measured: the whole-stage supply sweep did not
        finish, and open-base breakdown is exceeded, so the base network
@@ -166,7 +166,7 @@ whole sign-off run that they come from.
      - high
      - The searches run both peaks side by side and take the logic level from
        a parameter; the top bench's time step is capped at 1 ns instead of
-       200 ps. Not met: FINALCPU.
+       200 ps. Not met: 185 CPU-minutes and 33.8 minutes on 8 cores.
      - The README's bench-time table; pending ``cpu-budget``.
    * - 15
      - Two blocks differ from the specification's list: the comparator and

@@ -2,70 +2,113 @@
 
 ZEBDA is a 26 GHz three-way Doherty power amplifier on IHP SG13G2 for the transmit channel of a 5G mm-wave phased-array front end. A class AB driver feeds a lumped quadrature splitter, which drives three identical differential common-emitter stages (main, peak-1 and peak-2) built from npn13G2 units with cross-coupled cap_cmim neutralization. A lumped balun-first combiner adds their outputs into 50 ohm. The main stage runs in deep class AB, and the peak stages sit below turn-on until an envelope rectifier lifts their base bias lines.
 
-The turn-on point of an adaptive bias drifts with process, supply and HBT mismatch, so it is not left to the process. At start-up, with RF off, a SystemVerilog successive-approximation search trims a 6-bit bias DAC for each stage against a replica of that stage. The main stage is trimmed to its quiescent target. Each peak stage is trimmed with its rectifier input held at the DC level of its intended turn-on envelope, until its replica carries a small threshold current.
+The turn-on point of an adaptive bias drifts with process, supply and HBT mismatch, so it is not left to the process. At start-up, with RF off, a SystemVerilog successive-approximation search trims a 6-bit bias DAC for each stage against a replica of that stage. The main stage is trimmed to its quiescent target. Each peak stage is trimmed with its rectifier held at the DC level of its intended turn-on envelope, until its replica carries a small threshold current.
 
-The whole amplifier is hand-written SPICE for ngspice 45, with sg13_lv MOS for bias and sensing, from one collector supply of 1.08 to 1.32 V and from -20 to 85 C.
+A peak stage's DAC works as a linear lever on its line. The DAC pushes its current into the lift node, whose 400 ohm rppd load also carries the rectifier's current, so each code moves the line by about 1.2 mV (plus or minus 38 mV over the range) on top of a reference junction that runs from a fixed current. The rectifier is a pair of diode-connected npn13G2 hanging from the stage bases, with the lift node's rppd and cap_cmim as its filter. While held, its own diodes carry the calibration current `ical`, so the held level is a current and does not move with Vt.
+
+The whole amplifier is hand-written SPICE for ngspice 45, with sg13_lv MOS for bias and sensing, from one collector supply of 1.08 to 1.32 V and from -20 to 85 C. The core, the three stages with their replicas, ballast resistors and neutralization capacitors, is drawn by one Magic Tcl script (`layout/core.tcl`) and passes the kit's DRC and LVS on its own (`signoff/core.toml`).
 
 ```
 rf_in -> balun_in -> driver -> balun_drv -> splitter (two quadrature hybrids)
-                                              |-- main  --> balun_stage -> stage main  --+
-                                              |-- peak1 --> balun_stage -> stage peak1 --+--> combiner -> rf_out
-                                              |-- peak2 --> balun_stage -> stage peak2 --+
-each stage:  idac6 -> bias -> base line (balun centre tap), replica -> comparator -> logic
-peak stages: stage bases -> rectifier -> lift input of bias
+                                              |-- main  --> balun_stage -> core: stage main  --+
+                                              |-- peak1 --> balun_stage -> core: stage peak1 --+--> combiner -> rf_out
+                                              |-- peak2 --> balun_stage -> core: stage peak2 --+
+main stage:  idac6 -> bias (reference collectors) -> base line (balun centre tap)
+peak stages: idac6 and rectifier -> lift node -> bias_peak -> base line; stage bases -> rectifier
+each stage:  replica -> comparator -> logic
 logic (cal_sar.sv): clk, rst_n, cal_en, three comparators -> three codes, cal_active, cal_done, cal_error
 ```
 
 ## Results
 
-All figures below are from the schematic (no layout exists yet), simulated by the project's benches at the specification's corners. They come from `signoff run signoff/zebda.toml` in the CI run of commit 4c40f6b in a clean clone (its table is `build/signoff/zebda/spec/table.md`; the benches and blocks are unchanged since). tt is 1.2 V and 27 C, the other corners are at 1.08 V.
+Every figure of the amplifier below is from the schematic, with the estimated wire loads of `blocks/stage_wires.sp`. The drawn core is signed off on its own, and the amplifier's benches do not simulate its extracted netlist yet (`extracted` in `signoff/pending`). The figures come from `signoff run` in the CI run of commit 56259b3 in a clean clone (its tables are `build/signoff/zebda/spec/table.md` and `build/signoff/core/spec/table.md`). tt is 1.2 V and 27 C, the other corners are at 1.08 V.
 
-| figure | limit | tt | ss_hot | ss_cold | ff_cold | bench |
-|---|---|---|---|---|---|---|
-| output power at full drive after the logic's own trim (dBm) | at least 10 | 14.84 | 12.25 | withheld | 14.47 | top |
-| calibration time (cycles of 50 MHz) | at most 80 | 58.5 | 58.5 | 58.5 | 58.5 | top |
-| quiescent power after trim, RF off (mW) | at most 36 at tt | 26.4 | 22.6 | 20.2 | 22.4 | top |
-| saturated output power, 3 dB gain drop (dBm) | at least 10 | 15.07 | 13.67 | 13.76 | 14.38 | power_sweep |
-| collector efficiency at 9.5 dB back-off (%) | at least 12 | 17.8 | 15.1 | 17.2 | 19.3 | power_sweep |
-| small-signal gain at 26 GHz (dB) | at least 10 | 27.5 | 22.7 | not measured | 30.1 | small_signal |
-| lowest mu, 1 to 60 GHz, 1.08 and 1.32 V | above 1 | 1.104 | 1.104 | not measured | 1.104 | small_signal |
-| main quiescent current within 8% after trim, 40 seeds at 1.08 V, 85 C | at least 38 of 40 | 39 of 40 | | | | trim_mismatch |
-| peak collector voltage over breakdown under base drive, 1.32 V | at most 1 | not measured | not measured | not measured | not measured | breakdown |
+| figure | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| output power after its own trim, typical row (dBm) | at least 10 | 14.64 |  |  |  |
+| output power at full drive after its own trim (dBm) | at least 10 | 14.64 | 11.71 | 13.21 | 14.38 |
+| calibration time (cycles of 50 MHz) | at most 80 | 58.51 | 58.51 | 58.51 | 58.51 |
+| quiescent power after trim, RF off (mW) | at most 36 at tt | 29.22 |  |  |  |
+| saturated output power, 3 dB gain drop (dBm) | at least 10 | 14.88 | 13.36 | 13.55 | 14.24 |
+| collector efficiency at 9.5 dB back-off (%) | at least 12 | 17.42 | 15.39 | 16.73 | 17.72 |
+| small-signal gain at 26 GHz (dB) | at least 10 | 28.35 | 23.20 | 27.02 | 31.04 |
+| lowest mu, 1 to 60 GHz, 1.08 / 1.32 V | above 1 | 1.104 / 1.104 | 1.104 / 1.104 | 1.104 / 1.104 | 1.104 / 1.104 |
+| peak Vce over breakdown under base drive, 1.32 V | at most 1 | 0.914 | 0.923 | 0.840 | 1.155 |
+| main quiescent current within 8% after trim, 40 seeds at 1.08 V and 85 C | at least 0.95 | 0.975 (39 of 40) |  |  |  |
+| saturated output power, stretch (dBm) | at least 13 | 14.88 | 13.36 | 13.55 | 14.24 |
 
-At ss_cold both peak searches end at code 0, because at -20 C the rectifier's held level lifts the peak lines further than the DAC's 40% can take back. The top bench then withholds its output power (13.46 dBm was measured, with the replicas 9.4 LSB from their references and `cal_error` high), and the held-on states of the small-signal bench fail to start. This corner is open in `signoff/pending`. The peak codes also sit near the ends of their range at ss_hot (59) and ff_cold (4), against 15 at tt. The breakdown bench prints only the peak collector voltage at full drive and 1.32 V so far, because the whole-stage breakdown search did not finish in reasonable time; that row is open too. Those peaks are 2.61, 2.34, 2.50 and 3.08 V on the stages and 1.77, 1.62, 1.71 and 1.94 V on the driver at tt, ss_hot, ss_cold and ff_cold. The peaks turn on at 0.33 and 0.44 of the saturating drive at tt (aimed at one third and one half), the driver expands rather than compresses at the Psat drive (-2.3 dB at tt), and the replicas sit within 0.5 LSB of their references after the logic's search at tt and ss_hot (0.87 LSB at ff_cold).
+The project's own rows, the plan's block budgets and the review's cases, from the same run:
+
+| figure | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| DAC DNL (LSB) | at most 0.5 | 0.0313 | 0.0501 | 0.0578 | 0.0397 |
+| comparator decision (ns) | at most 20 | 13.64 | 15.21 | 11.39 | 13.96 |
+| comparator offset sigma, 40 seeds (LSB) | at most 0.25 | 0.214 |  |  |  |
+| bias line resistance (ohm) | at most 40 | 0.0569 | 0.469 | 0.0455 | 0.0558 |
+| bias settling (ns) | at most 6 | 0.241 | 0.313 | 0.291 | 0.234 |
+| lift-to-line bandwidth (GHz) | at least 1 | 1.04 | 1.40 | 1.07 | 1.30 |
+| rectifier envelope bandwidth (GHz) | at least 1 | 8.28 | 8.28 | 8.28 | 8.28 |
+| peak-1 code | 4 to 59 | 33 | 31 | 18 | 26 |
+| peak-2 code | 4 to 59 | 29 | 27 | 14 | 22 |
+| peak-1 turn-on over saturating drive | 0.30 to 0.37 | 0.311 | 0.324 | 0.365 | 0.329 |
+| peak-2 turn-on over saturating drive | 0.45 to 0.56 | 0.489 | 0.536 | 0.551 | 0.507 |
+| driver compression at the Psat drive (dB) | at most 0.5 | -2.72 | -1.74 | -2.71 | -3.21 |
+| lowest stage mu as a two-port, 1.08 / 1.32 V | at least 1 | 0.763 / 0.577 | 0.885 / 0.748 | 0.665 / 0.514 | 0.629 / 0.410 |
+
+The rectifier's 8.28 GHz is the finest its measure resolves, an average over one carrier period. The lift-to-line path behind it is the row above it.
+
+The drawn core (`signoff/core.toml`, extracted layout, same run): zero DRC errors, LVS matched, 504.7 by 69.2 um (34,917 um²), and the replica-to-stage current ratio within 0.44 to 0.65% of 16/24 at the main stage's 4 mA (limit 1%). The planted layout fault, one neutralization capacitor drawn uncrossed, fails LVS. The floor plan and the extracted loads are in `doc/core_layout.md`.
+
+![The drawn core, peak-1, main and peak-2 from left to right](doc/core_layout.png)
+
+Every row of the specification that can be run is met at every corner but one: the breakdown row misses at ff_cold, where the stage collectors swing to 3.155 V at 1.32 V and code 63 against a breakdown of 2.732 V under the peak-2 line's drive (`zebda:spec:breakdown`). The amplifier's mu of 1.104 is set by the combiner at 1 GHz in every state. Judged alone as a two-port, a power stage is only potentially stable (the `stage_stability` row, 0.41 to 0.89), and the damping that fixed it cost too much gain and efficiency to keep, so that row is open. The model, its agreement and EVM rows, the two-tone run and the datasheet are not built yet, and the crossed corners (`doc/crossed_corners.md`) leave the comparator slow and the peak bias loop under 1 GHz at the hot crossings with fast MOS. The peak codes move by about ten codes with the supply: at ss_cold and 1.32 V the searches of the small-signal bench end at codes 8 and 4. Every open item, with its figure and run, is in `signoff/pending`, which CI prints.
 
 The drive sweep at tt, from the same run's `sweep.txt` through `scripts/plot_sweep.py`:
 
 ![Output power, gain and collector efficiency against input power at tt](doc/power_sweep_tt.png)
 
-Run time of each bench at tt, one ngspice thread a run, from the file times of the CI run of commit 19a98d1 on this machine (8 cores, with other runs beside it): top 14.2 min, power_sweep 10.2 min, small_signal 13.5 min for its three supply points, breakdown 7.9 min, trim_mismatch 15 s a sample, rectifier 5.5 min, comparator 55 s, bias 39 s and idac6 5 s. The logic's own bench and the flow run once, not at a corner.
+Time of each bench in the same run, summed over its corners and points, one ngspice thread a run on 8 cores with nothing else running: power_sweep 56.8 minutes over its 4 corners (about 14 a corner), small_signal 49.6 over 12 runs (about 4 a supply point), top 39.4 over 4 corners, trim_mismatch 12.1 over 40 samples (18 s a sample), breakdown 11.0, rectifier 5.8, comparator 3.5, stage_stability 2.7 over 8 points, bias 2.4, comparator_offset 0.7 over 40 samples and idac6 0.4. The planted faults add 39.6 (the two on the iq_trim row 28.9, the comparator slip at the top bench 6.0, over-neutralization 3.7 and the DAC bit order on the DAC's row 0.4), and the logic's bench and flow run once. These are the runs' own times from their file times, with eight runs side by side. The whole run took 185 CPU-minutes and 33.8 minutes, over the plan's 120 and 30.
+
+## Deviations from the specification
+
+- The replica comparator has four gain stages (two resistive preamplifiers, a mirror stage and a matched common-source stage) rather than the specified continuous-time two-stage comparator. With its inputs 90 mV under VCC, a two-stage comparator gives a gain of about 100 at most and 0.45 LSB of offset sigma in simulation, against the plan's 0.25 LSB. The four-stage comparator meets 20 ns and 0.25 LSB at the locked corners (`doc/design_notes.md`, "Comparator stays at four gain stages"). It is listed as `comparator-topology` in `signoff/pending`.
+- A whole CI run takes more than the plan's 120 CPU-minutes and 30 minutes on 8 cores (`cpu-budget`).
 
 ## Sign-off
 
 The project needs the `signoff` command, which runs the benches at every corner of the specification and holds each figure to its locked limit. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the project's own list of open items, `signoff/pending`, which CI prints; those items are not signed off.
 
-The limits are the specification's, copied unchanged into `signoff/zebda.limits.toml`. The corners are tt (1.2 V, 27 C) and ss_hot, ss_cold and ff_cold (all at 1.08 V, at 85 C, -20 C and -20 C).
+The limits are the specification's, copied unchanged into `signoff/zebda.limits.toml` and `signoff/core.limits.toml`. The corners are tt (1.2 V, 27 C) and ss_hot, ss_cold and ff_cold (all at 1.08 V, at 85 C, -20 C and -20 C).
 
 ## Using it
 
-Two commands do all the set-up on a fresh machine with the chip tools (ngspice, Verilator, Icarus, OpenROAD, signoff and the IHP kit under `$PDK_ROOT`). The first runs the main job, the whole amplifier powering up, calibrating itself with the logic in d_cosim, idling and amplifying at typical, and prints its figures. The second passes the tests: the measurement code's tests, then `signoff run` on every configuration in `signoff/`.
+Two commands do all the set-up on a fresh machine with the chip tools (ngspice, Verilator, Icarus, OpenROAD, Magic, KLayout's Python module, signoff and the IHP kit under `$PDK_ROOT`). The first runs the main job, the whole amplifier powering up, calibrating itself with the logic in d_cosim, idling and amplifying at typical, and prints its figures. The second passes the tests: the measurement code's tests, then the core's GDS, then `signoff run` on every configuration in `signoff/`.
 
 ```
 make top
 make test
 ```
 
-Both install the Python packages of `requirements.txt` if they are missing. `.ci/run` installs the system packages as well and then calls `make test`.
+Both install the Python packages of `requirements.txt` if they are missing. `.ci/run` installs the system packages as well and then calls `make test`. Three targets run outside CI and keep their results under `build/`:
+
+| target | what it runs | recorded in |
+|---|---|---|
+| `make core-layout` | the core's GDS from `layout/core.tcl` | `doc/core_layout.md` |
+| `make crossed` | each block's short bench at the crossed corners of `corners/crossed.toml` | `doc/crossed_corners.md` |
+| `make peak-mismatch` | both peak searches over 40 mismatch seeds at ss_cold and ss_hot | `doc/peak_mismatch.md` |
 
 ## Layout of the sources
 
 | folder | contents |
 |---|---|
-| blocks/ | one SPICE subcircuit a block, and the top level `zebda.sp` |
-| benches/ | ngspice testbenches, their shared parts (`board.inc`, `pins.inc`, `codes.inc`, `trim.inc`) and their Python measurement steps |
+| blocks/ | one SPICE subcircuit a block, the core `core.sp`, the top level `zebda.sp`, and `values.inc`, the instance values that the top level and the block benches share |
+| benches/ | ngspice testbenches, their shared parts (`board.inc`, `pins.inc`, `codes.inc`, `trim.inc`, `trim_loop.inc`, `trim_peaks.inc`, `set_bits.inc`, `apply_codes.inc`) and their Python measurement steps |
+| layout/ | the Magic Tcl script that draws the core |
 | rtl/ | calibration logic, its d_cosim wrapper, own testbench and reset test |
 | flow/ | the stock OpenROAD flow of the calibration logic |
 | measure/ | Python measurement code (power, gain, efficiency, saturation, back-off, mu) |
+| scripts/ | plot and layout helpers (EXTBlock step, net capacitances, pictures) |
 | tests/ | pytest tests, planted faults (`tests/faults/`) and test inputs (`tests/cases/`) |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
-| doc/ | design review, design notes |
+| signoff/ | the sign-off configurations, the locked limits and the open items |
+| corners/ | configurations for the runs outside CI (crossed corners, peak mismatch) |
+| doc/ | design review, design notes, core layout, crossed corners |

@@ -18,6 +18,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Comparator stays at four gain stages.** The specification asks for a two-stage comparator, and the plan allows 0.25 LSB of offset sigma and 20 ns for a 0.5 LSB decision after a 32 LSB overdrive. A 0.5 LSB step is 0.58 mV at the inputs, which sit 92 mV under VCC. None of the two-stage forms below meets both budgets there. The numbers are from scratch runs at the four corners, 1.08 V except tt:
 
+**Comparator ratio chosen by .if.** The rebuilt comparator first picked its number of sense units with `.if (ratio == 128)` inside the subcircuit. ngspice evaluates such an `.if` once, with the subcircuit's default parameter, so the peak comparators got the main stage's 16 sense units and a ratio of 128 instead of 64. The peak codes rose from 32 and 29 to 48 and 44 at tt and the turn-on drives came late (0.39 and 0.58, `power_sweep` on the tree of commit f9f4837, schematic). The second bank of eight sense units now ends on its own pin, which each instance straps to rep (ratio 128) or to vcc (ratio 64, a dummy bank).
+
 - First stage. The NMOS pair's Vgs at that level is only 0.23 to 0.31 V (weak inversion, source near 0.7 V). A wide PMOS diode load needs 0.32 to 0.42 V, more than Vgs plus 92 mV, so a mirror-loaded first stage has no Vds. With rppd loads the drains may drop only about 0.19 V before the pair leaves saturation, so the first stage gains 3.7 to 5.2.
 - Second stage. A mirror-loaded NMOS stage driven 0.17 V under VCC gains only 0.05 to 0.2, because its pair has 13 to 23 mV of Vds. Driven 0.47 V under VCC, after a source-follower shift, it gains 15 to 22.
 - Gain of the two stages. That is at most about 5 x 0.9 x 22 = 100, so 0.5 LSB moves the output by at most 60 mV, which is not a logic level. The output rests at VCC - Vsg (0.37 to 0.63 V over corners), and the AND gate switches near VDD/2. Tripping the gate directly therefore costs up to 1 to 1.5 LSB of systematic offset.
@@ -82,7 +84,7 @@ The comparator therefore keeps the earlier topology: two rppd-loaded preamplifie
 
 ## Peak trim lever
 
-**Peak trim range too narrow over temperature.** The first peak bias fed its DAC into the reference HBTs' collectors and lifted the line through 200 ohm with the rectifier current, so the DAC moved the line only by Vt ln(110/47) plus 63 x 0.5 uA x 200 ohm, about 29 mV over all 64 codes, and the held level was a fixed 45 mV over the rectifier junction. At ss_cold both searches ended at code 0 and at ss_hot and ff_cold at 59 and 4 (CI run of commit 19a98d1). The peak DAC now pushes its current into the lift node, where the rectifier's 400 ohm load resistor turns it into a line offset of about 1.1 mV a code (1.17 to 1.32 mV measured, ±36 mV over the range), and the reference HBTs carry a fixed 40 uA from the bias generator (`bias_peak`). With the held level also set by a current (see below), the peak-1 search by a DC sweep of the code with the hold closed lands on code 36.5 at tt, 37.6 at ss_hot, 20.6 at ss_cold and 29.6 at ff_cold (`peak_trim` bench, schematic, at the calibration level of 53 uA).
+**Peak trim range too narrow over temperature.** The first peak bias fed its DAC into the reference HBTs' collectors and lifted the line through 200 ohm with the rectifier current, so the DAC moved the line only by Vt ln(110/47) plus 63 x 0.5 uA x 200 ohm, about 29 mV over all 64 codes, and the held level was a fixed 45 mV over the rectifier junction. At ss_cold both searches ended at code 0 and at ss_hot and ff_cold at 59 and 4 (CI run of commit 19a98d1). The peak DAC now pushes its current into the lift node, where the rectifier's 400 ohm load resistor turns it into a line offset of about 1.1 mV a code (1.17 to 1.32 mV measured, ±36 mV over the range), and the reference HBTs carry a fixed 40 uA from the bias generator (`bias_peak`). With the held level also set by a current (see below), the peak-1 search, then a DC sweep of the code with the hold closed, landed on code 36.5 at tt, 37.6 at ss_hot, 20.6 at ss_cold and 29.6 at ff_cold (`peak_trim` bench, schematic, at a calibration level of 53 uA and a comparator ratio of 96). In the CI run of commit 56259b3 in a clean clone the two peak searches of the power sweep end at 33 and 29 at tt, 31 and 27 at ss_hot, 18 and 14 at ss_cold and 26 and 22 at ff_cold.
 
 **Reference loop too slow at low current density.** The DAC's fixed 47 codes and the reference current itself now flow through the lift resistor, so the line sits a whole lift (about 140 mV at tt) above the reference junction, and the reference must run about 60 times below the replica's threshold density. Four Nx = 10 reference HBTs at 20 uA gave a lift-to-line bandwidth of only about 0.2 GHz (a bench whose ideal 20 uA source carried 1 pF on its pin; with the bias generator's PMOS output instead, 40 uA gave 1.50 GHz and 80 uA 1.86 GHz with 1.9 times peaking). We use eight Nx = 10 HBTs at 40 uA, which keep the search near mid-code and give 1.04 to 1.40 GHz at the four corners (`bias` bench, schematic), and the peak comparators keep their ratio of 64 (threshold 1.33 mA in the replica).
 
@@ -95,6 +97,8 @@ The comparator therefore keeps the earlier topology: two rppd-loaded preamplifie
 **Peaks idling near their threshold.** With a threshold of 2.0 mA in the replica (comparator ratio 96) the codes sat near 40 at tt, and the power sweep showed why a high threshold costs efficiency: the held lift at the turn-on envelope is only 10 to 15 mV, so an idling peak stage carries about exp(-12 mV/Vt), some 0.6 times its threshold current, 1.9 mA a peak stage at tt. Quiescent power rose from 26.4 to 31.6 mW (`top`, tt) and collector efficiency at back-off fell to 14.6% at tt and 13.0% at ss_hot (`power_sweep`, schematic, 0.7 ns steps). The ratio is back at 64, which moves the codes down by about 9 and cuts the idle current by a third. A held lift of several Vt would need a rectifier that conducts well below the turn-on envelope; the diodes idle at a few uA because they copy the reference density, which the lift budget keeps low.
 
 **Search by operating points.** The old search also needed the supply level from an operating point before its first trial; it now comes from `.csparam trim_high={vdd}`, and both peak searches run side by side as the logic runs them, which saves one operating point in three. `let const.name = ...` sets only a vector that already exists in the const plot, so the search creates every vector it updates first.
+
+**Search points that stalled at ss_hot.** With the rebuilt comparator, the last two trial operating points of the peak search in the power sweep failed at ss_hot, in gmin and then source stepping (trouble with a driver HBT), which voided the run. A 1 pS shunt from every node to ground (`rshunt = 1e12`, as the small-signal bench already has) lets every point converge at all four corners, with the codes the other benches find (22, 33 and 29 at tt, 30, 31 and 27 at ss_hot; scratch runs of the search alone, schematic).
 
 ## Efficiency measurement
 
