@@ -86,23 +86,29 @@ The comparator therefore keeps the earlier topology: two rppd-loaded preamplifie
 
 **Peak trim range too narrow over temperature.** The first peak bias fed its DAC into the reference HBTs' collectors and lifted the line through 200 ohm with the rectifier current, so the DAC moved the line only by Vt ln(110/47) plus 63 x 0.5 uA x 200 ohm, about 29 mV over all 64 codes, and the held level was a fixed 45 mV over the rectifier junction. At ss_cold both searches ended at code 0 and at ss_hot and ff_cold at 59 and 4 (CI run of commit 19a98d1). The peak DAC now pushes its current into the lift node, where the rectifier's 400 ohm load resistor turns it into a line offset of about 1.1 mV a code (1.17 to 1.32 mV measured, ±36 mV over the range), and the reference HBTs carry a fixed 40 uA from the bias generator (`bias_peak`). With the held level also set by a current (see below), the peak-1 search, then a DC sweep of the code with the hold closed, landed on code 36.5 at tt, 37.6 at ss_hot, 20.6 at ss_cold and 29.6 at ff_cold (`peak_trim` bench, schematic, at a calibration level of 53 uA and a comparator ratio of 96). In the CI run of commit 56259b3 in a clean clone the two peak searches of the power sweep end at 33 and 29 at tt, 31 and 27 at ss_hot, 18 and 14 at ss_cold and 26 and 22 at ff_cold.
 
-**Reference loop too slow at low current density.** The DAC's fixed 47 codes and the reference current itself now flow through the lift resistor, so the line sits a whole lift (about 140 mV at tt) above the reference junction, and the reference must run about 60 times below the replica's threshold density. Four Nx = 10 reference HBTs at 20 uA gave a lift-to-line bandwidth of only about 0.2 GHz (a bench whose ideal 20 uA source carried 1 pF on its pin; with the bias generator's PMOS output instead, 40 uA gave 1.50 GHz and 80 uA 1.86 GHz with 1.9 times peaking). We use eight Nx = 10 HBTs at 40 uA, which keep the search near mid-code and give 1.04 to 1.40 GHz at the four corners (`bias` bench, schematic), and the peak comparators keep their ratio of 64 (threshold 1.33 mA in the replica).
+**Reference loop too slow at low current density.** The DAC's fixed 47 codes and the reference current itself now flow through the lift resistor, so the line sits a whole lift (about 140 mV at tt) above the reference junction, and the reference must run about 60 times below the replica's threshold density. Four Nx = 10 reference HBTs at 20 uA gave a lift-to-line bandwidth of only about 0.2 GHz (a bench whose ideal 20 uA source carried 1 pF on its pin; with the bias generator's PMOS output instead, 40 uA gave 1.50 GHz and 80 uA 1.86 GHz with 1.9 times peaking). We use eight Nx = 10 HBTs at 40 uA, which keep the search near mid-code and give 1.04 to 1.40 GHz at the four corners (`bias` bench on the tree of commit 308cb84, schematic), and the peak comparators keep their ratio of 64 (threshold 1.33 mA in the replica).
 
-**Diode rectifier with too little lift.** The rectifier is now the specified pair of diode-connected HBTs, each hanging from its stage base through an rppd and a bypass cap_cmim, with their cathodes on the lift node, whose rppd and cap_cmim are the filter. With Nx = 1 diodes, 1 kohm feeds and a 200 ohm load, full drive lifted the line by only 12 mV, because the idling diodes carry about 1 uA and need some 200 mV of swing before they conduct strongly. Nx = 10 diodes on 200 ohm feeds and 100 fF bypass capacitors, into 400 ohm, lift the line by 99 mV at full drive at tt and 94 mV at ff_cold (`rectifier` bench, schematic).
+**Diode rectifier with too little lift.** The rectifier is now the specified pair of diode-connected HBTs, each hanging from its stage base through an rppd and a bypass cap_cmim, with their cathodes on the lift node, whose rppd and cap_cmim are the filter. With Nx = 1 diodes, 1 kohm feeds and a 200 ohm load, full drive lifted the line by only 12 mV, because the idling diodes carry about 1 uA and need some 200 mV of swing before they conduct strongly. Nx = 10 diodes on 200 ohm feeds and 100 fF bypass capacitors, into 400 ohm, lift the line by 99 mV at full drive at tt and 94 mV at ff_cold (`rectifier` bench on the working tree before commit 308cb84, schematic).
 
 **Held level that tracks the junction.** A held level set as a voltage over the rectifier junction carries a current that moves with exp(V/Vt), 30% high at -20 C. While held, PMOS switches open the diodes' DC feeds and ical enters the anodes, so the diodes themselves carry ical and the held lift is ical less the diodes' idle current times the load resistor, whatever the temperature. PMOS switches are used because the anodes sit within a few hundred mV of vcc, where an NMOS would not conduct at ss_cold.
 
 **Envelope response measured on the wrong node.** Timing the lift node's voltage after a drive step gave 0.17 GHz at tt and never settled at ss_cold, because the line and the stage's own base current settle after every drive step, and the 0.5 level before the step had not settled after the step down from 1.2 of full drive. The bench now times the rectifier's own cathode current, after a 2 ns plateau, and the lift-to-line path is held to its own row in the `bias` bench.
 
-**Peaks idling near their threshold.** With a threshold of 2.0 mA in the replica (comparator ratio 96) the codes sat near 40 at tt, and the power sweep showed why a high threshold costs efficiency: the held lift at the turn-on envelope is only 10 to 15 mV, so an idling peak stage carries about exp(-12 mV/Vt), some 0.6 times its threshold current, 1.9 mA a peak stage at tt. Quiescent power rose from 26.4 to 31.6 mW (`top`, tt) and collector efficiency at back-off fell to 14.6% at tt and 13.0% at ss_hot (`power_sweep`, schematic, 0.7 ns steps). The ratio is back at 64, which moves the codes down by about 9 and cuts the idle current by a third. A held lift of several Vt would need a rectifier that conducts well below the turn-on envelope; the diodes idle at a few uA because they copy the reference density, which the lift budget keeps low.
+**Peaks idling near their threshold.** With a threshold of 2.0 mA in the replica (comparator ratio 96) the codes sat near 40 at tt, and the power sweep showed why a high threshold costs efficiency: the held lift at the turn-on envelope is only 10 to 15 mV, so an idling peak stage carries about exp(-12 mV/Vt), some 0.6 times its threshold current, 1.9 mA a peak stage at tt. Quiescent power rose from 26.4 to 31.6 mW (`top`, tt, on the tree of commit 308cb84) and collector efficiency at back-off fell to 14.6% at tt and 13.0% at ss_hot (`power_sweep` on the tree of commit d111a07, schematic, 0.7 ns steps). The ratio is back at 64, which moves the codes down by about 9 and cuts the idle current by a third. A held lift of several Vt would need a rectifier that conducts well below the turn-on envelope; the diodes idle at a few uA because they copy the reference density, which the lift budget keeps low.
 
 **Search by operating points.** The old search also needed the supply level from an operating point before its first trial; it now comes from `.csparam trim_high={vdd}`, and both peak searches run side by side as the logic runs them, which saves one operating point in three. `let const.name = ...` sets only a vector that already exists in the const plot, so the search creates every vector it updates first.
+
+**Held levels read from the wrong plot.** The small-signal bench read its held-on levels with `v(level_full)` after the search, which now ends in the const plot, so ngspice rejected the line and every gain and stability run of the CI run of commit a14912a gave no value. The levels now come from `.csparam`, and the bench measured at every corner in the CI run of commit 56259b3.
+
+**Held operating point of the rectifier bench.** A cold operating point with the hold closed stalled at ss_hot (trouble with a reference HBT of the peak bias), and a hold that closes inside the transient settled too slowly behind the 1 pF of the bench's ical source to give a true figure. The rectifier bench now runs released only; the held level shows in the peak codes of every bench that trims.
+
+**Replica check of the peaks in the wrong unit.** The top bench turned a replica's distance from its reference into codes with the main DAC's rule (a ratio error times 47 plus the code), which read the peaks 3.4 codes away at tt and withheld the output power (`top` on the working tree before commit 308cb84). A peak code moves its line by a fixed step, so the peak distance is now Vt ln(ratio) over that step (0.98 codes at tt, `top` on the tree of commit d111a07).
 
 **Search points that stalled at ss_hot.** With the rebuilt comparator, the last two trial operating points of the peak search in the power sweep failed at ss_hot, in gmin and then source stepping (trouble with a driver HBT), which voided the run. A 1 pS shunt from every node to ground (`rshunt = 1e12`, as the small-signal bench already has) lets every point converge at all four corners, with the codes the other benches find (22, 33 and 29 at tt, 30, 31 and 27 at ss_hot; scratch runs of the search alone, schematic).
 
 ## Efficiency measurement
 
-**Collector DC power that depended on the step length.** The drive sweep took the collectors' DC power from the supply current outside the bond wire, which rings against the on-chip decoupling near 1 GHz for longer than a 0.7 ns drive step. One drive level held for 3 ns (tt, the level 6.8 dB below full drive) read 48.3 mW from the bond wire 0.7 ns into the step and 45.2 mW at its end, 7% apart. The sweep now reads the collectors' DC current in the combiner primaries' half windings, where it leaves the centre taps, so the ring stays out. In the same run that gives 44.10 mW at 0.7 ns and 45.09 mW at 3 ns, and the remaining 2.2% is the bias lines and the peak lift still settling after the step, 0.92% at 0.8 ns and 0.24% at 0.9 ns. The steps are now 0.9 ns long (a scratch copy of `power_sweep` with two 3 ns levels, `signoff sim` at tt, schematic).
+**Collector DC power that depended on the step length.** The drive sweep took the collectors' DC power from the supply current outside the bond wire, which rings against the on-chip decoupling near 1 GHz for longer than a 0.7 ns drive step. One drive level held for 3 ns (tt, the level 6.8 dB below full drive) read 48.3 mW from the bond wire 0.7 ns into the step and 45.2 mW at its end, 7% apart. The sweep now reads the collectors' DC current in the combiner primaries' half windings, where it leaves the centre taps, so the ring stays out. In the same run that gives 44.10 mW at 0.7 ns and 45.09 mW at 3 ns, and the remaining 2.2% is the bias lines and the peak lift still settling after the step, 0.92% at 0.8 ns and 0.24% at 0.9 ns. The steps are now 0.9 ns long (a scratch copy of `power_sweep` with two 3 ns levels, `signoff sim` at tt on the tree of commit d111a07, schematic).
 
 ## Breakdown search
 
