@@ -5,7 +5,6 @@
 .include splitter.sp
 .include balun_stage.sp
 .include core.sp
-.include stage_wires.sp
 .include combiner.sp
 .include biasgen.sp
 .include idac6.sp
@@ -30,13 +29,11 @@ Xbal_main in_main main_inp main_inn line_main gnd balun_stage
 Xbal_p1 in_p1 p1_inp p1_inn line_p1 gnd balun_stage
 Xbal_p2 in_p2 p2_inp p2_inn line_p2 gnd balun_stage
 
-* power stages and combiner; the stages decouple their own collector supply
+* power stages and combiner; the stages decouple their own collector supply. The core is drawn
+* (layout/core.tcl), and sign-off simulates its extraction in place of core.sp.
 Xcore main_inp main_inn main_outp main_outn line_main rep_main
 + p1_inp p1_inn p1_outp p1_outn line_p1 rep_p1
 + p2_inp p2_inn p2_outp p2_outn line_p2 rep_p2 vcc_pa gnd core
-Xwires_main main_inp main_inn main_outp main_outn line_main rep_main gnd stage_wires
-Xwires_p1 p1_inp p1_inn p1_outp p1_outn line_p1 rep_p1 gnd stage_wires
-Xwires_p2 p2_inp p2_inn p2_outp p2_outn line_p2 rep_p2 gnd stage_wires
 Xcomb main_outp main_outn p1_outp p1_outn p2_outp p2_outn rf_out vcc_pa gnd combiner
 
 * reference currents
