@@ -69,7 +69,7 @@ crossed: $(CROSSED_LOGS)
 
 # A run that fails keeps its log, and make carries on with the others under -k. The log holds
 # what signoff printed, then every figure that the deck printed, since signoff shortens long lines.
-build/crossed/%.log: corners/crossed.toml corners/crossed_core.toml
+build/crossed/%.log: corners/crossed.toml corners/crossed_core.toml $(CORE_GDS)
 	@mkdir -p build/crossed
 	$(eval bench := $(firstword $(subst -, ,$*)))
 	$(eval corner := $(word 2,$(subst -, ,$*)))

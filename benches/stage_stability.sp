@@ -1,10 +1,9 @@
-stage_stability: one power stage as a differential two-port between its stage balun and its combiner primary
+stage_stability: the main power stage of the core as a differential two-port between its stage balun and its combiner primary
 .include board.inc
 .include ../blocks/idac6.sp
 .include ../blocks/bias.sp
 .include ../blocks/balun_stage.sp
-.include ../blocks/stage.sp
-.include ../blocks/stage_wires.sp
+.include ../blocks/core.sp
 .include ../blocks/combiner.sp
 .include ../blocks/values.inc
 .param inductor_skin = 0
@@ -24,9 +23,6 @@ XRS1 snub_cc 0 0 rppd w=44u l=0.5u b=0
 XCS2 vcc_pa snub_pa cap_cmim w=40u l=40u m=16
 XRS2 snub_pa 0 0 rppd w=44u l=0.5u b=0
 
-* decoupling of the two other stages on vcc_pa
-XCD_p1 vcc_pa 0 cap_cmim w=36u l=36u
-XCD_p2 vcc_pa 0 cap_cmim w=36u l=36u
 
 * references
 Xref_dac ib_dac refpush i=20u
@@ -52,8 +48,11 @@ Clift_src lift 0 1p
 * replica into the main comparator's sense string, about 90 mV at 2.67 mA
 Rrep vcc rep 34
 
-Xdut inp inn outp outn line rep vcc_pa 0 stage
-Xwdut inp inn outp outn line rep 0 stage_wires
+* The peak stages of the core sit off, their bases and lines grounded. They are mirror
+* images of the main stage and extract the same to 0.1 fF on every port net.
+Rrep_p1 vcc rep_p1 34
+Rrep_p2 vcc rep_p2 34
+Xdut inp inn outp outn line rep 0 0 vcc_pa vcc_pa 0 rep_p1 0 0 vcc_pa vcc_pa 0 rep_p2 vcc_pa 0 core
 
 * Ports. Port 1 is the differential voltage across the bases, where the stage balun's
 * secondary ends meet them, and port 2 the differential voltage across the collectors,

@@ -165,3 +165,7 @@ The neutralization is already near its best. In scratch runs at tt and 1.32 V, 0
 **Replica track between the collectors.** The first drawing ran the replica track between the outp and outn tracks over the whole stage, with the replica units spread through the rows. Each collector then extracted at 21.1 fF, 5.7 fF of it to the replica and 3.5 fF to the other collector, about 24 fF in the differential mode against the 15 fF assumed (`signoff extract`, first drawing). The replica units now take the four outer sites of each row end, their track pieces are joined by a Metal4 ring over the emitter bands, and the collector stubs of the two rows sit 1.5 um apart. Each collector now extracts at 17.2 fF (20.2 fF in the differential mode).
 
 **Base feeds coupled to each other.** With the inp and inn tracks side by side over the whole stage, they coupled by 24.4 fF. The line track now runs between them, and the two feeds span only the stage units, joined in Metal5 where the replica groups begin. The coupling between them fell to 4.1 fF, and most of what remains is to the line, which is an RF ground at the balun's centre tap.
+
+**Base wiring far above its estimate.** Once the amplifier benches simulated the extracted core (commit 403cb0b), each stage's base feed extracted at 47 fF: 21.5 fF to ground, 12.4 fF to the line and 4.1 fF to the other base. `blocks/stage_wires.sp` had carried only 10 fF to ground, although the floor plan had already reckoned 20 fF plus the line beside it. The stage balun, fitted without that load, then matched the stage near saturation at only -10.7 dB (a scratch AC of the balun into the stage's 25 - j80 ohm with the extra 16.6 fF across it, against -29.9 dB before). At tt the peaks turned on late, at 0.376 and 0.617 of the saturating drive against 0.311 and 0.489 on the schematic, with Psat 14.58 dBm (`signoff sim` of power_sweep at tt on 403cb0b, extracted core). The balun was fitted again for the extracted load (primary 124 pH and 60 fF, secondary 408 pH, -56 dB at 26 GHz in the same scratch AC), which gave 0.344 and 0.535, Psat 14.76 dBm and a small-signal gain of 28.57 dB at tt (`signoff sim` of power_sweep and small_signal at tt on the tree of the next commit, extracted core). `blocks/stage_wires.sp` now holds the extracted port-net capacitances, for the block benches that still use the schematic stage.
+
+**Stage bench and its fault on the drawn core.** The stage bench now takes the main stage of the core, with both peak stages off, so that it simulates the extracted core like the amplifier benches. At tt its mu_min is 0.572 at 1.08 V and 0.446 at 1.32 V (4.5 and 5.0 GHz, main quiescent state with the skin loss model). The planted over-neutralization patched only `blocks/stage.sp`, which the extracted core no longer reads, so the patch now enlarges both capacitors in `layout/core.tcl` as well, and the fault rebuilds the GDS. Under it mu_min fell to -0.166 at 29.9 GHz (tt, 1.32 V; `signoff sim` of stage_stability on a patched copy of the same tree, extracted core).
