@@ -52,29 +52,35 @@ XMT4 o3 nb gnd gnd sg13_lv_nmos w=2u l=1u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd
 
 * Preamplifier 1, 400 uA. Each input device is 1000 um2 for offset (0.15 LSB sigma at 27 C)
 * and wide enough (W/L 1000) for weak inversion, where its gate capacitance to the source is
-* smallest. The 960 ohm loads drop 0.19 V. That is all the drain-source headroom allows (Vgs is
-* 0.23 to 0.31 V), so the gain is only 3.7 to 5.2. Ref high pulls d1 down.
+* smallest. Its Vgs is only 0.20 to 0.31 V, so the pair's Vds is Vgs less the load drop plus the
+* 90 mV by which ref sits under vcc. The 720 ohm loads drop 0.13 to 0.19 V and leave the pair
+* at least 0.13 V. With 960 ohm it had 0.07 V at ff and 85 C and sat in triode, its gain fell
+* to about 2 and its larger Cgd turned the kick on ref against the decision. Gain 2.6 to 4.3.
+* Ref high pulls d1 down.
 XM1 d1 ref t1 gnd sg13_lv_nmos w=1000u l=1u ng=50 m=1 as=196p ad=190p ps=1059.6u pd=1019u
 XM2 d2 rep t1 gnd sg13_lv_nmos w=1000u l=1u ng=50 m=1 as=196p ad=190p ps=1059.6u pd=1019u
-XRL1 vcc d1 gnd rppd w=12u l=44u b=0
-XRL2 vcc d2 gnd rppd w=12u l=44u b=0
+XRL1 vcc d1 gnd rppd w=12u l=32u b=0
+XRL2 vcc d2 gnd rppd w=12u l=32u b=0
 
 * A step on rep moves t1 and the drains. Through the gate capacitances this charge lands on ref
 * (4.4k and about 4 pF), which needs 20 ns to let it go. Capacitors from the opposite drains
-* cancel it, and are a little larger than exact cancellation needs, so that what is left helps the
-* new decision at every corner. When the output crosses after a 32 LSB step, ref has moved 0.5 to
-* 9.1 LSB towards the new decision, most at ss_cold (ref_kick_*_lsb in the bench). This decays with
-* ref's own 20 ns. With 24 um sides the rest of the charge works against the decision at ss_hot
-* and ff_cold, and decisions take up to 45 ns. XCN2 only keeps the pair symmetric.
-XCN1 d2 ref cap_cmim w=27u l=27u
-XCN2 d1 rep cap_cmim w=27u l=27u
+* cancel it, and are larger than exact cancellation needs, so that what is left helps the new
+* decision at every corner. The drains swing less at 85 C, where the pair's tail moves more, so
+* the sides are set at the hot end: with 27 um the rest worked against the decision at ff and
+* 85 C and decisions took up to 39 ns. 80 ns after a 32 LSB step, when the search takes its next
+* decision, under 0.2 LSB is left. XCN2 only keeps the pair symmetric.
+XCN1 d2 ref cap_cmim w=35u l=35u
+XCN2 d1 rep cap_cmim w=35u l=35u
 
-* Preamplifier 2, 80 uA, 200 um2 devices, with 7.5k loads dropping 0.3 V. It also shifts the
-* level down for the mirror stage, whose NMOS pair has no gain 0.17 V under VCC. Gain 5.1 to 7.0.
-XM3 e1 d2 t2 gnd sg13_lv_nmos w=200u l=1u ng=20 m=1 as=41p ad=38p ps=228.2u pd=207.6u
-XM4 e2 d1 t2 gnd sg13_lv_nmos w=200u l=1u ng=20 m=1 as=41p ad=38p ps=228.2u pd=207.6u
-XRL3 vcc e1 gnd rppd w=4u l=116u b=0
-XRL4 vcc e2 gnd rppd w=4u l=116u b=0
+* Preamplifier 2, 80 uA, 200 um2 devices, with 6.5k loads dropping 0.24 to 0.33 V. It also shifts
+* the level down for the mirror stage, whose NMOS pair has no gain 0.17 V under VCC. L = 2 um
+* raises Vgs by about 65 mV over a 1 um device of the same area, so that the pair keeps 0.14 V
+* of Vds under the higher drains of preamplifier 1 (0.08 V with 1 um at ff and 85 C). Gain 3.3
+* to 5.5.
+XM3 e1 d2 t2 gnd sg13_lv_nmos w=100u l=2u ng=20 m=1 as=20.5p ad=19p ps=118.2u pd=107.6u
+XM4 e2 d1 t2 gnd sg13_lv_nmos w=100u l=2u ng=20 m=1 as=20.5p ad=19p ps=118.2u pd=107.6u
+XRL3 vcc e1 gnd rppd w=4u l=100u b=0
+XRL4 vcc e2 gnd rppd w=4u l=100u b=0
 
 * Two-stage core. Mirror stage, 40 uA, gain 11 to 18. Its devices are 16 and 8.4 um2 for offset,
 * and no larger, so that o1 stays quick.
