@@ -67,18 +67,17 @@ XRL2 vcc d2 gnd rppd w=12u l=32u b=0
 * cancel it, and are larger than exact cancellation needs, so that what is left helps the new
 * decision at every corner. The drains swing less at 85 C, where the pair's tail moves more, so
 * the sides are set at the hot end: with 27 um the rest worked against the decision at ff and
-* 85 C and decisions took up to 39 ns. 80 ns after a 32 LSB step, when the search takes its next
+* 85 C and decisions took up to 37 ns. 80 ns after a 32 LSB step, when the search takes its next
 * decision, under 0.2 LSB is left. XCN2 only keeps the pair symmetric.
 XCN1 d2 ref cap_cmim w=35u l=35u
 XCN2 d1 rep cap_cmim w=35u l=35u
 
-* Preamplifier 2, 80 uA, 200 um2 devices, with 6.5k loads dropping 0.24 to 0.33 V. It also shifts
-* the level down for the mirror stage, whose NMOS pair has no gain 0.17 V under VCC. L = 2 um
-* raises Vgs by about 65 mV over a 1 um device of the same area, so that the pair keeps 0.14 V
-* of Vds under the higher drains of preamplifier 1 (0.08 V with 1 um at ff and 85 C). Gain 3.3
-* to 5.5.
-XM3 e1 d2 t2 gnd sg13_lv_nmos w=100u l=2u ng=20 m=1 as=20.5p ad=19p ps=118.2u pd=107.6u
-XM4 e2 d1 t2 gnd sg13_lv_nmos w=100u l=2u ng=20 m=1 as=20.5p ad=19p ps=118.2u pd=107.6u
+* Preamplifier 2, 80 uA, 300 um2 devices for offset, with 6.5k loads dropping 0.24 to 0.34 V.
+* It also shifts the level down for the mirror stage, whose NMOS pair has no gain 0.17 V under
+* VCC. At L = 2 um the pair keeps at least 0.11 V of Vds under the higher drains of
+* preamplifier 1, where 200u/1u devices had 0.08 V at ff and 85 C. Gain 3.3 to 6.0.
+XM3 e1 d2 t2 gnd sg13_lv_nmos w=150u l=2u ng=20 m=1 as=30.75p ad=28.5p ps=173.2u pd=157.6u
+XM4 e2 d1 t2 gnd sg13_lv_nmos w=150u l=2u ng=20 m=1 as=30.75p ad=28.5p ps=173.2u pd=157.6u
 XRL3 vcc e1 gnd rppd w=4u l=100u b=0
 XRL4 vcc e2 gnd rppd w=4u l=100u b=0
 
