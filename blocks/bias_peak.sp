@@ -14,15 +14,8 @@ XQR6 iref line lift gnd npn13G2 Nx={nxref}
 XQR7 iref line lift gnd npn13G2 Nx={nxref}
 XQR8 iref line lift gnd npn13G2 Nx={nxref}
 
-* level shift into the follower gate. Driven straight from the collectors, the follower's Vsg
-* left the reference HBTs only 0.06 to 0.11 V of Vce, in saturation at every corner, and its
-* gate loaded the collectors. 320 uA, so that the shift adds little phase near 1 GHz.
-XMS vcc iref gate gnd sg13_lv_nmos w=80u l=0.13u ng=16 m=1 as=16.7p ad=15.2p ps=96.7u pd=86.1u
-XMB2 gate ib gnd gnd sg13_lv_nmos w=2u l=1u ng=1 m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* line follower, sinks the line; own n-well tied to the line. 480 um wide: its larger gate-source
-* capacitance holds the follower's gain up near 1 GHz, where the line's load drags it down.
-XMF gnd gate line line sg13_lv_pmos w=480u l=0.13u ng=96 m=1 as=92.7p ad=91.2p ps=527u pd=516.5u
+* line follower, sinks the line; own n-well tied to the line, wide for a low Vsg at 2 mA
+XMF gnd iref line line sg13_lv_pmos w=240u l=0.13u ng=48 m=1 as=40p ad=40p ps=360u pd=360u
 
 * line pull-up, nib x 20 uA; the stage bases draw up to 1.7 mA at full drive
 XMB0 ib ib gnd gnd sg13_lv_nmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -37,5 +30,4 @@ XCC iref gnd cap_cmim w={sqrt(cc/1.5e-3)} l={sqrt(cc/1.5e-3)}
 XW0 iref gnd cparasitic c=10f
 XW1 line gnd cparasitic c=20f
 XW2 lift gnd cparasitic c=20f
-XW3 gate gnd cparasitic c=10f
 .ends bias_peak
