@@ -40,7 +40,7 @@ XRS15 vcc bank gnd rppd w=6u l=12.5u b=0
 XRS16 vcc bank gnd rppd w=6u l=12.5u b=0
 
 * Bias in 10 uA units, gated by en. nb is pulled down when off so that no tail leaks. The units
-* are 2u/1u, so nb carries little gate: a 1 LSB input is decided 93 to 112 ns after en rises.
+* are 2u/1u, so nb carries little gate: a 1 LSB input is decided 90 to 110 ns after en rises.
 XMEN ib en nb gnd sg13_lv_nmos w=16u l=0.13u ng=2 m=1 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 XMB0 nb nb gnd gnd sg13_lv_nmos w=2u l=1u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XI1 enb en vcc gnd sg13g2_inv_1
