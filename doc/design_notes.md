@@ -12,9 +12,13 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Reference HBT at Vce of 0.16 V at ss_cold.** The PMOS follower of the bias loop needed too much Vsg. A 120 um follower in its own n-well tied to the line brings the reference collector to 0.29 V at ss_cold (`bias` bench).
 
+**Peak reference HBTs in saturation.** The reference HBTs of `bias_peak` run at a Vce of 0.02 to 0.22 V at all 13 locked and crossed corners (scratch operating points of the bias bench at commit 403cb0b), and the lift bandwidth leans on that saturation. At crossing 1 and at crossings 3 and 4 hot it falls to 0.87 to 0.97 GHz. A 120 um follower, saturating them deeper, gives 1.19 to 1.95 GHz everywhere but moves the peak lines by up to 77 mV at the hot corners, tens of codes. An NMOS source-follower level shift (80u/0.13u at 320 uA) ahead of a 480u follower brought Vce to 0.44 to 0.76 V and met 1 GHz at the crossings, but fell to 0.864 GHz at ss_hot and 0.919 GHz at crossing 2 hot, because the shift's gain of 0.75 to 0.8 (body effect) works against the low-density reference's collector capacitance (`signoff sim` of bias at commit bb8dcbd, schematic); an ideal unity-gain shift reached 1.40 GHz at ss_hot in a scratch run. A bypass capacitor across the shift (0.72 and 0.43 GHz at ss_hot), a 960u follower, 640 uA of shift current (0.94 GHz) and 30% more pull-up current did no better. The block is back to its direct-driven follower, and the crossed misses stay listed (`crossed-peak-bias`).
+
 **Comparator too slow.** After a 32 LSB overdrive the high-impedance node of the second stage sits at a rail, and a 0.5 LSB imbalance slews it back with only about 2 uA, so decisions took 45 to 67 ns against 20 ns (`comparator` bench, tt and ss_cold).
 
-**Comparator slow at the hot and fast crossings.** At the crossed corners (`make crossed` at commit b14448f, see doc/crossed_corners.md) the decision after the 32 LSB overdrive took 66.2 ns with ff at 85 C and 1.08 V, 26.1 and 83.3 ns with ff MOS and wcs passives at -20 C, 1.08 V and at 85 C, 1.32 V, and 21.1 and 73.7 ns at 85 C and 1.32 V with tt MOS and bcs or wcs passives, against 20 ns. In every miss the falling decision is the slow one (the rising one stays at 10 to 41 ns), and the bench's steps are still about 0.5 LSB (-0.48 to -0.58), so the overdrive did not shrink. The figures point at the same recovery from the rail as above, slowed by heat, fast MOS and high rppd values (the same tt MOS at 85 C gives 21.1 ns with bcs and 73.7 ns with wcs passives). The ss crossings meet it (9.4 and 12.6 ns). Not mended.
+**Comparator slow at the hot and fast crossings.** At the crossed corners (`make crossed` at commit b14448f, see doc/crossed_corners.md) the decision after the 32 LSB overdrive took 66.2 ns with ff at 85 C and 1.08 V, 26.1 and 83.3 ns with ff MOS and wcs passives at -20 C, 1.08 V and at 85 C, 1.32 V, and 21.1 and 73.7 ns at 85 C and 1.32 V with tt MOS and bcs or wcs passives, against 20 ns. In every miss the falling decision is the slow one (the rising one stays at 10 to 41 ns), and the bench's steps are still about 0.5 LSB (-0.48 to -0.58), so the overdrive did not shrink. The figures point at the same recovery from the rail as above, slowed by heat, fast MOS and high rppd values (the same tt MOS at 85 C gives 21.1 ns with bcs and 73.7 ns with wcs passives). The ss crossings meet it (9.4 and 12.6 ns). The cause was the input pair, not the rail: at 85 C with ff MOS or wcs resistors its 960 ohm loads dropped 0.19 to 0.21 V against a Vgs of about 0.20 V, which left it 0.04 to 0.07 V of Vds. In triode its gain fell to about 2 and its gate-drain capacitance grew, so the cross capacitors no longer cancelled the charge that a 32 LSB step puts on ref, and ref still sat 2.5 to 3.8 LSB off when the next decision came (with ref held stiff in a scratch run at crossing 3 hot it decided in 18.9 and 22.1 ns). The loads are now 720 ohm, the second preamplifier is 150u/2u with 6.5 kohm loads and 300 um² of gate for its offset, and the cross capacitors are 35 um instead of 27 um. It decides in 8.96 to 14.57 ns at every crossing and 9.75 to 11.68 ns at the locked corners, with an offset sigma of 0.231 LSB (`signoff sim` of comparator and comparator_offset at commit d5b2f0b, schematic). Tried and dropped in scratch runs: 500u/2u inputs (72.6 ns at crossing 1), an 80 uA mirror stage (a slow wobble of 0.4 LSB at ff_cold), a 100u/2u second preamplifier (offset 0.246) and 790 ohm loads (the output chattered 7 to 11 times after the rising step at cold corners with wcs passives, since the cross capacitors' positive feedback grows with the first stage's gain). The ratio-64 strap of the peaks was run only in scratch decks at six corners (8.7 to 14.6 ns, one clean crossing a step), and its offset was not run. The bench's `ref_kick` now reads up to 19.5 LSB at ss_cold (9.1 before), because the output crosses while the kick is at its peak; in scratch runs under 0.22 LSB of it is left 80 ns after a step, when the search takes its next decision.
+
+**Comparator chatter near its trip point.** During the bench's slow ramp at crossings 3 and 5 cold the output crosses 3 to 7 extra times within about 50 ns, before and after the change above. No row judges it, and the search samples the output once, at 140 ns; it is written down here and not mended.
 
 **Comparator stays at four gain stages.** The specification asks for a two-stage comparator, and the plan allows 0.25 LSB of offset sigma and 20 ns for a 0.5 LSB decision after a 32 LSB overdrive. A 0.5 LSB step is 0.58 mV at the inputs, which sit 92 mV under VCC. None of the two-stage forms below meets both budgets there. The numbers are from scratch runs at the four corners, 1.08 V except tt:
 
