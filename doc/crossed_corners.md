@@ -90,3 +90,17 @@ The peak bias, the rectifier and the comparator changed after the run above, so 
 | rectifier | 1, 2 (cold), 3 (hot) | lift 93.7, 100.0 and 94.0 mV at full drive, 15.8, 18.0 and 17.5 mV at one third; envelope response within one carrier period | rectifier_envelope_bandwidth at least 1 GHz | met |
 
 The comparator still misses at every hot crossing with fast MOS or high resistors, now by less at crossings 4 and 5 and by more at crossing 3. Its locked corners decide in 10.5 to 17.0 ns. The peak bias loop runs its reference at a low current density (about 0.5 uA per Nx = 1 area), so its loop is slowest where the follower's gate is largest against the reference's transconductance, at the hot crossings with fast MOS. Both are open in `signoff/pending`. The whole-amplifier benches still did not run at the crossings, so the peak codes there are known only from the locked corners and from one small-signal run at ss_cold and 1.32 V, where the search ended at codes 17 and 14 at 1.08 V and 8 and 4 at 1.32 V (`signoff sim` of small_signal on the tree of commit 523a5ad, before the comparator rebuild, schematic).
+
+
+## After the comparator's headroom change
+
+The comparator's input pair ran out of Vds at the hot crossings (`doc/design_notes.md`, "Comparator slow at the hot and fast crossings"). With more headroom in both preamplifiers and larger cross capacitors it ran again at every crossing and every locked corner (`signoff sim` of comparator on corners/crossed.toml and signoff/zebda.toml at commit d5b2f0b, schematic), and now meets its row everywhere. Its offset sigma at tt is 0.231 LSB (limit 0.25). The peak bias loop did not change, and its three hot misses stay open.
+
+| block | crossing | figures (cold / hot) | held to | result |
+|---|---|---|---|---|
+| comparator | 1 | decision 14.13 ns | comparator_decision at most 20 ns | met |
+| comparator | 2 | 8.96 / 11.31 ns | as above | met |
+| comparator | 3 | 10.91 / 14.57 ns | as above | met |
+| comparator | 4 | 9.62 / 11.89 ns | as above | met |
+| comparator | 5 | 10.23 / 12.39 ns | as above | met |
+| comparator | locked corners | 10.66 (tt), 11.68 (ss_hot), 9.75 (ss_cold), 10.41 (ff_cold) ns | as above | met |
