@@ -15,26 +15,30 @@
 .param ql = 15 qc = 25
 .param ropt = 115 rload = 50
 .param kb = 0.75 kh = 0.8 nt = 0.8
-.param cdev = 41f
 .param z23 = {ropt*nt**2}
 .param z14 = {sqrt(3*z23*rload)}
 .param z34 = {z14/2}
 .param ksec = {kb*sqrt((1+kh)/2)}
 
+* Stage capacitance across each primary: the differential output admittance of the extracted
+* core at its quiescent point, 26 GHz, tt (main 4 mA, peaks 0.12 mA). It moves by about
+* +3.5 fF at ss_hot and -2 fF at ff_cold.
+.param cdevm = 36.5f cdeva = 38.8f cdevb = 38.8f
+
 * Primary inductance of each balun. The whole winding sets the loss at Q 15, so the baluns
 * are kept small and their line sections stay separate. Only the leakage is taken into the
-* first inductor of a tee. Main and peak-1 primaries sit just below 1/(w0^2*cdev), about
-* 0.9 nH, where their tuning capacitor would vanish, because a larger primary loses less
-* while its stage is off or at back-off.
-.param lpm = 0.85n lpa = 0.85n lpb = 0.5n
+* first inductor of a tee. Main and peak-1 take the largest primary that still leaves 20 fF
+* of tuning capacitance beside the stage (0.62 nH, 21.6 fF on peak-1), because a larger
+* primary loses less while its stage is off or at back-off.
+.param lpm = 0.62n lpa = 0.62n lpb = 0.5n
 .param lsm = {lpm*(nt/kb)**2}
 .param lsa = {lpa*(nt/kb)**2}
 .param lsb = {lpb*(nt/kb)**2}
 
-* primary tuning, resonates each primary together with cdev, the stage's own output capacitance
-.param cpm = {1/(w0**2*lpm)-cdev}
-.param cpa = {1/(w0**2*lpa)-cdev}
-.param cpb = {1/(w0**2*lpb)-cdev}
+* primary tuning, resonates each primary together with its stage
+.param cpm = {1/(w0**2*lpm)-cdevm}
+.param cpa = {1/(w0**2*lpa)-cdeva}
+.param cpb = {1/(w0**2*lpb)-cdevb}
 .param leakm = {(1-kb**2)*lsm}
 .param leaka = {(1-kb**2)*lsa}
 .param cleak = {1/(w0**2*(1-kb**2)*lsb)}
