@@ -7,13 +7,18 @@
 .subckt combiner mp mn p1p p1n p2p p2n out vpa gnd
 
 * design values
-* Every stage sees ropt = 115 ohm differential at full power, and each balun turns that into
+* Every stage sees ropt differential at full power, and each balun turns that into
 * z23 = ropt*nt^2 single-ended. The quarter-wave lines are z14 = sqrt(3*z23*rload), z23 and
 * z34 = z14/2, all low-pass, and the load is rload with no further match. Peak-1 turns on at
 * one third and peak-2 at one half of full current, so the three devices are equal.
 .param w0 = 1.6336e11
 .param ql = 15 qc = 25
-.param ropt = 115 rload = 50
+
+* ropt is 92 ohm rather than the 115 ohm of the swing budget. At 115 ohm the stages of the
+* extracted core saturate about 1.4 dB earlier in drive than on the schematic, which put both
+* peaks' turn-on late against the saturating drive, and at ff_cold and 1.32 V full drive held
+* the collectors in hard saturation, 2.8 to 2.9 V at their crests.
+.param ropt = 92 rload = 50
 .param kb = 0.75 kh = 0.8 nt = 0.8
 .param z23 = {ropt*nt**2}
 .param z14 = {sqrt(3*z23*rload)}
