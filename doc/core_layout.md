@@ -53,7 +53,7 @@ The estimates use the per-length capacitance of the kit's Magic extraction rules
 | line | two tracks of 170 um beside the feeds, plus 16 ballast heads | 25 to ground |
 | replica | two end pieces of 30 um, the Metal4 ring of 2 x 107 um, 16 stubs | 20 to 25 |
 
-The combiner tunes each primary of 0.85 nH with 1/(w0² x 0.85 nH) = 44.1 fF across the winding, of which cdev = 41 fF is the stage. That leaves 3.1 fF of differential tuning capacitance, which is 6.2 fF on each collector. In the differential mode a collector's load is its capacitance to ground plus twice its coupling to the other collector. The replica node is an AC ground, since its sense resistor of a few tens of ohms holds it. The floor plan gives 11.5 + 2 x 3.2 = 17.9 fF against the 15 fF assumed, 2.9 fF over, inside the 6.2 fF. The 20 fF of margin that the plan asks for can't be reached on the core's side, because the combiner itself keeps only 3.1 fF. That is listed as `core-tuning-margin` in `signoff/pending`.
+In the differential mode a collector's load is its capacitance to ground plus twice its coupling to the other collector. The replica node is an AC ground, since its sense resistor of a few tens of ohms holds it. The floor plan gives 11.5 + 2 x 3.2 = 17.9 fF against the 15 fF assumed in the schematic. How the combiner takes the stage's capacitance into its primary tuning is in the results below.
 
 ## Schematic and layout
 
@@ -85,6 +85,18 @@ Extracted wiring capacitance of the main stage's nets, against the floor plan. T
 | rep_main | 25.4 | 4.2 | 1.1 to main_inp | 20 to 25 | 10 |
 | vcc | 45.9 | 0.5 | | | |
 
-Each collector extracts at 17.2 fF, or 11.4 + 2 x 4.1 + 0.6 = 20.2 fF in the differential mode, 5.2 fF above the assumed 15 fF. That is inside the 6.2 fF that the combiner can absorb, with 1.0 fF to spare. The 0.8 fF from each collector to the opposite base lies in parallel with the neutralization capacitor. At 4.6% of neutralization for each fF it moves the ratio by about 3.7%, alike on both sides. The base feeds and the line carry about twice the schematic's estimate, mostly as coupling between the line and the feeds, which sit beside each other over the whole stage. The line is the centre tap of the stage balun, so that coupling loads each base to an RF ground.
+Each collector extracts at 17.2 fF, or 11.4 + 2 x 4.1 + 0.6 = 20.2 fF in the differential mode, 5.2 fF above the assumed 15 fF. The 0.8 fF from each collector to the opposite base lies in parallel with the neutralization capacitor. At 4.6% of neutralization for each fF it moves the ratio by about 3.7%, alike on both sides. The base feeds and the line carry about twice the schematic's estimate, mostly as coupling between the line and the feeds, which sit beside each other over the whole stage. The line is the centre tap of the stage balun, so that coupling loads each base to an RF ground.
 
-The extracted core is not yet simulated in any bench of `signoff/zebda.toml`, which still uses the schematic with `stage_wires`.
+### Primary tuning
+
+The combiner resonates each primary with the stage's own output capacitance and a tuning capacitor of its own across the winding. The stage's share was read from the extracted core: an AC run of the extracted netlist at 26 GHz, with each stage on its stage balun and splitter, its line set for 4.0 mA (main) or 0.12 mA (peak) by an operating-point search, its collectors fed through 1 uH, and a differential current into each collector pair. The imaginary part of the admittance gives:
+
+| corner | main (fF) | peak (fF) | schematic without wire loads, main / peak (fF) |
+|---|---|---|---|
+| tt, 1.2 V | 36.5 | 38.8 | 31.3 / 28.3 |
+| ss_hot, 1.08 V | 40.2 | 42.0 | |
+| ff_cold, 1.08 V | 34.7 | 36.2 | |
+
+The wiring thus adds about 5 fF to the main stage and 10 fF to a peak stage in the differential mode, close to half the 20.2 fF a collector above. The main stage gains less because the 0.8 fF from each collector to the opposite base adds to its neutralization, and at 4 mA that lowers its Miller share. The combiner takes the tt figures (cdevm = 36.5 fF, cdeva = cdevb = 38.8 fF). Main and peak-1 primaries are 0.62 nH, which need 60.4 fF in all, so their own tuning capacitors are 23.9 fF and 21.6 fF. Peak-2's primary of 0.5 nH keeps 36.1 fF. Every primary thus keeps more than 20 fF of its own tuning capacitance. The earlier 0.85 nH primaries left 3.1 fF.
+
+The smaller primaries also lower the impedance that the primaries present to the third harmonic (about -j38 ohm differential at 78 GHz against -j52 ohm), which takes part of the collectors' crest off at full drive. At ff_cold, 1.32 V and code 63, the third harmonic on a peak-1 collector fell from 0.44 V to 0.30 V and the second from 0.31 V to 0.20 V (ngspice on a copy of the breakdown deck of `signoff sim` at ff_cold, extracted core, with only the combiner changed).
