@@ -33,8 +33,10 @@ Cblk a node 10p
 .param ith_peak=20.73u
 
 * Calibration levels: the held rectifier current that matches each peak's turn-on envelope
-* (one third of full drive for peak-1, one half for peak-2, which gets 3.5 dB less drive), set at tt
-.param ical_p1=36u
+* (one third of full drive for peak-1, one half for peak-2, which gets 3.5 dB less drive). They
+* centre the turn-on rows between tt, where both peaks turn on earliest against the saturating
+* drive, and ss_cold, where they turn on latest, on the extracted core.
+.param ical_p1=39u
 .param ical_p2=49u
 
 * full drive, where both peaks are fully on, as a source's open-circuit amplitude
