@@ -14,10 +14,9 @@
 .param w0 = 1.6336e11
 .param ql = 15 qc = 25
 
-* ropt is 92 ohm rather than the 115 ohm of the swing budget. At 115 ohm the stages of the
-* extracted core saturate about 1.4 dB earlier in drive than on the schematic, which put both
-* peaks' turn-on late against the saturating drive, and at ff_cold and 1.32 V full drive held
-* the collectors in hard saturation, 2.8 to 2.9 V at their crests.
+* ropt is 92 ohm rather than the 115 ohm of the swing budget. At 115 ohm, ff_cold, 1.32 V and
+* full drive the stages of the extracted core sat in hard saturation, and the crests of their
+* collectors (fundamental plus 2nd and 3rd harmonics) reached about 2.8 V, over breakdown.
 .param ropt = 92 rload = 50
 .param kb = 0.75 kh = 0.8 nt = 0.8
 .param z23 = {ropt*nt**2}

@@ -173,3 +173,11 @@ The neutralization is already near its best. In scratch runs at tt and 1.32 V, 0
 **Base wiring far above its estimate.** Once the amplifier benches simulated the extracted core (commit 403cb0b), each stage's base feed extracted at 47 fF: 21.5 fF to ground, 12.4 fF to the line and 4.1 fF to the other base. `blocks/stage_wires.sp` had carried only 10 fF to ground, although the floor plan had already reckoned 20 fF plus the line beside it. The stage balun, fitted without that load, then matched the stage near saturation at only -10.7 dB (a scratch AC of the balun into the stage's 25 - j80 ohm with the extra 16.6 fF across it, against -29.9 dB before). At tt the peaks turned on late, at 0.376 and 0.617 of the saturating drive against 0.311 and 0.489 on the schematic, with Psat 14.58 dBm (`signoff sim` of power_sweep at tt on 403cb0b, extracted core). The balun was fitted again for the extracted load (primary 124 pH and 60 fF, secondary 408 pH, -56 dB at 26 GHz in the same scratch AC), which gave 0.344 and 0.535, Psat 14.76 dBm and a small-signal gain of 28.57 dB at tt (`signoff sim` of power_sweep and small_signal at tt on the tree of the next commit, extracted core). `blocks/stage_wires.sp` now holds the extracted port-net capacitances, for the block benches that still use the schematic stage.
 
 **Stage bench and its fault on the drawn core.** The stage bench now takes the main stage of the core, with both peak stages off, so that it simulates the extracted core like the amplifier benches. At tt its mu_min is 0.572 at 1.08 V and 0.446 at 1.32 V (4.5 and 5.0 GHz, main quiescent state with the skin loss model). The planted over-neutralization patched only `blocks/stage.sp`, which the extracted core no longer reads, so the patch now enlarges both capacitors in `layout/core.tcl` as well, and the fault rebuilds the GDS. Under it mu_min fell to -0.166 at 29.9 GHz (tt, 1.32 V; `signoff sim` of stage_stability on a patched copy of the same tree, extracted core).
+
+## Output network
+
+**No tuning margin on the primaries.** The 0.85 nH main and peak-1 primaries needed 44.1 fF at 26 GHz, and the 41 fF taken for the stage left 3.1 fF of tuning capacitance. The stage's own share was then read from the extracted core, 36.5 fF on the main stage and 38.8 fF on a peak stage at tt (doc/core_layout.md, "Primary tuning"). Main and peak-1 primaries are now 0.62 nH, which leaves 23.9 fF and 21.6 fF of tuning capacitance, and peak-2's 0.5 nH leaves 36.1 fF.
+
+**Collector crest over breakdown at ff_cold.** At ff_cold, 1.32 V, full drive and code 63 the stages bottom out at about 0.15 V, and the collector crest is the fundamental plus harmonics: on peak-1, 1.13 V of fundamental, 0.44 V of third and 0.31 V of second harmonic, 2.95 V in all. Peak-1 swings highest, since the combiner gives its voltage as z23 (2 I_main - I_peak2), and at code 63 the main stage is over-biased while peak-2 is short of current. The supply ring adds almost nothing (vcc_pa peaks at 1.35 V). Attempts, in scratch copies of the breakdown deck at ff_cold with only the combiner changed (extracted core): 0.62 nH primaries alone took the crest to 2.766 V (third harmonic 0.30 V, second 0.20 V), all primaries at 0.5 nH to 2.748 V, and a series third-harmonic trap across the main and peak-1 primaries to about 2.70 V (not run through the bench). A load line of 92 ohm instead of 115 ohm, with the 0.62 nH primaries, takes the stages out of hard saturation and met the row at 0.995 (`signoff sim` of breakdown at ff_cold on commit e544526, before the stage balun was refitted, extracted core). The margin is small, and main is now the highest collector.
+
+**Turn-on late on the extracted core.** On commit 403cb0b both turn-on rows missed at every corner on the extracted core (peak-1 0.371 to 0.425, peak-2 0.617 to 0.686 of the saturating drive). The stage balun refit brought tt back to 0.344 and 0.535 (above), and the 92 ohm load line, which raises the saturating drive, took both peaks down by another 10 to 13%. With the peak-1 level raised from 36 to 39 uA to centre it, the peaks turn on at 0.313 and 0.465 at tt, 0.319 and 0.514 at ss_hot, 0.356 and 0.541 at ss_cold and 0.327 and 0.489 at ff_cold (`signoff sim` of power_sweep at the four corners on the merge of both changes with the 39 uA level, extracted core). peak-2 keeps its 49 uA, which already centres it.
