@@ -178,6 +178,6 @@ The neutralization is already near its best. In scratch runs at tt and 1.32 V, 0
 
 **No tuning margin on the primaries.** The 0.85 nH main and peak-1 primaries needed 44.1 fF at 26 GHz, and the 41 fF taken for the stage left 3.1 fF of tuning capacitance. The stage's own share was then read from the extracted core, 36.5 fF on the main stage and 38.8 fF on a peak stage at tt (doc/core_layout.md, "Primary tuning"). Main and peak-1 primaries are now 0.62 nH, which leaves 23.9 fF and 21.6 fF of tuning capacitance, and peak-2's 0.5 nH leaves 36.1 fF.
 
-**Collector crest over breakdown at ff_cold.** At ff_cold, 1.32 V, full drive and code 63 the stages bottom out at about 0.15 V, and the collector crest is the fundamental plus harmonics: on peak-1, 1.13 V of fundamental, 0.44 V of third and 0.31 V of second harmonic, 2.95 V in all. Peak-1 swings highest, since the combiner gives its voltage as z23 (2 I_main - I_peak2), and at code 63 the main stage is over-biased while peak-2 is short of current. The supply ring adds almost nothing (vcc_pa peaks at 1.35 V). Attempts, in scratch copies of the breakdown deck at ff_cold with only the combiner changed (extracted core): 0.62 nH primaries alone took the crest to 2.766 V (third harmonic 0.30 V, second 0.20 V), all primaries at 0.5 nH to 2.748 V, and a series third-harmonic trap across the main and peak-1 primaries to about 2.70 V (not run through the bench). A load line of 92 ohm instead of 115 ohm, with the 0.62 nH primaries, takes the stages out of hard saturation and met the row at 0.995 (`signoff sim` of breakdown at ff_cold on commit e544526, before the stage balun was refitted, extracted core). The margin is small, and main is now the highest collector.
+**Collector crest over breakdown at ff_cold.** At ff_cold, 1.32 V, full drive and code 63 the stages bottom out at about 0.15 V, and the collector crest is the fundamental plus harmonics: on peak-1, 1.13 V of fundamental, 0.44 V of third and 0.31 V of second harmonic, 2.95 V in all. Peak-1 swings highest, since the combiner gives its voltage as z23 (2 I_main - I_peak2), and at code 63 the main stage is over-biased while peak-2 is short of current. The supply ring adds almost nothing (vcc_pa peaks at 1.35 V). Attempts, in scratch copies of the breakdown deck at ff_cold with only the combiner changed (extracted core): 0.62 nH primaries alone took the crest to 2.766 V (third harmonic 0.30 V, second 0.20 V), all primaries at 0.5 nH to 2.748 V, and a series third-harmonic trap across the main and peak-1 primaries to about 2.70 V (not run through the bench). A load line of 92 ohm instead of 115 ohm, with the 0.62 nH primaries, takes the stages out of hard saturation and met the row at 0.995 (`signoff sim` of breakdown at ff_cold on commit e544526, before the stage balun was refitted, extracted core). The margin was small, and with the stage balun refitted for the base wiring, which delivers more drive to the bases, the row misses again at 1.015: peak-1 crests at 2.742 V against 2.700 V on its line (`signoff sim` of breakdown at ff_cold on commit 76a713a, extracted core). The row stays open.
 
 **Turn-on late on the extracted core.** On commit 403cb0b both turn-on rows missed at every corner on the extracted core (peak-1 0.371 to 0.425, peak-2 0.617 to 0.686 of the saturating drive). The stage balun refit brought tt back to 0.344 and 0.535 (above), and the 92 ohm load line, which raises the saturating drive, took both peaks down by another 10 to 13%. With the peak-1 level raised from 36 to 39 uA to centre it, the peaks turn on at 0.313 and 0.465 at tt, 0.319 and 0.514 at ss_hot, 0.356 and 0.541 at ss_cold and 0.327 and 0.489 at ff_cold (`signoff sim` of power_sweep at the four corners on the merge of both changes with the 39 uA level, extracted core). peak-2 keeps its 49 uA, which already centres it.
