@@ -10,6 +10,10 @@ top: power-up, calibration with the logic, idle, then full drive at 26 GHz
 * Truncation error at 0.1% keeps the 1.7 us run to a few minutes; output power moved 0.01 dB against 1e-4.
 .option reltol=1e-3
 
+* KLU in place of Sparse 1.3 gave the same time points and every printed figure to its last
+* digit at tt, in a third of the CPU time, since Sparse spent half its time factoring.
+.option klu
+
 * supplies ramp up in 50 ns, each pin through its own bond wire
 Vsup vsup 0 PWL(0 0 50n {vdd})
 Vsup_pa vsup_pa 0 PWL(0 0 50n {vdd})
@@ -60,7 +64,10 @@ save vtherm vsup vsup_pa i(vsup) i(vsup_pa) vcc cal_en cal_done cal_error cal_ac
 * The time step is capped at 1 ns, which the clock edges cut short anyway during calibration;
 * the RF part is resolved by the truncation-error control. A 200 ps cap took 38% more time
 * points for the same output power within 0.01 dB (tt).
-tran 1n 1.6635u 0 1n
+* Full drive lasts 2.5 ns, and top.py reads output power over its last 0.5 ns. Read from the
+* 3.5 ns run of the same waveform, that moved it by 0.008 dB at tt and 0.007 dB at ss_cold,
+* within the swing of the supply ring that still modulates it.
+tran 1n 1.6625u 0 1n
 
 * calibration time
 meas tran t_en when v(cal_en)=0.6 rise=1
