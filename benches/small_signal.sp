@@ -110,8 +110,10 @@ wrdata sp_full_skin.txt S_1_1 S_2_1 S_1_2 S_2_2
 alterparam inductor_skin=0
 reset
 .include apply_codes.inc
+* The kicks run with a 10 ps time-step cap, which moved the decay ratios by under 1% of
+* themselves against 5 ps (tt).
 save vcc xdut.main_outp xdut.main_outn xdut.p1_outp xdut.p1_outn xdut.p2_outp xdut.p2_outn xdut.drv_outp xdut.drv_outn
-tran 1p 6n 0 5p
+tran 1p 6n 0 10p
 let cm_main = (v(xdut.main_outp) + v(xdut.main_outn))/2
 let cm_p1 = (v(xdut.p1_outp) + v(xdut.p1_outn))/2
 let cm_p2 = (v(xdut.p2_outp) + v(xdut.p2_outn))/2
@@ -122,7 +124,7 @@ reset
 alter vcal dc = $&trim_high
 alter iical1 dc = $&held_full
 alter iical2 dc = $&held_full
-tran 1p 6n 0 5p
+tran 1p 6n 0 10p
 let cm_main = (v(xdut.main_outp) + v(xdut.main_outn))/2
 let cm_p1 = (v(xdut.p1_outp) + v(xdut.p1_outn))/2
 let cm_p2 = (v(xdut.p2_outp) + v(xdut.p2_outn))/2
