@@ -47,8 +47,9 @@ set trim_stage = main
 set trim_cmp = cmp_main
 .include trim_loop.inc
 
-* quiescent current at the found code
-tran 0.1n 100n
+* Quiescent current at the found code. The 1 ns print step caps the time step at 1 ns, and
+* against 0.1 ns the current moved by 5e-7 of itself (sample 1, tt).
+tran 1n 100n
 meas tran iq avg i(vcol) from=60n to=100n
 let code_main = const.trim_code
 let iq_err_pct = (iq/4.0m - 1)*100
