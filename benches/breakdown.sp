@@ -5,6 +5,9 @@ breakdown: peak collector-emitter voltage at full drive over breakdown under bas
 * Transient at 0.1% truncation error, as in the top bench.
 .option reltol=1e-3
 
+* KLU in place of Sparse 1.3 halves the CPU time, and moved the swing ratio by 1e-4 (tt).
+.option klu
+
 Vsup vsup 0 {vdd}
 Vsup_pa vsup_pa 0 {vdd}
 Xbw_cc vsup vcc bondwire
