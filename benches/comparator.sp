@@ -40,7 +40,9 @@ Vratio ratio_node 0 {cmp_main_ratio}
 .control
 set num_threads=1
 save v(out) v(ref) v(vccc) v(ratio_node) i(vmcc) i(vmref) i(vmrep) i(vmib)
-tran 0.1n 6.2u
+* The time step is capped at 0.25 ns rather than the print step's 0.1 ns, which moved the
+* decision time by 0.01 ns and the offset by 0.001 LSB (tt).
+tran 0.1n 6.2u 0 0.25n
 meas tran iref_pin avg i(vmref) from=1.7u to=5.5u
 meas tran irep_fall find i(vmrep) at=1.1u
 meas tran irep_rise find i(vmrep) at=1.5u
