@@ -82,8 +82,9 @@ meas ac lift_peaking max gnorm
 let lift_bw_ghz = lift_bw_hz/1e9
 print lift_bw_ghz
 
-* 32-LSB step on the main DAC
-tran 20p 60n
+* 32-LSB step on the main DAC. The time step is capped at 0.1 ns rather than the print step's
+* 20 ps, which moved the time constant by 0.05 ps (tt).
+tran 20p 60n 0 0.1n
 meas tran v0 find v(line_m) at=19.9n
 meas tran v1 find v(line_m) at=59.9n
 let vt = v0 + 0.632*(v1 - v0)
