@@ -2,12 +2,11 @@ power_sweep: start-up trim, then a stepped drive sweep at 26 GHz
 .include board.inc
 .include ../blocks/zebda.sp
 
-* 15 drive steps of 2.4 dB from 26 dB below full drive to 7.6 dB above, 0.9 ns each, after which
-* the collectors' DC power lies within 0.3% of its value 3 ns into a step. Gain falls 3 dB below
-* its small-signal value by the step at 7.6 dB at every corner (ss_hot crosses at 7.1 dB, the
-* others by 2.9 dB), and a step at 10 dB entered no figure, so the sweep ends there.
+* 16 drive steps of 2.4 dB from 26 dB below full drive to 10 dB above, 0.9 ns each, after which
+* the collectors' DC power lies within 0.3% of its value 3 ns into a step. At ss_hot gain falls
+* 3 dB below its small-signal value about 8 dB above full drive, so the last step is needed.
 .param tstep=0.9n
-.param nsteps=15
+.param nsteps=16
 .param step_db=2.4
 .param start_db=-26
 
@@ -54,7 +53,7 @@ save amp rf_out xdut.drv_out vcc_pa vcc i(vsup) xdut.rep_p1 ith_p1 xdut.rep_p2 i
 + i(l.xdut.xcomb.lbpa) i(l.xdut.xcomb.lbpb)
 * The run stops 10 ps short of the last step's end: at ss_cold ngspice failed with a vanishing
 * time step on the very last point.
-tran 1p 13.49n 0 2p
+tran 1p 14.39n 0 2p
 let drive = v(amp)
 let vout = v(rf_out)
 let vdrv = v(xdut.drv_out)
