@@ -6,11 +6,12 @@ Concrete cases were worked through it by hand, and each fault found was
 written down with a failing case (cases 1 to 8). A second review read the
 first cut as built, its netlists, benches and the figures of a whole CI run,
 and found cases 9 to 16. Cases 17 to 19 were found while the first cut was
-brought up. The table keeps each case, how severe it is, what was done, and
+brought up, and cases 20 and 21 when the amplifier first ran on the drawn
+core. The table keeps each case, how severe it is, what was done, and
 which testbench or run in this project covers it. A row that names a pending
 item is not covered yet, and stays in ``signoff/pending`` until it is.
-Figures are from the schematic unless they say otherwise; they come from
-the CI run of commit 56259b3 in a clean clone.
+Figures of the amplifier simulate the extracted core unless they say
+otherwise; they come from the CI run of commit 44007ec in a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -112,7 +113,7 @@ the CI run of commit 56259b3 in a clean clone.
        diode rectifier, a linear lever of about 1.2 mV a code (about
        plus or minus 38 mV), against a fixed-current reference
        (``bias_peak``). The rectifying diodes themselves carry ``ical``
-       while held, so the held level does not move with Vt. Codes land at 33 and 29 at tt, 31 and 27 at ss_hot, 18 and 14 at ss_cold and 26 and 22 at ff_cold, and the peaks turn on at 0.31 to 0.37 and 0.49 to 0.55 of the saturating drive.
+       while held, so the held level does not move with Vt. Codes land at 32 and 29 at tt, 30 and 27 at ss_hot, 17 and 14 at ss_cold and 25 and 22 at ff_cold, and the peaks turn on at 0.316 to 0.360 and 0.469 to 0.545 of the saturating drive.
      - ``power_sweep`` rows ``peak1_code`` and ``peak2_code`` (4 to 59) at
        every corner; ``make peak-mismatch`` runs both searches over 40
        seeds at ss_cold and ss_hot; its 80 searches end at codes 8 to 37, none at an end (doc/peak_mismatch.md).
@@ -123,8 +124,9 @@ the CI run of commit 56259b3 in a clean clone.
        S-parameters.
      - high
      - Each stage is judged alone as a differential two-port between its
-       stage balun and its combiner primary. It is only potentially stable
-       (mu below 1 at every corner), and a damping block beside the core
+       stage balun and its combiner primary, the main stage of the extracted
+       core. It is only potentially stable (mu 0.27 to 0.77), and a damping
+       block beside the core on the schematic
        that fixed it cost 3.8 dB of stage gain and most of the efficiency
        margin, so it was not adopted (doc/design_notes.md).
      - ``stage_stability`` bench and its project row, unmet; pending
@@ -159,14 +161,18 @@ the CI run of commit 56259b3 in a clean clone.
        its value at 1.2 V; the driver likewise. A tenfold line resistance
        lowers every breakdown found.
      - ``breakdown`` bench, ``swing_ratio`` at every corner; unmet at ff_cold
-       (case 2).
+       (1.016; case 2). A 92 ohm load line and smaller combiner primaries
+       took the crest down, but the stage balun refitted for the drawn core
+       drives the bases harder.
    * - 14
      - CPU time: a whole run of about 245 CPU-minutes, 56 minutes on 8
        cores.
      - high
      - The searches run both peaks side by side and take the logic level from
        a parameter; the top bench's time step is capped at 1 ns instead of
-       200 ps. Not met: 185 CPU-minutes and 33.8 minutes on 8 cores.
+       200 ps; the long transients and the stage bench run on KLU, and the
+       top bench's full drive is 2.5 ns long. Not met: see the README's
+       bench-time paragraph.
      - The README's bench-time table; pending ``cpu-budget``.
    * - 15
      - Two blocks differ from the specification's list: the comparator and
@@ -175,8 +181,9 @@ the CI run of commit 56259b3 in a clean clone.
      - The rectifier is now the specified diode-connected HBT pair with an
        rppd and cap_cmim filter. The comparator keeps four gain stages,
        because two stages cannot give the gain or the 0.25 LSB offset with
-       its inputs 90 mV under VCC; it now meets both budgets (0.21 LSB
-       sigma, 11 to 15 ns).
+       its inputs 90 mV under VCC; it now meets both budgets (0.231 LSB
+       sigma, 9.7 to 11.7 ns), and with more headroom in its input pair
+       it decides within 15 ns at every crossed corner as well.
      - ``comparator`` and ``comparator_offset`` benches and rows; the
        deviation is listed in the README and as ``comparator-topology`` in
        ``signoff/pending``.
@@ -188,12 +195,12 @@ the CI run of commit 56259b3 in a clean clone.
      - medium
      - Floor plan first (doc/core_layout.md), mirrored crossings, replica
        units at the row ends; the sense strings are down to 56 units. The
-       drawn collector is 5.2 fF over the assumed wire load, inside the
-       6.2 fF the combiner can absorb, but the 20 fF margin needs a
-       combiner change.
+       combiner's primaries are 0.62 nH and keep at least 21.6 fF of their
+       own tuning beside the stage capacitance read from the extracted
+       core.
      - ``signoff/core.toml``: DRC, LVS, extraction and ``replica_ratio`` on
-       the extracted core; pending ``core-tuning-margin`` and ``extracted``
-       (the amplifier's benches still run the schematic core).
+       the extracted core; every amplifier bench of ``signoff/zebda.toml``
+       simulates the extracted core.
    * - 17
      - The rectifier could not lift a peak line that the bias block holds at
        40 ohm.
@@ -217,3 +224,19 @@ the CI run of commit 56259b3 in a clean clone.
        and on; ``mu_min`` is withheld if a common-mode response does not die
        away.
      - ``small_signal`` bench (``cm_decay_worst``).
+   * - 20
+     - The core's base wiring was four times its estimate: 47 fF on each
+       base feed in the extraction against 10 fF in the schematic's wire
+       loads, so the stage balun matched the stage at only -10.7 dB and both
+       peaks turned on late at every corner.
+     - high
+     - Stage balun fitted again for the extracted load; 92 ohm load line;
+       peak-1 calibration level 39 uA.
+     - ``power_sweep`` turn-on rows at every corner on the extracted core.
+   * - 21
+     - A planted fault stopped applying once its block changed (the
+       comparator's input pair), and the run that should have caught it
+       ended in an error.
+     - medium
+     - Patch regenerated; a test applies every planted patch to the tree.
+     - ``tests/test_fault_patches.py``.

@@ -21,49 +21,53 @@ logic (cal_sar.sv): clk, rst_n, cal_en, three comparators -> three codes, cal_ac
 
 ## Results
 
-Every figure of the amplifier below is from the schematic, with the estimated wire loads of `blocks/stage_wires.sp`. The drawn core is signed off on its own, and the amplifier's benches do not simulate its extracted netlist yet (`extracted` in `signoff/pending`). The figures come from `signoff run` in the CI run of commit 56259b3 in a clean clone (its tables are `build/signoff/zebda/spec/table.md` and `build/signoff/core/spec/table.md`). tt is 1.2 V and 27 C, the other corners are at 1.08 V.
+Every figure of the amplifier below simulates the drawn core, extracted by Magic with its wiring capacitance, inside the schematic of the other blocks (sign-off's table marks these rows "schematic", since every other cell is one). They come from `signoff run` in the CI run of commit 44007ec in a clean clone. In parentheses is the schematic figure of the CI run of commit 56259b3, before the core was simulated, with estimated wire loads, the first stage balun, 0.85 nH combiner primaries and a 115 ohm load line. The core's base wiring turned out four times its estimate, so the stage balun was fitted again, the combiner moved to 0.62 nH primaries and 92 ohm, and the peak-1 calibration level to 39 uA (`doc/design_notes.md`, "Base wiring far above its estimate" and "Output network"). tt is 1.2 V and 27 C, the other corners are at 1.08 V.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| output power after its own trim, typical row (dBm) | at least 10 | 14.64 |  |  |  |
-| output power at full drive after its own trim (dBm) | at least 10 | 14.64 | 11.71 | 13.21 | 14.38 |
-| calibration time (cycles of 50 MHz) | at most 80 | 58.51 | 58.51 | 58.51 | 58.51 |
-| quiescent power after trim, RF off (mW) | at most 36 at tt | 29.22 |  |  |  |
-| saturated output power, 3 dB gain drop (dBm) | at least 10 | 14.88 | 13.36 | 13.55 | 14.24 |
-| collector efficiency at 9.5 dB back-off (%) | at least 12 | 17.42 | 15.39 | 16.73 | 17.72 |
-| small-signal gain at 26 GHz (dB) | at least 10 | 28.35 | 23.20 | 27.02 | 31.04 |
-| lowest mu, 1 to 60 GHz, 1.08 / 1.32 V | above 1 | 1.104 / 1.104 | 1.104 / 1.104 | 1.104 / 1.104 | 1.104 / 1.104 |
-| peak Vce over breakdown under base drive, 1.32 V | at most 1 | 0.914 | 0.923 | 0.840 | 1.155 |
-| main quiescent current within 8% after trim, 40 seeds at 1.08 V and 85 C | at least 0.95 | 0.975 (39 of 40) |  |  |  |
-| saturated output power, stretch (dBm) | at least 13 | 14.88 | 13.36 | 13.55 | 14.24 |
+| output power after its own trim, typical row (dBm) | at least 10 | 14.87 (14.64) |  |  |  |
+| output power at full drive after its own trim (dBm) | at least 10 | 14.87 (14.64) | 11.51 (11.71) | 13.33 (13.21) | 14.78 (14.38) |
+| calibration time (cycles of 50 MHz) | at most 80 | 58.51 (58.51) | 58.51 (58.51) | 58.51 (58.51) | 58.51 (58.51) |
+| quiescent power after trim, RF off (mW) | at most 36 at tt | 29.12 (29.22) |  |  |  |
+| saturated output power, 3 dB gain drop (dBm) | at least 10 | 15.23 (14.88) | 13.57 (13.36) | 13.79 (13.55) | 14.65 (14.24) |
+| collector efficiency at 9.5 dB back-off (%) | at least 12 | 17.28 (17.42) | 14.57 (15.39) | 16.04 (16.73) | 18.22 (17.72) |
+| small-signal gain at 26 GHz (dB) | at least 10 | 27.87 (28.35) | 22.41 (23.20) | 26.40 (27.02) | 30.72 (31.04) |
+| lowest mu, 1 to 60 GHz, 1.08 / 1.32 V | above 1 | 1.083 / 1.083 (1.104 / 1.104) | 1.083 / 1.083 (1.104 / 1.104) | 1.083 / 1.083 (1.104 / 1.104) | 1.083 / 1.083 (1.104 / 1.104) |
+| peak Vce over breakdown under base drive, 1.32 V | at most 1 | 0.846 (0.914) | 0.913 (0.923) | 0.784 (0.840) | 1.016 (1.155) |
+| main quiescent current within 8% after trim, 40 seeds at 1.08 V and 85 C | at least 0.95 | 0.975, 39 of 40 (0.975) |  |  |  |
+| saturated output power, stretch (dBm) | at least 13 | 15.23 (14.88) | 13.57 (13.36) | 13.79 (13.55) | 14.65 (14.24) |
 
-The project's own rows, the plan's block budgets and the review's cases, from the same run:
+The mismatch row (iq_trim) runs the schematic stage, since its figure is the main stage's DC current, which the capacitance-only extraction does not move.
+
+The project's own rows, the plan's block budgets and the review's cases, from the same two runs:
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| DAC DNL (LSB) | at most 0.5 | 0.0313 | 0.0501 | 0.0578 | 0.0397 |
-| comparator decision (ns) | at most 20 | 13.64 | 15.21 | 11.39 | 13.96 |
-| comparator offset sigma, 40 seeds (LSB) | at most 0.25 | 0.214 |  |  |  |
-| bias line resistance (ohm) | at most 40 | 0.0569 | 0.469 | 0.0455 | 0.0558 |
-| bias settling (ns) | at most 6 | 0.241 | 0.313 | 0.291 | 0.234 |
-| lift-to-line bandwidth (GHz) | at least 1 | 1.04 | 1.40 | 1.07 | 1.30 |
-| rectifier envelope bandwidth (GHz) | at least 1 | 8.28 | 8.28 | 8.28 | 8.28 |
-| peak-1 code | 4 to 59 | 33 | 31 | 18 | 26 |
-| peak-2 code | 4 to 59 | 29 | 27 | 14 | 22 |
-| peak-1 turn-on over saturating drive | 0.30 to 0.37 | 0.311 | 0.324 | 0.365 | 0.329 |
-| peak-2 turn-on over saturating drive | 0.45 to 0.56 | 0.489 | 0.536 | 0.551 | 0.507 |
-| driver compression at the Psat drive (dB) | at most 0.5 | -2.72 | -1.74 | -2.71 | -3.21 |
-| lowest stage mu as a two-port, 1.08 / 1.32 V | at least 1 | 0.763 / 0.577 | 0.885 / 0.748 | 0.665 / 0.514 | 0.629 / 0.410 |
+| DAC DNL (LSB) | at most 0.5 | 0.0313 (0.0313) | 0.0501 (0.0501) | 0.0578 (0.0578) | 0.0397 (0.0397) |
+| comparator decision (ns) | at most 20 | 10.65 (13.64) | 11.67 (15.21) | 9.74 (11.39) | 10.40 (13.96) |
+| comparator offset sigma, 40 seeds (LSB) | at most 0.25 | 0.231 (0.214) |  |  |  |
+| bias line resistance (ohm) | at most 40 | 0.0569 (0.0569) | 0.469 (0.469) | 0.0455 (0.0455) | 0.0558 (0.0558) |
+| bias settling (ns) | at most 6 | 0.242 (0.241) | 0.315 (0.313) | 0.293 (0.291) | 0.235 (0.234) |
+| lift-to-line bandwidth (GHz) | at least 1 | 1.05 (1.04) | 1.39 (1.40) | 1.07 (1.07) | 1.30 (1.30) |
+| rectifier envelope bandwidth (GHz) | at least 1 | 8.28 (8.28) | 8.28 (8.28) | 8.28 (8.28) | 8.28 (8.28) |
+| peak-1 code | 4 to 59 | 32 (33) | 30 (31) | 17 (18) | 25 (26) |
+| peak-2 code | 4 to 59 | 29 (29) | 27 (27) | 14 (14) | 22 (22) |
+| peak-1 turn-on over saturating drive | 0.30 to 0.37 | 0.316 (0.311) | 0.323 (0.324) | 0.360 (0.365) | 0.330 (0.329) |
+| peak-2 turn-on over saturating drive | 0.45 to 0.56 | 0.469 (0.489) | 0.522 (0.536) | 0.545 (0.551) | 0.495 (0.507) |
+| driver compression at the Psat drive (dB) | at most 0.5 | -2.52 (-2.72) | -0.78 (-1.74) | -2.21 (-2.71) | -3.68 (-3.21) |
+| lowest stage mu as a two-port, 1.08 / 1.32 V | at least 1 | 0.572 / 0.446 (0.763 / 0.577) | 0.770 / 0.650 (0.885 / 0.748) | 0.527 / 0.418 (0.665 / 0.514) | 0.369 / 0.271 (0.629 / 0.410) |
+
+The block benches other than the stage bench (DAC, comparator, bias, rectifier) do not use the core; their figures changed only where their block did (the comparator). The stage bench now takes the main stage of the extracted core, where the base wiring and the 0.8 fF from each collector to the opposite base lower its mu.
 
 The rectifier's 8.28 GHz is the finest its measure resolves, an average over one carrier period. The lift-to-line path behind it is the row above it.
 
-The drawn core (`signoff/core.toml`, extracted layout, same run): zero DRC errors, LVS matched, 504.7 by 69.2 um (34,917 um²), and the replica-to-stage current ratio within 0.44 to 0.65% of 16/24 at the main stage's 4 mA (limit 1%). The planted layout fault, one neutralization capacitor drawn uncrossed, fails LVS. The floor plan and the extracted loads are in `doc/core_layout.md`.
+The drawn core (`signoff/core.toml`, extracted layout, the CI run of commit 44007ec): zero DRC errors, LVS matched, 504.7 by 69.2 um (34,917 um²), and the replica-to-stage current ratio within 0.44 to 0.65% of 16/24 at the main stage's 4 mA (limit 1%). The planted layout fault, one neutralization capacitor drawn uncrossed, fails LVS. The floor plan and the extracted loads are in `doc/core_layout.md`. Each combiner primary keeps at least 21.6 fF of its own tuning capacitance beside the extracted stage (`doc/core_layout.md`, "Primary tuning").
 
 ![The drawn core, peak-1, main and peak-2 from left to right](doc/core_layout.png)
 
-Every row of the specification that can be run is met at every corner but one: the breakdown row misses at ff_cold, where the stage collectors swing to 3.155 V at 1.32 V and code 63 against a breakdown of 2.732 V under the peak-2 line's drive (`zebda:spec:breakdown`). The amplifier's mu of 1.104 is set by the combiner at 1 GHz in every state. Judged alone as a two-port, a power stage is only potentially stable (the `stage_stability` row, 0.41 to 0.89), and the damping that fixed it cost too much gain and efficiency to keep, so that row is open. The model, its agreement and EVM rows, the two-tone run and the datasheet are not built yet, and the crossed corners (`doc/crossed_corners.md`) leave the comparator slow and the peak bias loop under 1 GHz at the hot crossings with fast MOS. The peak codes move by about ten codes with the supply: at ss_cold and 1.32 V the searches of the small-signal bench end at codes 8 and 4. Every open item, with its figure and run, is in `signoff/pending`, which CI prints.
+Every row of the specification that can be run is met at every corner but one: the breakdown row misses at ff_cold, where the peak-1 collectors crest at 2.742 V at 1.32 V and code 63 against a breakdown of 2.700 V under the peak-1 line's drive (`zebda:spec:breakdown`). The amplifier's mu of 1.083 is set by the combiner at 1 GHz in every state. Judged alone as a two-port, a power stage is only potentially stable (the `stage_stability` row, 0.27 to 0.77 on the extracted core), and the damping that fixed it on the schematic cost too much gain and efficiency to keep, so that row is open. The model, its agreement and EVM rows, the two-tone run and the datasheet are not built yet. At the crossed corners (`doc/crossed_corners.md`) the comparator now meets its row, and the peak bias loop stays under 1 GHz at three hot crossings with fast MOS. The peak codes move by about ten codes with the supply: at ss_cold and 1.32 V the searches of the small-signal bench ended at codes 8 and 4 (on the schematic, before the changes above). Every open item, with its figure and run, is in `signoff/pending`, which CI prints.
 
-The drive sweep at tt, from the same run's `sweep.txt` through `scripts/plot_sweep.py`:
+The drive sweep at tt on the extracted core, from the `sweep.txt` of the CI run of commit 44007ec through `scripts/plot_sweep.py`:
 
 ![Output power, gain and collector efficiency against input power at tt](doc/power_sweep_tt.png)
 

@@ -181,3 +181,13 @@ The neutralization is already near its best. In scratch runs at tt and 1.32 V, 0
 **Collector crest over breakdown at ff_cold.** At ff_cold, 1.32 V, full drive and code 63 the stages bottom out at about 0.15 V, and the collector crest is the fundamental plus harmonics: on peak-1, 1.13 V of fundamental, 0.44 V of third and 0.31 V of second harmonic, 2.95 V in all. Peak-1 swings highest, since the combiner gives its voltage as z23 (2 I_main - I_peak2), and at code 63 the main stage is over-biased while peak-2 is short of current. The supply ring adds almost nothing (vcc_pa peaks at 1.35 V). Attempts, in scratch copies of the breakdown deck at ff_cold with only the combiner changed (extracted core): 0.62 nH primaries alone took the crest to 2.766 V (third harmonic 0.30 V, second 0.20 V), all primaries at 0.5 nH to 2.748 V, and a series third-harmonic trap across the main and peak-1 primaries to about 2.70 V (not run through the bench). A load line of 92 ohm instead of 115 ohm, with the 0.62 nH primaries, takes the stages out of hard saturation and met the row at 0.995 (`signoff sim` of breakdown at ff_cold on commit e544526, before the stage balun was refitted, extracted core). The margin was small, and with the stage balun refitted for the base wiring, which delivers more drive to the bases, the row misses again at 1.015: peak-1 crests at 2.742 V against 2.700 V on its line (`signoff sim` of breakdown at ff_cold on commit 76a713a, extracted core). The row stays open.
 
 **Turn-on late on the extracted core.** On commit 403cb0b both turn-on rows missed at every corner on the extracted core (peak-1 0.371 to 0.425, peak-2 0.617 to 0.686 of the saturating drive). The stage balun refit brought tt back to 0.344 and 0.535 (above), and the 92 ohm load line, which raises the saturating drive, took both peaks down by another 10 to 13%. With the peak-1 level raised from 36 to 39 uA to centre it, the peaks turn on at 0.313 and 0.465 at tt, 0.319 and 0.514 at ss_hot, 0.356 and 0.541 at ss_cold and 0.327 and 0.489 at ff_cold (`signoff sim` of power_sweep at the four corners on the merge of both changes with the 39 uA level, extracted core). peak-2 keeps its 49 uA, which already centres it.
+
+## Run time
+
+**Sparse matrix solver.** With Sparse 1.3, ngspice spent about half of the top bench's time factoring. KLU gave the same time points and every printed figure of the top bench to its last digit at tt, in a third of the CPU time. The power sweep took a quarter less (Psat moved 0.001 dB, efficiency at back-off 0.003 points, tt), the breakdown bench half (swing ratio moved by 1e-4, tt), and the stage bench on the extracted core a third (mu_min the same to five digits, tt). Each bench names its comparison beside its `.option klu`.
+
+**Time-step caps tighter than needed.** Several transients were capped at their print step, far below what the figure needs: the small-signal kicks now run at 10 ps (decay ratios within 1% of 5 ps), the mismatch bench's idle current at 1 ns (5e-7 of itself against 0.1 ns), the comparator bench at 0.25 ns (decision 0.01 ns, offset 0.001 LSB) and the bias bench's settling at 0.1 ns (time constant 0.05 ps). The top bench's full drive lasts 2.5 ns instead of 3.5 ns, and its output power, read over the last 0.5 ns, moved by 0.008 dB at tt and 0.007 dB at ss_cold. These comparisons are scratch runs of each bench before and after, on the tree of commit 403cb0b.
+
+**Power sweep cut one step too short.** The sweep was first ended at 7.6 dB above full drive, since gain had fallen 3 dB below small signal before that step at every corner on commit 403cb0b. On the extracted core with the 92 ohm load line, ss_hot saturates about 8 dB above full drive (pin_sat -3.6 dBm against -11.7 dBm at full drive), so Psat would not have been found there. The step at 10 dB is back.
+
+**Stage bench six times slower on the extracted core.** Taking the main stage of the extracted core, with its two peak stages and 1392 wiring capacitors, the stage bench took 15.9 minutes over its 8 points instead of 2.7 (the CI run of commit 44007ec), and as much again under its planted fault. It now runs on KLU.
