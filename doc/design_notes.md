@@ -191,3 +191,5 @@ The neutralization is already near its best. In scratch runs at tt and 1.32 V, 0
 **Power sweep cut one step too short.** The sweep was first ended at 7.6 dB above full drive, since gain had fallen 3 dB below small signal before that step at every corner on commit 403cb0b. On the extracted core with the 92 ohm load line, ss_hot saturates about 8 dB above full drive (pin_sat -3.6 dBm against -11.7 dBm at full drive), so Psat would not have been found there. The step at 10 dB is back.
 
 **Stage bench six times slower on the extracted core.** Taking the main stage of the extracted core, with its two peak stages and 1392 wiring capacitors, the stage bench took 15.9 minutes over its 8 points instead of 2.7 (the CI run of commit 44007ec), and as much again under its planted fault. It now runs on KLU.
+
+**KLU not taken for the small-signal and mismatch benches.** Under KLU the small-signal bench lost its operating point at ss_hot and 1.32 V ("Transient op failed, timestep too small"), while 1.08 V gave the same figures to the last digit in about two thirds of the time (`signoff sim` of small_signal at ss_hot on the tree of commit 2459057 with `.option klu` added, extracted core). The mismatch bench gave the same codes and currents on its first four samples, but saved only a few seconds a sample and was not run over all 40. Both stay on Sparse 1.3.
