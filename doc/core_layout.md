@@ -57,7 +57,9 @@ In the differential mode a collector's load is its capacitance to ground plus tw
 
 ## Schematic and layout
 
-The drawn core holds exactly the devices of `blocks/core.sp`: 120 units, 120 ballast resistors, 6 neutralization capacitors and the 3 decoupling capacitors. signoff's LVS refuses a schematic that holds a cparasitic ("the schematic holds ideal elements, which can't be drawn"), as a test cell of one unit, one rppd and one cparasitic showed. The six estimated wire loads of a stage (15 fF on each collector, 10 fF on each base feed, the line and the replica) therefore moved unchanged from `blocks/stage.sp` into `blocks/stage_wires.sp`, subcircuit `stage_wires inp inn outp outn line rep gnd`. One instance hangs beside each stage: three in `blocks/zebda.sp` beside the core, and one beside every direct `stage` instance in the benches bias, peak_trim, rectifier, rf_lineup (three), stage_stability and trim_mismatch. The core_ratio bench is a DC sweep and takes none. No device size changed.
+The drawn core holds exactly the devices of `blocks/core.sp`: 120 units, 120 ballast resistors, 6 neutralization capacitors and the 3 decoupling capacitors. signoff's LVS refuses a schematic that holds a cparasitic ("the schematic holds ideal elements, which can't be drawn"), as a test cell of one unit, one rppd and one cparasitic showed, so wire loads live in `blocks/stage_wires.sp` (subcircuit `stage_wires inp inn outp outn line rep gnd`) and never in the core.
+
+Every amplifier bench of `signoff/zebda.toml` simulates the extracted core: the configuration gives the core its layout key, and sign-off puts the extraction in place of `blocks/core.sp`. The stage bench takes the main stage of the same extraction. `blocks/stage_wires.sp` now holds the extracted port-net capacitances of one stage (11.4 fF from each collector to ground and 4.1 fF between them, 21.5 fF from each base feed to ground, 12.4 fF to the line and 4.1 fF between the feeds, 27.6 fF on the line and 25.4 fF on the replica, with the small crossings). It hangs beside the direct `stage` instances of the block benches bias, peak_trim, rectifier, rf_lineup and trim_mismatch. The first estimate, 15 fF a collector and 10 fF a base feed, was far short on the bases (`doc/design_notes.md`, "Base wiring far above its estimate"). The core_ratio bench is a DC sweep and takes none.
 
 ## Results
 
