@@ -83,7 +83,7 @@ let lift_bw_ghz = lift_bw_hz/1e9
 print lift_bw_ghz
 
 * 32-LSB step on the main DAC. The time step is capped at 0.1 ns rather than the print step's
-* 20 ps, which moved the time constant by 0.05 ps (tt).
+* 20 ps, which moved the time constant by 0.05 ps at tt and 1 ps at ss_cold.
 tran 20p 60n 0 0.1n
 meas tran v0 find v(line_m) at=19.9n
 meas tran v1 find v(line_m) at=59.9n

@@ -5,7 +5,8 @@ breakdown: peak collector-emitter voltage at full drive over breakdown under bas
 * Transient at 0.1% truncation error, as in the top bench.
 .option reltol=1e-3
 
-* KLU in place of Sparse 1.3 halves the CPU time, and moved the swing ratio by 1e-4 (tt).
+* KLU in place of Sparse 1.3 halves the CPU time, and moved the swing ratio by under 1e-4 at
+* every corner.
 .option klu
 
 Vsup vsup 0 {vdd}

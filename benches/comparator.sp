@@ -41,7 +41,7 @@ Vratio ratio_node 0 {cmp_main_ratio}
 set num_threads=1
 save v(out) v(ref) v(vccc) v(ratio_node) i(vmcc) i(vmref) i(vmrep) i(vmib)
 * The time step is capped at 0.25 ns rather than the print step's 0.1 ns, which moved the
-* decision time by 0.01 ns and the offset by 0.001 LSB (tt).
+* decision time by 0.012 ns at most and the offset by 0.001 LSB (tt, ss_cold).
 tran 0.1n 6.2u 0 0.25n
 meas tran iref_pin avg i(vmref) from=1.7u to=5.5u
 meas tran irep_fall find i(vmrep) at=1.1u

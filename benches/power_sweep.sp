@@ -14,8 +14,8 @@ power_sweep: start-up trim, then a stepped drive sweep at 26 GHz
 * Truncation error at 0.1%, at a quarter of the time points; output power moved 0.01 dB against 1e-4.
 .option reltol=1e-3
 
-* KLU in place of Sparse 1.3 takes a quarter off the transient, and moved Psat by 0.001 dB and
-* efficiency at back-off by 0.003 points (tt).
+* KLU in place of Sparse 1.3 takes a quarter off the transient, and moved Psat by at most
+* 0.003 dB and efficiency at back-off by at most 0.007 points (tt, ss_cold, ss_hot, ff_cold).
 .option klu
 
 * 1 pS from every node to ground, far below any current of the design: without it two trial

@@ -111,7 +111,7 @@ alterparam inductor_skin=0
 reset
 .include apply_codes.inc
 * The kicks run with a 10 ps time-step cap, which moved the decay ratios by under 1% of
-* themselves against 5 ps (tt).
+* themselves against 5 ps (tt, ss_cold).
 save vcc xdut.main_outp xdut.main_outn xdut.p1_outp xdut.p1_outn xdut.p2_outp xdut.p2_outn xdut.drv_outp xdut.drv_outn
 tran 1p 6n 0 10p
 let cm_main = (v(xdut.main_outp) + v(xdut.main_outn))/2

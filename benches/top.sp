@@ -11,7 +11,7 @@ top: power-up, calibration with the logic, idle, then full drive at 26 GHz
 .option reltol=1e-3
 
 * KLU in place of Sparse 1.3 gave the same time points and every printed figure to its last
-* digit at tt, in a third of the CPU time, since Sparse spent half its time factoring.
+* digit (tt, ss_cold), in a third of the CPU time, since Sparse spent half its time factoring.
 .option klu
 
 * supplies ramp up in 50 ns, each pin through its own bond wire

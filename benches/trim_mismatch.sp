@@ -48,7 +48,7 @@ set trim_cmp = cmp_main
 .include trim_loop.inc
 
 * Quiescent current at the found code. The 1 ns print step caps the time step at 1 ns, and
-* against 0.1 ns the current moved by 5e-7 of itself (sample 1, tt).
+* against 0.1 ns the current moved by 5e-7 of itself (all 40 samples, same codes).
 tran 1n 100n
 meas tran iq avg i(vcol) from=60n to=100n
 let code_main = const.trim_code
