@@ -2,9 +2,11 @@ power_sweep: start-up trim, then a stepped drive sweep at 26 GHz
 .include board.inc
 .include ../blocks/zebda.sp
 
-* 16 drive steps of 2.4 dB from 26 dB below full drive to 10 dB above, 0.9 ns each, after which
-* the collectors' DC power lies within 0.3% of its value 3 ns into a step. At ss_hot gain falls
-* 3 dB below its small-signal value about 8 dB above full drive, so the last step is needed.
+* 16 drive steps of 2.4 dB from 26 dB below full drive to 10 dB above, 0.9 ns each. At 6.8 dB
+* below full drive the collectors' DC power lies within 0.3% of its value 3 ns into a step, but
+* near Psat on the extracted core it still moves by 0.5 to 1.1% over a step's last 0.1 ns (tt).
+* At ss_hot gain falls 3 dB below its small-signal value about 8 dB above full drive, so the
+* last step is needed.
 .param tstep=0.9n
 .param nsteps=16
 .param step_db=2.4

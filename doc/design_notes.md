@@ -193,3 +193,11 @@ The neutralization is already near its best. In scratch runs at tt and 1.32 V, 0
 **Stage bench six times slower on the extracted core.** Taking the main stage of the extracted core, with its two peak stages and 1392 wiring capacitors, the stage bench took 15.9 minutes over its 8 points instead of 2.7 (the CI run of commit 44007ec), and as much again under its planted fault. It now runs on KLU.
 
 **KLU not taken for the small-signal and mismatch benches.** Under KLU the small-signal bench lost its operating point at ss_hot and 1.32 V ("Transient op failed, timestep too small"), while 1.08 V gave the same figures to the last digit in about two thirds of the time (`signoff sim` of small_signal at ss_hot on the tree of commit 2459057 with `.option klu` added, extracted core). The mismatch bench gave the same codes and currents on its first four samples, but saved only a few seconds a sample and was not run over all 40. Both stay on Sparse 1.3.
+
+**Operating points always through gmin stepping.** Every trial point of the searches fails its direct Newton iteration and costs about 450 to 700 iterations in gmin stepping, and about 30% of a whole run is operating points. No option brought a trial point below about 580 iterations (noopiter, gminfactor 3 to 100, itl1 and itl2, gshunt, bypass, reltol 1e-3, source stepping), fixed gmin steps fell into source stepping, and under KLU gmin stepping took about twice the iterations. Running the three searches in the same operating points moved the main code at tt and 1.08 V from 26 to 27, and one DC sweep over all 64 codes converged worse than separate points. Not mended.
+
+**Drive steps not settled near saturation.** Over the last 0.1 ns of the steps near Psat (steps 8 to 11 at tt, extracted core, commit 403cb0b) the peak-1 lift still rises 4 to 12 mV, the collectors' DC power 0.5 to 1.1% and the output power 0.04 to 0.1 dB. The 0.3% of the recorded run under "Efficiency measurement" was taken at one level 6.8 dB below full drive on the schematic and does not hold there, so Psat, efficiency at back-off and the turn-on ratios carry about that much step-length error. Not mended; a longer step near saturation would cost run time that the budget does not have.
+
+**Top bench enable time.** Enabling the calibration at 250 ns instead of 400 ns moved cal_cycles to 58.014 and the quiescent power to 29.443 mW (tt), so the enable time stays.
+
+**Rectifier figures and reltol.** The rectifier bench's amplitudes and lifts moved by 4 to 10% between reltol 1e-4 and 1e-3, so their truncation error at 1e-4 is not known. It stays at 1e-4.
