@@ -71,12 +71,12 @@ The drive sweep at tt on the extracted core, from the `sweep.txt` of the CI run 
 
 ![Output power, gain and collector efficiency against input power at tt](doc/power_sweep_tt.png)
 
-Time of each bench in the same run, summed over its corners and points, one ngspice thread a run on 8 cores with nothing else running: power_sweep 56.8 minutes over its 4 corners (about 14 a corner), small_signal 49.6 over 12 runs (about 4 a supply point), top 39.4 over 4 corners, trim_mismatch 12.1 over 40 samples (18 s a sample), breakdown 11.0, rectifier 5.8, comparator 3.5, stage_stability 2.7 over 8 points, bias 2.4, comparator_offset 0.7 over 40 samples and idac6 0.4. The planted faults add 39.6 (the two on the iq_trim row 28.9, the comparator slip at the top bench 6.0, over-neutralization 3.7 and the DAC bit order on the DAC's row 0.4), and the logic's bench and flow run once. These are the runs' own times from their file times, with eight runs side by side. The whole run took 185 CPU-minutes and 33.8 minutes, over the plan's 120 and 30.
+Time of each bench in the CI run of commit c89e262, whose benches and blocks are those of this commit and whose figures are those above to the last digit, summed over its corners and points, one ngspice thread a run on 8 cores with nothing else of CI running: power_sweep 43.9 minutes over its 4 corners, small_signal 31.0 over 12 runs, top 29.2 over 4 corners, stage_stability 6.5 over 8 points, trim_mismatch 6.3 over 40 samples, breakdown 6.1, rectifier 5.2, comparator 1.2, bias 0.8, comparator_offset 0.6 over 40 samples and idac6 0.3. The planted faults add 35.4 (the comparator slip on the iq_trim row 11.7, the DAC bit order on it 10.8, over-neutralization 8.5 with its layout rebuild, the comparator slip at the top bench 4.0 and the DAC bit order on the DAC's row 0.5), and the logic's bench and flow run once. These are the runs' own times from their file times, with up to eight runs side by side, so they read above their CPU time. The whole run took 141 CPU-minutes and 26.4 minutes, within the plan's 30 minutes but over its 120 CPU-minutes.
 
 ## Deviations from the specification
 
 - The replica comparator has four gain stages (two resistive preamplifiers, a mirror stage and a matched common-source stage) rather than the specified continuous-time two-stage comparator. With its inputs 90 mV under VCC, a two-stage comparator gives a gain of about 100 at most and 0.45 LSB of offset sigma in simulation, against the plan's 0.25 LSB. The four-stage comparator meets 20 ns and 0.25 LSB at the locked corners (`doc/design_notes.md`, "Comparator stays at four gain stages"). It is listed as `comparator-topology` in `signoff/pending`.
-- A whole CI run takes more than the plan's 120 CPU-minutes and 30 minutes on 8 cores (`cpu-budget`).
+- A whole CI run takes more than the plan's 120 CPU-minutes on 8 cores, though it keeps within its 30 minutes (`cpu-budget`).
 
 ## Sign-off
 
