@@ -71,7 +71,7 @@ The drive sweep at tt on the extracted core, from the `sweep.txt` of the CI run 
 
 ![Output power, gain and collector efficiency against input power at tt](doc/power_sweep_tt.png)
 
-Time of each bench in the CI run of commit c89e262, whose benches and blocks are those of this commit and whose figures are those above to the last digit, summed over its corners and points, one ngspice thread a run on 8 cores with nothing else of CI running: power_sweep 43.9 minutes over its 4 corners, small_signal 31.0 over 12 runs, top 29.2 over 4 corners, stage_stability 6.5 over 8 points, trim_mismatch 6.3 over 40 samples, breakdown 6.1, rectifier 5.2, comparator 1.2, bias 0.8, comparator_offset 0.6 over 40 samples and idac6 0.3. The planted faults add 35.4 (the comparator slip on the iq_trim row 11.7, the DAC bit order on it 10.8, over-neutralization 8.5 with its layout rebuild, the comparator slip at the top bench 4.0 and the DAC bit order on the DAC's row 0.5), and the logic's bench and flow run once. These are the runs' own times from their file times, with up to eight runs side by side, so they read above their CPU time. The whole run took 141 CPU-minutes and 26.4 minutes, within the plan's 30 minutes but over its 120 CPU-minutes.
+Time of each bench in the CI run of commit c89e262, whose benches and blocks differ from this commit's only in comments and whose figures are those above to the last digit, summed over its corners and points, one ngspice thread a run on 8 cores with nothing else of CI running: power_sweep 43.9 minutes over its 4 corners, small_signal 31.0 over 12 runs, top 29.2 over 4 corners, stage_stability 6.5 over 8 points, trim_mismatch 6.3 over 40 samples, breakdown 6.1, rectifier 5.2, comparator 1.2, bias 0.8, comparator_offset 0.6 over 40 samples and idac6 0.3. The planted faults add 35.4 (the comparator slip on the iq_trim row 11.7, the DAC bit order on it 10.8, over-neutralization 8.5 with its layout rebuild, the comparator slip at the top bench 4.0 and the DAC bit order on the DAC's row 0.5), and the logic's bench and flow run once. These are the runs' own times from their file times, with up to eight runs side by side, so they read above their CPU time. The whole run took 141 CPU-minutes and 26.4 minutes, within the plan's 30 minutes but over its 120 CPU-minutes.
 
 ## Deviations from the specification
 
