@@ -91,7 +91,7 @@ Each collector extracts at 17.2 fF, or 11.4 + 2 x 4.1 + 0.6 = 20.2 fF in the dif
 
 ### Primary tuning
 
-The combiner resonates each primary with the stage's own output capacitance and a tuning capacitor of its own across the winding. The stage's share was read from the extracted core: an AC run of the extracted netlist at 26 GHz, with each stage on its stage balun and splitter, its line set for 4.0 mA (main) or 0.12 mA (peak) by an operating-point search, its collectors fed through 1 uH, and a differential current into each collector pair. The imaginary part of the admittance gives:
+The combiner resonates each primary with the stage's own output capacitance and a tuning capacitor of its own across the winding. The stage's share was read from the extracted core: an AC run of the extracted netlist at 26 GHz (a scratch deck, not committed, on the core of commit 403cb0b), with each stage on its stage balun and splitter, its line set for 4.0 mA (main) or 0.12 mA (peak) by an operating-point search, its collectors fed through 1 uH, and a differential current into each collector pair. The imaginary part of the admittance gives:
 
 | corner | main (fF) | peak (fF) | schematic without wire loads, main / peak (fF) |
 |---|---|---|---|
