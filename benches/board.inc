@@ -33,11 +33,12 @@ Cblk a node 10p
 .param ith_peak=20.73u
 
 * Calibration levels: the held rectifier current that matches each peak's turn-on envelope
-* (one third of full drive for peak-1, one half for peak-2, which gets 3.5 dB less drive). They
-* centre the turn-on rows between tt, where both peaks turn on earliest against the saturating
-* drive, and ss_cold, where they turn on latest, on the extracted core.
-.param ical_p1=39u
-.param ical_p2=49u
+* (one third of full drive for peak-1, one half for peak-2, which gets 3.5 dB less drive). ss_cold
+* turns on latest against the saturating drive. Peak-1 moves in steps of about 0.014 a code, and
+* no level holds both ss_hot and ss_cold in its row: 34 uA keeps ss_hot at 0.313 and leaves
+* ss_cold at 0.375, 33 uA takes ss_hot to 0.291 (extracted core, Gear at 1 ps).
+.param ical_p1=34u
+.param ical_p2=37u
 
 * full drive, where both peaks are fully on, as a source's open-circuit amplitude
 .param full_drive=0.165

@@ -23,6 +23,11 @@ power_sweep: start-up trim, then a stepped drive sweep at 26 GHz
 * operating points of the peak search stalled in gmin and source stepping at ss_hot
 .option rshunt=1e12
 
+* Every operating point of this deck fails its direct Newton iteration, since each of the kit's
+* HBTs carries a self-heating node, and then converges in gmin stepping; noopiter skips the 100
+* iterations of that first attempt. Codes and printed figures were the same to the last digit (tt).
+.option noopiter
+
 Vsup vsup 0 {vdd}
 Vsup_pa vsup_pa 0 {vdd}
 Xbw_cc vsup vcc bondwire
@@ -54,8 +59,13 @@ save amp rf_out xdut.drv_out vcc_pa vcc i(vsup) xdut.rep_p1 ith_p1 xdut.rep_p2 i
 + i(l.xdut.xcomb.lmpa) i(l.xdut.xcomb.lmpb) i(l.xdut.xcomb.lapa) i(l.xdut.xcomb.lapb)
 + i(l.xdut.xcomb.lbpa) i(l.xdut.xcomb.lbpb)
 * The run stops 10 ps short of the last step's end: at ss_cold ngspice failed with a vanishing
-* time step on the very last point.
-tran 1p 14.39n 0 2p
+* time step on the very last point. The time step is capped at 1 ps. Gear at a 2 ps cap, 19
+* points a carrier period, damped the matching networks numerically and read small-signal gain
+* 1.7 dB low. At 1 ps gain is within 0.15 dB, Psat within 0.05 dB, efficiency at back-off within
+* 0.15 points and the turn-on ratios within 0.004 of Gear at 0.5 ps, which trapezoidal
+* integration at 1 ps matches (tt). Trapezoidal integration stopped on a vanishing time step at
+* ff_cold.
+tran 1p 14.39n 0 1p
 let drive = v(amp)
 let vout = v(rf_out)
 let vdrv = v(xdut.drv_out)

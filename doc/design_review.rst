@@ -6,8 +6,8 @@ Concrete cases were worked through it by hand, and each fault found was
 written down with a failing case (cases 1 to 8). A second review read the
 first cut as built, its netlists, benches and the figures of a whole CI run,
 and found cases 9 to 16. Cases 17 to 19 were found while the first cut was
-brought up, and cases 20 and 21 when the amplifier first ran on the drawn
-core. The table keeps each case, how severe it is, what was done, and
+brought up, cases 20 and 21 when the amplifier first ran on the drawn
+core, and case 22 while the run time was cut. The table keeps each case, how severe it is, what was done, and
 which testbench or run in this project covers it. A row that names a pending
 item is not covered yet, and stays in ``signoff/pending`` until it is.
 Figures of the amplifier simulate the extracted core unless they say
@@ -240,3 +240,12 @@ otherwise; they come from the CI run of commit 44007ec in a clean clone.
      - medium
      - Patch regenerated; a test applies every planted patch to the tree.
      - ``tests/test_fault_patches.py``.
+   * - 22
+     - The drive sweep integrated the 26 GHz carrier by Gear at 19 points a
+       period, whose numerical damping read the small-signal gain 1.7 dB low
+       and put both peaks' turn-on early (tt); the breakdown bench read the
+       peak-1 crest 16 mV low at ff_cold.
+     - high
+     - Both benches cap the step at 1 ps; peak calibration levels set again
+       on the corrected sweep.
+     - ``power_sweep`` and ``breakdown`` rows at every corner.
