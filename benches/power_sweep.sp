@@ -23,11 +23,6 @@ power_sweep: start-up trim, then a stepped drive sweep at 26 GHz
 * operating points of the peak search stalled in gmin and source stepping at ss_hot
 .option rshunt=1e12
 
-* Every operating point of this deck fails its direct Newton iteration, since each of the kit's
-* HBTs carries a self-heating node, and then converges in gmin stepping; noopiter skips the 100
-* iterations of that first attempt. Codes and printed figures were the same to the last digit (tt).
-.option noopiter
-
 Vsup vsup 0 {vdd}
 Vsup_pa vsup_pa 0 {vdd}
 Xbw_cc vsup vcc bondwire

@@ -7,11 +7,6 @@ small_signal: start-up trim, S-parameters from 1 to 60 GHz in held states, commo
 * not converge at ss_hot and 1.32 V (doc/design_notes.md, "Operating points that failed")
 .option rshunt=1e12
 
-* Every operating point of this deck fails its direct Newton iteration, since each of the kit's
-* HBTs carries a self-heating node, and then converges in gmin stepping; noopiter skips the 100
-* iterations of that first attempt. Codes and printed figures were the same to the last digit (tt).
-.option noopiter
-
 * supply and bias kick of the common-mode check, at 1 ns
 .param kick=50m
 Vsup vsup 0 PWL(0 {vdd} 1n {vdd} 1.05n {vdd+kick})

@@ -30,11 +30,6 @@ Vd1_main d1 gnd 0
 Vd0_main d0 gnd 0
 .csparam trim_high={vdd}
 
-* Every operating point of this deck fails its direct Newton iteration, since each of the kit's
-* HBTs carries a self-heating node, and then converges in gmin stepping; noopiter skips the 100
-* iterations of that first attempt. All 40 samples kept their codes and currents to the last digit.
-.option noopiter
-
 * bias path, stage and replica
 Xdac d5 d4 d3 d2 d1 d0 xdac ib_dac vcc gnd idac6 nmul={dac_main_nmul} ndiv={dac_main_ndiv} wu={dac_main_wu} nref={dac_main_nref}
 Xbias xdac gnd line ib_bias vcc gnd bias nib={bias_main_nib} cc={bias_main_cc}
