@@ -11,7 +11,7 @@ core, and case 22 while the run time was cut. The table keeps each case, how sev
 which testbench or run in this project covers it. A row that names a pending
 item is not covered yet, and stays in ``signoff/pending`` until it is.
 Figures of the amplifier simulate the extracted core unless they say
-otherwise; they come from the CI run of commit 44007ec in a clean clone.
+otherwise; they come from the CI run of commit a448b54 in a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -113,10 +113,10 @@ otherwise; they come from the CI run of commit 44007ec in a clean clone.
        diode rectifier, a linear lever of about 1.2 mV a code (about
        plus or minus 38 mV), against a fixed-current reference
        (``bias_peak``). The rectifying diodes themselves carry ``ical``
-       while held, so the held level does not move with Vt. Codes land at 32 and 29 at tt, 30 and 27 at ss_hot, 17 and 14 at ss_cold and 25 and 22 at ff_cold, and the peaks turn on at 0.316 to 0.360 and 0.469 to 0.545 of the saturating drive.
+       while held, so the held level does not move with Vt. Codes land at 33 and 32 at tt, 32 and 31 at ss_hot, 19 and 18 at ss_cold and 27 and 26 at ff_cold, and the peaks turn on at 0.313 to 0.375 and 0.466 to 0.539 of the saturating drive; peak-1 misses its row at ss_cold (case 22).
      - ``power_sweep`` rows ``peak1_code`` and ``peak2_code`` (4 to 59) at
        every corner; ``make peak-mismatch`` runs both searches over 40
-       seeds at ss_cold and ss_hot; its 80 searches end at codes 8 to 37, none at an end (doc/peak_mismatch.md).
+       seeds at ss_cold and ss_hot; its 80 searches end at codes 12 to 38, none at an end (doc/peak_mismatch.md).
    * - 10
      - Stability row set by the combiner, not the transistors. mu between the
        50 ohm ports is about 1/abs(S22), 1.104 in every state and corner,
@@ -161,7 +161,7 @@ otherwise; they come from the CI run of commit 44007ec in a clean clone.
        its value at 1.2 V; the driver likewise. A tenfold line resistance
        lowers every breakdown found.
      - ``breakdown`` bench, ``swing_ratio`` at every corner; unmet at ff_cold
-       (1.016; case 2). A 92 ohm load line and smaller combiner primaries
+       (1.022; case 2). A 92 ohm load line and smaller combiner primaries
        took the crest down, but the stage balun refitted for the drawn core
        drives the bases harder.
    * - 14
@@ -171,7 +171,9 @@ otherwise; they come from the CI run of commit 44007ec in a clean clone.
      - The searches run both peaks side by side and take the logic level from
        a parameter; the top bench's time step is capped at 1 ns instead of
        200 ps; the long transients and the stage bench run on KLU, and the
-       top bench's full drive is 2.5 ns long. Not met: see the README's
+       top bench's full drive is 2.5 ns long. Skipping the failed direct
+       attempt at each operating point (``noopiter``) and trapezoidal
+       integration were tried and not kept. Not met: see the README's
        bench-time paragraph.
      - The README's bench-time table; pending ``cpu-budget``.
    * - 15
@@ -231,7 +233,7 @@ otherwise; they come from the CI run of commit 44007ec in a clean clone.
        peaks turned on late at every corner.
      - high
      - Stage balun fitted again for the extracted load; 92 ohm load line;
-       peak-1 calibration level 39 uA.
+       peak-1 calibration level 39 uA, later 34 uA (case 22).
      - ``power_sweep`` turn-on rows at every corner on the extracted core.
    * - 21
      - A planted fault stopped applying once its block changed (the
@@ -247,5 +249,7 @@ otherwise; they come from the CI run of commit 44007ec in a clean clone.
        peak-1 crest 16 mV low at ff_cold.
      - high
      - Both benches cap the step at 1 ps; peak calibration levels set again
-       on the corrected sweep.
-     - ``power_sweep`` and ``breakdown`` rows at every corner.
+       on the corrected sweep (34 and 37 uA). No level holds peak-1 in its
+       row at both slow corners: it turns on at 0.375 at ss_cold.
+     - ``power_sweep`` and ``breakdown`` rows at every corner; pending
+       ``zebda:spec:peak1_turnon`` and ``zebda:spec:breakdown``.

@@ -21,62 +21,62 @@ logic (cal_sar.sv): clk, rst_n, cal_en, three comparators -> three codes, cal_ac
 
 ## Results
 
-Every figure of the amplifier below simulates the drawn core, extracted by Magic with its wiring capacitance, inside the schematic of the other blocks (sign-off's table marks these rows "schematic", since every other cell is one). They come from `signoff run` in the CI run of commit 44007ec in a clean clone. In parentheses is the schematic figure of the CI run of commit 56259b3, before the core was simulated, with estimated wire loads, the first stage balun, 0.85 nH combiner primaries and a 115 ohm load line. The core's base wiring turned out four times its estimate, so the stage balun was fitted again, the combiner moved to 0.62 nH primaries and 92 ohm, and the peak-1 calibration level to 39 uA (`doc/design_notes.md`, "Base wiring far above its estimate" and "Output network"). tt is 1.2 V and 27 C, the other corners are at 1.08 V.
+Every figure of the amplifier below simulates the drawn core, extracted by Magic with its wiring capacitance, inside the schematic of the other blocks (sign-off's table marks these rows "schematic", since every other cell is one). They come from `signoff run` in the CI run of commit a448b54 in a clean clone. In parentheses is the same amplifier with the core's schematic in place of its extraction, from `signoff sim --schematic` of the top, power_sweep, small_signal, breakdown and stage_stability benches on commit f2d51df; that commit differs from a448b54 only in skipping the direct first attempt at each operating point, and the CI run of commit 1198ebf, which had it too, gave every figure of a448b54's to the last digit. The stage balun, the combiner and the peak calibration levels are fitted to the extracted core, whose base wiring is four times the schematic's estimate, so the schematic figures show what the wiring does and judge nothing. The drive sweep and the breakdown bench now step at 1 ps at most, since Gear at coarser steps damped the carrier (`doc/design_notes.md`, "Integration of the carrier"), so their figures differ from earlier runs. tt is 1.2 V and 27 C, the other corners are at 1.08 V.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| output power after its own trim, typical row (dBm) | at least 10 | 14.87 (14.64) |  |  |  |
-| output power at full drive after its own trim (dBm) | at least 10 | 14.87 (14.64) | 11.51 (11.71) | 13.33 (13.21) | 14.78 (14.38) |
+| output power after its own trim, typical row (dBm) | at least 10 | 14.89 (15.09) |  |  |  |
+| output power at full drive after its own trim (dBm) | at least 10 | 14.89 (15.09) | 11.57 (12.22) | 13.36 (13.65) | 14.78 (14.90) |
 | calibration time (cycles of 50 MHz) | at most 80 | 58.51 (58.51) | 58.51 (58.51) | 58.51 (58.51) | 58.51 (58.51) |
-| quiescent power after trim, RF off (mW) | at most 36 at tt | 29.12 (29.22) |  |  |  |
-| saturated output power, 3 dB gain drop (dBm) | at least 10 | 15.23 (14.88) | 13.57 (13.36) | 13.79 (13.55) | 14.65 (14.24) |
-| collector efficiency at 9.5 dB back-off (%) | at least 12 | 17.28 (17.42) | 14.57 (15.39) | 16.04 (16.73) | 18.22 (17.72) |
-| small-signal gain at 26 GHz (dB) | at least 10 | 27.87 (28.35) | 22.41 (23.20) | 26.40 (27.02) | 30.72 (31.04) |
-| lowest mu, 1 to 60 GHz, 1.08 / 1.32 V | above 1 | 1.083 / 1.083 (1.104 / 1.104) | 1.083 / 1.083 (1.104 / 1.104) | 1.083 / 1.083 (1.104 / 1.104) | 1.083 / 1.083 (1.104 / 1.104) |
-| peak Vce over breakdown under base drive, 1.32 V | at most 1 | 0.846 (0.914) | 0.913 (0.923) | 0.784 (0.840) | 1.016 (1.155) |
-| main quiescent current within 8% after trim, 40 seeds at 1.08 V and 85 C | at least 0.95 | 0.975, 39 of 40 (0.975) |  |  |  |
-| saturated output power, stretch (dBm) | at least 13 | 15.23 (14.88) | 13.57 (13.36) | 13.79 (13.55) | 14.65 (14.24) |
+| quiescent power after trim, RF off (mW) | at most 36 at tt | 29.61 (29.61) |  |  |  |
+| saturated output power, 3 dB gain drop (dBm) | at least 10 | 15.06 (15.47) | 13.48 (13.94) | 13.59 (14.03) | 14.52 (14.92) |
+| collector efficiency at 9.5 dB back-off (%) | at least 12 | 17.46 (15.17) | 15.01 (13.79) | 16.05 (14.19) | 17.85 (15.79) |
+| small-signal gain at 26 GHz (dB) | at least 10 | 27.92 (25.85) | 22.49 (21.17) | 26.49 (24.96) | 30.81 (28.23) |
+| lowest mu, 1 to 60 GHz, 1.08 / 1.32 V | above 1 | 1.083 (1.083) / 1.083 (1.083) | 1.083 (1.083) / 1.083 (1.083) | 1.083 (1.083) / 1.083 (1.083) | 1.083 (1.083) / 1.083 (1.083) |
+| peak Vce over breakdown under base drive, 1.32 V | at most 1 | 0.849 (0.881) | 0.934 (0.913) | 0.788 (0.813) | 1.022 (1.121) |
+| main quiescent current within 8% after trim, 40 seeds at 1.08 V and 85 C | at least 0.95 | 0.975, 39 of 40 |  |  |  |
+| saturated output power, stretch (dBm) | at least 13 | 15.06 (15.47) | 13.48 (13.94) | 13.59 (14.03) | 14.52 (14.92) |
 
 The mismatch row (iq_trim) runs the schematic stage, since its figure is the main stage's DC current, which the capacitance-only extraction does not move.
 
-The project's own rows, the plan's block budgets and the review's cases, from the same two runs:
+The project's own rows, the plan's block budgets and the review's cases, from the same runs. The DAC, comparator, bias and rectifier benches do not use the core, so they have one figure each:
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| DAC DNL (LSB) | at most 0.5 | 0.0313 (0.0313) | 0.0501 (0.0501) | 0.0578 (0.0578) | 0.0397 (0.0397) |
-| comparator decision (ns) | at most 20 | 10.65 (13.64) | 11.67 (15.21) | 9.74 (11.39) | 10.40 (13.96) |
-| comparator offset sigma, 40 seeds (LSB) | at most 0.25 | 0.231 (0.214) |  |  |  |
-| bias line resistance (ohm) | at most 40 | 0.0569 (0.0569) | 0.469 (0.469) | 0.0455 (0.0455) | 0.0558 (0.0558) |
-| bias settling (ns) | at most 6 | 0.242 (0.241) | 0.315 (0.313) | 0.293 (0.291) | 0.235 (0.234) |
-| lift-to-line bandwidth (GHz) | at least 1 | 1.05 (1.04) | 1.39 (1.40) | 1.07 (1.07) | 1.30 (1.30) |
-| rectifier envelope bandwidth (GHz) | at least 1 | 8.28 (8.28) | 8.28 (8.28) | 8.28 (8.28) | 8.28 (8.28) |
-| peak-1 code | 4 to 59 | 32 (33) | 30 (31) | 17 (18) | 25 (26) |
-| peak-2 code | 4 to 59 | 29 (29) | 27 (27) | 14 (14) | 22 (22) |
-| peak-1 turn-on over saturating drive | 0.30 to 0.37 | 0.316 (0.311) | 0.323 (0.324) | 0.360 (0.365) | 0.330 (0.329) |
-| peak-2 turn-on over saturating drive | 0.45 to 0.56 | 0.469 (0.489) | 0.522 (0.536) | 0.545 (0.551) | 0.495 (0.507) |
-| driver compression at the Psat drive (dB) | at most 0.5 | -2.52 (-2.72) | -0.78 (-1.74) | -2.21 (-2.71) | -3.68 (-3.21) |
-| lowest stage mu as a two-port, 1.08 / 1.32 V | at least 1 | 0.572 / 0.446 (0.763 / 0.577) | 0.770 / 0.650 (0.885 / 0.748) | 0.527 / 0.418 (0.665 / 0.514) | 0.369 / 0.271 (0.629 / 0.410) |
+| DAC DNL (LSB) | at most 0.5 | 0.0313 | 0.0501 | 0.0578 | 0.0397 |
+| comparator decision (ns) | at most 20 | 10.65 | 11.67 | 9.74 | 10.39 |
+| comparator offset sigma, 40 seeds (LSB) | at most 0.25 | 0.231 |  |  |  |
+| bias line resistance (ohm) | at most 40 | 0.0569 | 0.4693 | 0.0455 | 0.0558 |
+| bias settling (ns) | at most 6 | 0.242 | 0.315 | 0.293 | 0.235 |
+| lift-to-line bandwidth (GHz) | at least 1 | 1.05 | 1.39 | 1.07 | 1.30 |
+| rectifier envelope bandwidth (GHz) | at least 1 | 8.28 | 8.28 | 8.28 | 8.28 |
+| peak-1 code | 4 to 59 | 33 (33) | 32 (32) | 19 (19) | 27 (27) |
+| peak-2 code | 4 to 59 | 32 (32) | 31 (31) | 18 (18) | 26 (26) |
+| peak-1 turn-on over saturating drive | 0.30 to 0.37 | 0.327 (0.220) | 0.313 (0.220) | 0.375 (0.257) | 0.334 (0.215) |
+| peak-2 turn-on over saturating drive | 0.45 to 0.56 | 0.476 (0.340) | 0.466 (0.337) | 0.539 (0.390) | 0.466 (0.347) |
+| driver compression at the Psat drive (dB) | at most 0.5 | -2.51 (-0.44) | -1.60 (0.37) | -2.23 (-0.47) | -3.41 (-2.27) |
+| lowest stage mu as a two-port, 1.08 / 1.32 V | at least 1 | 0.572 (0.764) / 0.446 (0.580) | 0.770 (0.885) / 0.650 (0.749) | 0.527 (0.667) / 0.418 (0.519) | 0.369 (0.630) / 0.271 (0.415) |
 
-The block benches other than the stage bench (DAC, comparator, bias, rectifier) do not use the core; their figures changed only where their block did (the comparator). The stage bench now takes the main stage of the extracted core, where the base wiring and the 0.8 fF from each collector to the opposite base lower its mu.
+The stage bench takes the main stage of the extracted core, where the base wiring and the 0.8 fF from each collector to the opposite base lower its mu.
 
 The rectifier's 8.28 GHz is the finest its measure resolves, an average over one carrier period. The lift-to-line path behind it is the row above it.
 
-The drawn core (`signoff/core.toml`, extracted layout, the CI run of commit 44007ec): zero DRC errors, LVS matched, 504.7 by 69.2 um (34,917 um²), and the replica-to-stage current ratio within 0.44 to 0.65% of 16/24 at the main stage's 4 mA (limit 1%). The planted layout fault, one neutralization capacitor drawn uncrossed, fails LVS. The floor plan and the extracted loads are in `doc/core_layout.md`. Each combiner primary keeps at least 21.6 fF of its own tuning capacitance beside the extracted stage (`doc/core_layout.md`, "Primary tuning").
+The drawn core (`signoff/core.toml`, extracted layout, the CI run of commit a448b54): zero DRC errors, LVS matched, 504.7 by 69.2 um (34,917 um²), and the replica-to-stage current ratio within 0.44 to 0.65% of 16/24 at the main stage's 4 mA (limit 1%). The planted layout fault, one neutralization capacitor drawn uncrossed, fails LVS. The floor plan and the extracted loads are in `doc/core_layout.md`. Each combiner primary keeps at least 21.6 fF of its own tuning capacitance beside the extracted stage (`doc/core_layout.md`, "Primary tuning").
 
 ![The drawn core, peak-1, main and peak-2 from left to right](doc/core_layout.png)
 
-Every row of the specification that can be run is met at every corner but one: the breakdown row misses at ff_cold, where the peak-1 collectors crest at 2.742 V at 1.32 V and code 63 against a breakdown of 2.700 V under the peak-1 line's drive (`zebda:spec:breakdown`). The amplifier's mu of 1.083 is set by the combiner at 1 GHz in every state. Judged alone as a two-port, a power stage is only potentially stable (the `stage_stability` row, 0.27 to 0.77 on the extracted core), and the damping that fixed it on the schematic cost too much gain and efficiency to keep, so that row is open. The model, its agreement and EVM rows, the two-tone run and the datasheet are not built yet. At the crossed corners (`doc/crossed_corners.md`) the comparator now meets its row, and the peak bias loop stays under 1 GHz at three hot crossings with fast MOS. The peak codes move by about ten codes with the supply: at ss_cold and 1.32 V the searches of the small-signal bench ended at codes 8 and 4 (on the schematic, before the changes above). Every open item, with its figure and run, is in `signoff/pending`, which CI prints.
+Every row of the specification that can be run is met at every corner but one: the breakdown row misses at ff_cold, where the main collectors crest at 2.755 V at 1.32 V and code 63 against a breakdown of 2.695 V under the peak-1 line's drive (`zebda:spec:breakdown`). Of the project's rows, peak-1's turn-on misses at ss_cold, 0.375 against 0.37 (`zebda:spec:peak1_turnon`): once the drive sweep stopped damping the carrier, ss_cold turned on about 0.06 later than ss_hot, and one code moves peak-1 by about 0.014, so no calibration level holds both. The amplifier's mu of 1.083 is set by the combiner at 1 GHz in every state. Judged alone as a two-port, a power stage is only potentially stable (the `stage_stability` row, 0.27 to 0.77 on the extracted core), and the damping that fixed it on the schematic cost too much gain and efficiency to keep, so that row is open. The model, its agreement and EVM rows, the two-tone run and the datasheet are not built yet. At the crossed corners (`doc/crossed_corners.md`) the comparator now meets its row, and the peak bias loop stays under 1 GHz at three hot crossings with fast MOS. The peak codes move by about ten codes with the supply: at ss_cold and 1.32 V the searches of the small-signal bench end at codes 9 and 8. Every open item, with its figure and run, is in `signoff/pending`, which CI prints.
 
-The drive sweep at tt on the extracted core, from the `sweep.txt` of the CI run of commit 44007ec through `scripts/plot_sweep.py`:
+The drive sweep at tt on the extracted core, from the `sweep.txt` of the CI run of commit a448b54 through `scripts/plot_sweep.py`:
 
 ![Output power, gain and collector efficiency against input power at tt](doc/power_sweep_tt.png)
 
-Time of each bench in the CI run of commit c89e262, whose benches and blocks differ from this commit's only in comments and whose figures are those above to the last digit, summed over its corners and points, one ngspice thread a run on 8 cores with nothing else of CI running: power_sweep 43.9 minutes over its 4 corners, small_signal 31.0 over 12 runs, top 29.2 over 4 corners, stage_stability 6.5 over 8 points, trim_mismatch 6.3 over 40 samples, breakdown 6.1, rectifier 5.2, comparator 1.2, bias 0.8, comparator_offset 0.6 over 40 samples and idac6 0.3. The planted faults add 35.4 (the comparator slip on the iq_trim row 11.7, the DAC bit order on it 10.8, over-neutralization 8.5 with its layout rebuild, the comparator slip at the top bench 4.0 and the DAC bit order on the DAC's row 0.5), and the logic's bench and flow run once. These are the runs' own times from their file times, with up to eight runs side by side, so they read above their CPU time. The whole run took 141 CPU-minutes and 26.4 minutes, within the plan's 30 minutes but over its 120 CPU-minutes.
+Time of each bench in the CI run of commit a448b54, summed over its corners and points, one ngspice thread a run on 8 cores with nothing else of CI running: power_sweep 41.3 minutes over its 4 corners, small_signal 35.7 over 12 runs, top 19.9 over 4 corners, trim_mismatch 6.1 over 40 samples, breakdown 6.0, stage_stability 5.5 over 8 points, rectifier 4.9, comparator 1.2, bias 0.8, comparator_offset 0.6 over 40 samples and idac6 0.3. The planted faults add 30.8 (the comparator slip on the iq_trim row 10.4, the DAC bit order on it 9.7, over-neutralization 6.7 with its layout rebuild, the comparator slip at the top bench 3.6 and the DAC bit order on the DAC's row 0.4), and the logic's bench and flow run once. These are the runs' own times from their file times, with up to eight runs side by side, so they read above what each would take alone: the same small-signal deck took 27.7 minutes in the CI run of commit 3535ca6, beside the shorter drive sweep of that commit. The whole run took 147 CPU-minutes and 23.8 minutes, within the plan's 30 minutes but over its 120 CPU-minutes.
 
 ## Deviations from the specification
 
 - The replica comparator has four gain stages (two resistive preamplifiers, a mirror stage and a matched common-source stage) rather than the specified continuous-time two-stage comparator. With its inputs 90 mV under VCC, a two-stage comparator gives a gain of about 100 at most and 0.45 LSB of offset sigma in simulation, against the plan's 0.25 LSB. The four-stage comparator meets 20 ns and 0.25 LSB at the locked corners (`doc/design_notes.md`, "Comparator stays at four gain stages"). It is listed as `comparator-topology` in `signoff/pending`.
-- A whole CI run takes more than the plan's 120 CPU-minutes on 8 cores, though it keeps within its 30 minutes (`cpu-budget`).
+- A whole CI run takes 147 CPU-minutes on 8 cores, over the plan's 120, though it keeps within its 30 minutes (`cpu-budget`). Three of the small-signal bench's points run twice, because signoff runs the gain row's point and the stability row's identical 1.08 V point separately (`small-signal-twice`, a tool item).
 
 ## Sign-off
 

@@ -186,12 +186,11 @@ The neutralization is already near its best. In scratch runs at tt and 1.32 V, 0
 
 **Gear damped the carrier in the drive sweep.** The drive sweep ran Gear at a 2 ps cap, 19 points a carrier period, and Gear's numerical damping acts like extra loss in every matching network. At tt it read the small-signal gain 1.7 dB low (26.39 dB against 28.05 dB), the saturating drive 1.8 dB high and efficiency at back-off 0.7 points low, and it put both peaks' turn-on early (0.316 and 0.469 against 0.341 and 0.523). Gear at a 0.5 ps cap and trapezoidal integration at 1 ps agree within 0.02 dB and 0.02 points, so the sweep now runs Gear at a 1 ps cap, within 0.15 dB of that gain, 0.05 dB of Psat, 0.15 points of efficiency and 0.004 of the turn-on ratios, at 1.3 times the time of 2 ps (scratch runs of the tt deck of the CI run of commit 3535ca6, extracted core). The small-signal gain row is an AC analysis and was never affected.
 
-**Trapezoidal integration tried.** Trapezoidal integration at 2 ps took 29% off the sweep at tt, within 0.05 dB of Psat, but stopped on a vanishing time step in the driver at ff_cold, with xmu at 0.5, 0.45 and 0.3 alike, and in the breakdown bench at ff_cold and 1.32 V. The top bench ran under it at all four corners and moved its output power by 0.002 to 0.08 dB (most at ss_hot, 11.59 against 11.51 dBm), so Gear's damping costs the function rows under 0.1 dB there; the top bench stays on Gear, since its planted fault runs codes at their extremes, as the breakdown bench does.
+**Trapezoidal integration tried.** Trapezoidal integration at 2 ps took 29% off the sweep at tt, within 0.05 dB of Psat, but stopped on a vanishing time step in the driver at ff_cold, with xmu at 0.5, 0.45 and 0.3 alike, and in the breakdown bench at ff_cold and 1.32 V. The top bench ran under it at all four corners and moved its output power by 0.002 to 0.08 dB (most at ss_hot, 11.59 against 11.51 dBm), so Gear's damping costs the function rows under 0.1 dB there. The top bench stays on Gear, because its planted comparator fault was not run under trapezoidal integration, which had failed wherever the stages were driven hardest.
 
-**Breakdown crest read low.** With the steps that truncation error alone allowed, Gear read the peak-1 crest at ff_cold and 1.32 V as 2.742 V. At a 1 ps or 0.5 ps cap it is 2.758 V, and the swing ratio 1.021 instead of 1.016. The bench now caps its step at 1 ps, in about the same time.
+**Breakdown crest read low.** With the steps that truncation error alone allowed, Gear read the swing ratio at ff_cold and 1.32 V as 1.016 (peak-1 crest 2.742 V). At a 1 ps or a 0.5 ps cap it is 1.021 (scratch runs of the ff_cold deck of the CI run of commit 3535ca6). The bench now caps its step at 1 ps, in about the same time.
 
-**Turn-on late at the slow corners on the corrected sweep.** With the damping gone, the peaks turn on later: at the 39 and 49 uA calibration levels, peak-1 at 0.341, 0.351 and 0.399 of the saturating drive at tt, ss_hot and ss_cold, and peak-2 at 0.528, 0.575 and 0.619 (trapezoidal integration at 2 ps; ff_cold did not run). ss_cold sits about 0.04 (peak-1) and 0.06 (peak-2) above the other corners, against windows of 0.07 and 0.11. At 35 and 42 uA the peaks turn on at 0.327, 0.313, 0.375 and 0.333 and at 0.497, 0.527, 0.582 and 0.500 (tt, ss_hot, ss_cold, ff_cold); at 32 and 37 uA at 0.313, 0.291 and 0.361 and at 0.478, 0.468 and 0.543 (tt, ss_hot, ss_cold). Both from `signoff sim` of power_sweep with `--at ical_p1=... --at ical_p2=...` on this tree, Gear at 1 ps, extracted core.
-At 34 and 38 uA peak-1 turns on at 0.327, 0.313 and 0.375 (tt, ss_hot, ss_cold), and at 33 and 37 uA at 0.313, 0.291 and 0.375. Peak-1 moves in steps of about 0.014, one code: ss_cold stays on code 19 from 33 to 35 uA, while ss_hot steps from code 32 to 33 between 34 and 33 uA, so no single level holds both in the 0.30 to 0.37 row. The levels are now 34 and 37 uA. Peak-2 turns on at 0.468 to 0.543 (37 uA, the runs above) inside its row, and peak-1 misses at ss_cold by about 0.005 (`zebda:spec:peak1_turnon` in signoff/pending). Bringing ss_cold in line needs a held level that follows the stages' turn-on over temperature, not another level.
+**Turn-on late at the slow corners on the corrected sweep.** With the damping gone, the peaks turn on later: at the 39 and 49 uA calibration levels, peak-1 at 0.341, 0.351 and 0.399 of the saturating drive at tt, ss_hot and ss_cold, and peak-2 at 0.528, 0.575 and 0.619 (trapezoidal integration at 2 ps; ff_cold did not run). ss_cold sits about 0.04 (peak-1) and 0.06 (peak-2) above the other corners, against windows of 0.07 and 0.11. At 35 and 42 uA the peaks turn on at 0.327, 0.313, 0.375 and 0.333 and at 0.497, 0.527, 0.582 and 0.500 (tt, ss_hot, ss_cold, ff_cold); at 32 and 37 uA at 0.313, 0.291 and 0.361 and at 0.478, 0.468 and 0.543 (tt, ss_hot, ss_cold). Both from `signoff sim` of power_sweep with `--at ical_p1=... --at ical_p2=...` on the benches of commit f2d51df, Gear at 1 ps, extracted core. At 34 and 38 uA peak-1 turns on at 0.327, 0.313 and 0.375 (tt, ss_hot, ss_cold), and at 33 and 37 uA at 0.313, 0.291 and 0.375. Peak-1 moves in steps of about 0.014, one code: ss_cold stays on code 19 from 33 to 35 uA, while ss_hot steps from code 32 to 33 between 34 and 33 uA, so no single level holds both in the 0.30 to 0.37 row. The levels are now 34 and 37 uA. In the CI run of commit a448b54 peak-1 turns on at 0.327, 0.313, 0.375 and 0.334 and peak-2 at 0.476, 0.466, 0.539 and 0.466 (tt, ss_hot, ss_cold, ff_cold), so peak-2 holds its row and peak-1 misses at ss_cold by 0.005 (`zebda:spec:peak1_turnon` in signoff/pending). Bringing ss_cold in line needs a held level that follows the stages' turn-on over temperature, not another level.
 
 ## Run time
 
@@ -205,7 +204,7 @@ At 34 and 38 uA peak-1 turns on at 0.327, 0.313 and 0.375 (tt, ss_hot, ss_cold),
 
 **KLU not taken for the small-signal and mismatch benches.** Under KLU the small-signal bench lost its operating point at ss_hot and 1.32 V ("Transient op failed, timestep too small"), while 1.08 V gave the same figures to the last digit in about two thirds of the time (`signoff sim` of small_signal at ss_hot on the tree of commit 2459057 with `.option klu` added, extracted core). The mismatch bench gave the same codes and currents on its first four samples, but saved only a few seconds a sample and was not run over all 40. Both stay on Sparse 1.3.
 
-**Operating points always through gmin stepping.** Every trial point of the searches fails its direct Newton iteration and costs about 450 to 700 iterations in gmin stepping, and about 30% of a whole run is operating points. No option brought a trial point below about 580 iterations (noopiter, gminfactor 3 to 100, itl1 and itl2, gshunt, bypass, reltol 1e-3, source stepping), fixed gmin steps fell into source stepping, and under KLU gmin stepping took about twice the iterations. Running the three searches in the same operating points moved the main code at tt and 1.08 V from 26 to 27, and one DC sweep over all 64 codes converged worse than separate points. The cause is the kit's HBT model: one npn13G2 fed 10 uA of base current at 85 C takes 267 iterations to its operating point and 103 more for a 10 uV step of its collector supply, against 13 and 2 with its self-heating switched off (`selft=0`, a scratch deck). The HBTs keep their self-heating, since the stages' temperature rise is part of what the rows judge. `noopiter`, which skips the direct attempt, cut the six points of the main search at tt from 3009 to 2552 iterations with the same codes, and kept every code and current of the 40 mismatch samples. In the CI run of commit 1198ebf it was set in the small-signal, drive-sweep and mismatch benches, and the small-signal bench took 40.2 minutes over its 12 runs instead of 27.7 (at ss_hot and 1.32 V 308 s against 169 s), while under the planted DAC fault one mismatch sample lost its operating point in gmin stepping, which it had found after the failed direct attempt. The direct attempt evidently leaves gmin stepping a better start at most corners, so `noopiter` was taken out again.
+**Operating points always through gmin stepping.** Every trial point of the searches fails its direct Newton iteration and costs about 450 to 700 iterations in gmin stepping, and about 30% of a whole run is operating points. No option brought a trial point below about 580 iterations (noopiter, gminfactor 3 to 100, itl1 and itl2, gshunt, bypass, reltol 1e-3, source stepping), fixed gmin steps fell into source stepping, and under KLU gmin stepping took about twice the iterations. Running the three searches in the same operating points moved the main code at tt and 1.08 V from 26 to 27, and one DC sweep over all 64 codes converged worse than separate points. The cause is the kit's HBT model: one npn13G2 fed 10 uA of base current at 85 C takes 267 iterations to its operating point and 103 more for a 10 uV step of its collector supply, against 13 and 2 with its self-heating switched off (`selft=0`, a scratch deck). The HBTs keep their self-heating, since the stages' temperature rise is part of what the rows judge. `noopiter`, which skips the direct attempt, cut the six points of the main search at tt from 3009 to 2552 iterations with the same codes, and kept every code and current of the 40 mismatch samples. In the CI run of commit 1198ebf it was set in the small-signal, drive-sweep and mismatch benches, and under the planted DAC fault one mismatch sample lost its operating point in gmin stepping, which it had found after the failed direct attempt, so `noopiter` was taken out again. The small-signal bench took 40.2 run-minutes in that run and 35.7 in the next without `noopiter` (commit a448b54), against 27.7 in the CI run of commit 3535ca6: runs side by side with the longer drive sweep slow each other down, and that spread hides what `noopiter` saved.
 
 **Drive steps not settled near saturation.** Over the last 0.1 ns of the steps near Psat (steps 8 to 11 at tt, extracted core, commit 403cb0b) the peak-1 lift still rises 4 to 12 mV, the collectors' DC power 0.5 to 1.1% and the output power 0.04 to 0.1 dB. The 0.3% of the recorded run under "Efficiency measurement" was taken at one level 6.8 dB below full drive on the schematic and does not hold there, so Psat, efficiency at back-off and the turn-on ratios carry about that much step-length error. Not mended; a longer step near saturation would cost run time that the budget does not have.
 
