@@ -21,7 +21,7 @@ logic (cal_sar.sv): clk, rst_n, cal_en, three comparators -> three codes, cal_ac
 
 ## Results
 
-Every figure of the amplifier below simulates the drawn core, extracted by Magic with its wiring capacitance, inside the schematic of the other blocks (sign-off's table marks these rows "schematic", since every other cell is one). They come from `signoff run` in the CI run of commit a448b54 in a clean clone. In parentheses is the same amplifier with the core's schematic in place of its extraction, from `signoff sim --schematic` of the top, power_sweep, small_signal, breakdown and stage_stability benches on commit f2d51df; that commit differs from a448b54 only in skipping the direct first attempt at each operating point, and the CI run of commit 1198ebf, which had it too, gave every figure of a448b54's to the last digit. The stage balun, the combiner and the peak calibration levels are fitted to the extracted core, whose base wiring is four times the schematic's estimate, so the schematic figures show what the wiring does and judge nothing. The drive sweep and the breakdown bench now step at 1 ps at most, since Gear at coarser steps damped the carrier (`doc/design_notes.md`, "Integration of the carrier"), so their figures differ from earlier runs. tt is 1.2 V and 27 C, the other corners are at 1.08 V.
+Every figure of the amplifier below simulates the drawn core, extracted by Magic with its wiring capacitance, inside the schematic of the other blocks (sign-off's table marks these rows "schematic", since every other cell is one). They come from `signoff run` in the CI run of commit a448b54 in a clean clone. In parentheses is the same amplifier with the core's schematic in place of its extraction, from `signoff sim --schematic` of the top, power_sweep, small_signal, breakdown and stage_stability benches on commit f2d51df, whose benches and blocks differ from a448b54's only in skipping the direct first attempt at each operating point, and the CI run of commit 1198ebf, which had it too, gave every figure of a448b54's to the last digit. The stage balun, the combiner and the peak calibration levels are fitted to the extracted core, whose base wiring is four times the schematic's estimate, so the schematic figures show what the wiring does and judge nothing. The drive sweep and the breakdown bench now step at 1 ps at most, since Gear at coarser steps damped the carrier (`doc/design_notes.md`, "Integration of the carrier"), so their figures differ from earlier runs. tt is 1.2 V and 27 C, the other corners are at 1.08 V.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
