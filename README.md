@@ -71,7 +71,7 @@ The drive sweep at tt on the extracted core, from the `sweep.txt` of the CI run 
 
 ![Output power, gain and collector efficiency against input power at tt](doc/power_sweep_tt.png)
 
-Time of each bench in the CI run of commit a448b54, summed over its corners and points, one ngspice thread a run on 8 cores with nothing else of CI running: power_sweep 41.3 minutes over its 4 corners, small_signal 35.7 over 12 runs, top 19.9 over 4 corners, trim_mismatch 6.1 over 40 samples, breakdown 6.0, stage_stability 5.5 over 8 points, rectifier 4.9, comparator 1.2, bias 0.8, comparator_offset 0.6 over 40 samples and idac6 0.3. The planted faults add 30.8 (the comparator slip on the iq_trim row 10.4, the DAC bit order on it 9.7, over-neutralization 6.7 with its layout rebuild, the comparator slip at the top bench 3.6 and the DAC bit order on the DAC's row 0.4), and the logic's bench and flow run once. These are the runs' own times from their file times, with up to eight runs side by side, so they read above what each would take alone: the same small-signal deck took 27.7 minutes in the CI run of commit 3535ca6, beside the shorter drive sweep of that commit. The whole run took 147 CPU-minutes and 23.8 minutes, within the plan's 30 minutes but over its 120 CPU-minutes.
+Time of each bench in the CI run of commit a448b54, summed over its corners and points, one ngspice thread a run on 8 cores with nothing else of CI running: power_sweep 41.3 minutes over its 4 corners, small_signal 35.7 over 12 runs, top 19.9 over 4 corners, trim_mismatch 6.1 over 40 samples, breakdown 6.0, stage_stability 5.5 over 8 points, rectifier 4.9, comparator 1.2, bias 0.8, comparator_offset 0.6 over 40 samples and idac6 0.3. The planted faults add 30.8 (the comparator slip on the iq_trim row 10.4, the DAC bit order on it 9.7, over-neutralization 6.7 with its layout rebuild, the comparator slip at the top bench 3.6 and the DAC bit order on the DAC's row 0.4), and the logic's bench and flow run once. These are the runs' own times from their file times, with up to eight runs side by side, so they read above what each would take alone: the same small-signal deck took 27.7 minutes in the CI run of commit 3535ca6 (stopped during its faults), beside the shorter drive sweep of that commit. The whole run took 147 CPU-minutes and 23.8 minutes, within the plan's 30 minutes but over its 120 CPU-minutes.
 
 ## Deviations from the specification
 

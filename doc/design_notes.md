@@ -204,7 +204,7 @@ The neutralization is already near its best. In scratch runs at tt and 1.32 V, 0
 
 **KLU not taken for the small-signal and mismatch benches.** Under KLU the small-signal bench lost its operating point at ss_hot and 1.32 V ("Transient op failed, timestep too small"), while 1.08 V gave the same figures to the last digit in about two thirds of the time (`signoff sim` of small_signal at ss_hot on the tree of commit 2459057 with `.option klu` added, extracted core). The mismatch bench gave the same codes and currents on its first four samples, but saved only a few seconds a sample and was not run over all 40. Both stay on Sparse 1.3.
 
-**Operating points always through gmin stepping.** Every trial point of the searches fails its direct Newton iteration and costs about 450 to 700 iterations in gmin stepping, and about 30% of a whole run is operating points. No option brought a trial point below about 580 iterations (noopiter, gminfactor 3 to 100, itl1 and itl2, gshunt, bypass, reltol 1e-3, source stepping), fixed gmin steps fell into source stepping, and under KLU gmin stepping took about twice the iterations. Running the three searches in the same operating points moved the main code at tt and 1.08 V from 26 to 27, and one DC sweep over all 64 codes converged worse than separate points. The cause is the kit's HBT model: one npn13G2 fed 10 uA of base current at 85 C takes 267 iterations to its operating point and 103 more for a 10 uV step of its collector supply, against 13 and 2 with its self-heating switched off (`selft=0`, a scratch deck). The HBTs keep their self-heating, since the stages' temperature rise is part of what the rows judge. `noopiter`, which skips the direct attempt, cut the six points of the main search at tt from 3009 to 2552 iterations with the same codes, and kept every code and current of the 40 mismatch samples. In the CI run of commit 1198ebf it was set in the small-signal, drive-sweep and mismatch benches, and under the planted DAC fault one mismatch sample lost its operating point in gmin stepping, which it had found after the failed direct attempt, so `noopiter` was taken out again. The small-signal bench took 40.2 run-minutes in that run and 35.7 in the next without `noopiter` (commit a448b54), against 27.7 in the CI run of commit 3535ca6: runs side by side with the longer drive sweep slow each other down, and that spread hides what `noopiter` saved.
+**Operating points always through gmin stepping.** Every trial point of the searches fails its direct Newton iteration and costs about 450 to 700 iterations in gmin stepping, and about 30% of a whole run is operating points. No option brought a trial point below about 580 iterations (noopiter, gminfactor 3 to 100, itl1 and itl2, gshunt, bypass, reltol 1e-3, source stepping), fixed gmin steps fell into source stepping, and under KLU gmin stepping took about twice the iterations. Running the three searches in the same operating points moved the main code at tt and 1.08 V from 26 to 27, and one DC sweep over all 64 codes converged worse than separate points. The cause is the kit's HBT model: one npn13G2 fed 10 uA of base current at 85 C takes 267 iterations to its operating point and 103 more for a 10 uV step of its collector supply, against 13 and 2 with its self-heating switched off (`selft=0`, a scratch deck). The HBTs keep their self-heating, since the stages' temperature rise is part of what the rows judge. `noopiter`, which skips the direct attempt, cut the six points of the main search at tt from 3009 to 2552 iterations with the same codes, and kept every code and current of the 40 mismatch samples. In the CI run of commit 1198ebf it was set in the small-signal, drive-sweep and mismatch benches, and under the planted DAC fault one mismatch sample lost its operating point in gmin stepping, which it had found after the failed direct attempt, so `noopiter` was taken out again. The small-signal bench took 40.2 run-minutes in that run and 35.7 in the next without `noopiter` (commit a448b54), against 27.7 in the CI run of commit 3535ca6 (stopped during its faults): runs side by side with the longer drive sweep slow each other down, and that spread hides what `noopiter` saved.
 
 **Drive steps not settled near saturation.** Over the last 0.1 ns of the steps near Psat (steps 8 to 11 at tt, extracted core, commit 403cb0b) the peak-1 lift still rises 4 to 12 mV, the collectors' DC power 0.5 to 1.1% and the output power 0.04 to 0.1 dB. The 0.3% of the recorded run under "Efficiency measurement" was taken at one level 6.8 dB below full drive on the schematic and does not hold there, so Psat, efficiency at back-off and the turn-on ratios carry about that much step-length error. Not mended; a longer step near saturation would cost run time that the budget does not have.
 
