@@ -36,7 +36,8 @@ Cblk a node 10p
 * (one third of full drive for peak-1, one half for peak-2, which gets 3.5 dB less drive). ss_cold
 * turns on latest against the saturating drive. Peak-1 moves in steps of about 0.014 a code, and
 * no level holds both ss_hot and ss_cold in its row: 34 uA keeps ss_hot at 0.313 and leaves
-* ss_cold at 0.375, 33 uA takes ss_hot to 0.291 (extracted core, Gear at 1 ps).
+* ss_cold at 0.375 (the CI run of commit a448b54), 33 uA takes ss_hot to 0.291 (`signoff sim` of
+* power_sweep with --at ical_p1=33u on commit f2d51df, extracted core).
 .param ical_p1=34u
 .param ical_p2=37u
 

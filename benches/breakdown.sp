@@ -114,7 +114,8 @@ let const.rhalf_drv = @r.xdut.xbal_in.xrsa.rdc[resistance]
 * Full drive. The peaks are taken from the onset on, where the lift and the supply ring
 * overshoot, and the lines over the last 13 carrier cycles. The time step is capped at 1 ps,
 * because Gear at the steps that truncation error alone allowed damps the carrier: the swing
-* ratio read 1.016 there, against 1.021 at both 1 ps and 0.5 ps (ff_cold, 1.32 V).
+* ratio read 1.016 there, against 1.021 at both 1 ps and 0.5 ps (scratch runs of the ff_cold,
+* 1.32 V deck of the CI run of commit 3535ca6).
 tran 1p 1.5n 0 1p
 meas tran vc_main_p max v(xdut.main_outp) from=0.5n to=1.5n
 meas tran vc_main_n max v(xdut.main_outn) from=0.5n to=1.5n

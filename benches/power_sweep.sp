@@ -58,8 +58,8 @@ save amp rf_out xdut.drv_out vcc_pa vcc i(vsup) xdut.rep_p1 ith_p1 xdut.rep_p2 i
 * points a carrier period, damped the matching networks numerically and read small-signal gain
 * 1.7 dB low. At 1 ps gain is within 0.15 dB, Psat within 0.05 dB, efficiency at back-off within
 * 0.15 points and the turn-on ratios within 0.004 of Gear at 0.5 ps, which trapezoidal
-* integration at 1 ps matches (tt). Trapezoidal integration stopped on a vanishing time step at
-* ff_cold.
+* integration at 1 ps matches (scratch runs of the tt deck of the CI run of commit 3535ca6).
+* Trapezoidal integration stopped on a vanishing time step at ff_cold.
 tran 1p 14.39n 0 1p
 let drive = v(amp)
 let vout = v(rf_out)

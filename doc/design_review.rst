@@ -246,7 +246,7 @@ otherwise; they come from the CI run of commit a448b54 in a clean clone.
      - The drive sweep integrated the 26 GHz carrier by Gear at 19 points a
        period, whose numerical damping read the small-signal gain 1.7 dB low
        and put both peaks' turn-on early (tt); the breakdown bench read the
-       peak-1 crest 16 mV low at ff_cold.
+       swing ratio 1.016 against 1.021 at ff_cold.
      - high
      - Both benches cap the step at 1 ps; peak calibration levels set again
        on the corrected sweep (34 and 37 uA). No level holds peak-1 in its

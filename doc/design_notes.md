@@ -190,7 +190,7 @@ The neutralization is already near its best. In scratch runs at tt and 1.32 V, 0
 
 **Breakdown crest read low.** With the steps that truncation error alone allowed, Gear read the swing ratio at ff_cold and 1.32 V as 1.016 (peak-1 crest 2.742 V). At a 1 ps or a 0.5 ps cap it is 1.021 (scratch runs of the ff_cold deck of the CI run of commit 3535ca6). The bench now caps its step at 1 ps, in about the same time.
 
-**Turn-on late at the slow corners on the corrected sweep.** With the damping gone, the peaks turn on later: at the 39 and 49 uA calibration levels, peak-1 at 0.341, 0.351 and 0.399 of the saturating drive at tt, ss_hot and ss_cold, and peak-2 at 0.528, 0.575 and 0.619 (trapezoidal integration at 2 ps; ff_cold did not run). ss_cold sits about 0.04 (peak-1) and 0.06 (peak-2) above the other corners, against windows of 0.07 and 0.11. At 35 and 42 uA the peaks turn on at 0.327, 0.313, 0.375 and 0.333 and at 0.497, 0.527, 0.582 and 0.500 (tt, ss_hot, ss_cold, ff_cold); at 32 and 37 uA at 0.313, 0.291 and 0.361 and at 0.478, 0.468 and 0.543 (tt, ss_hot, ss_cold). Both from `signoff sim` of power_sweep with `--at ical_p1=... --at ical_p2=...` with the drive sweep at 1 ps as in commit a448b54 (the runs at 34 uA and below with the iteration option of commit f2d51df, which moved no figure), extracted core. At 34 and 38 uA peak-1 turns on at 0.327, 0.313 and 0.375 (tt, ss_hot, ss_cold), and at 33 and 37 uA at 0.313, 0.291 and 0.375. Peak-1 moves in steps of about 0.014, one code: ss_cold stays on code 19 from 33 to 35 uA, while ss_hot steps from code 32 to 33 between 34 and 33 uA, so no single level holds both in the 0.30 to 0.37 row. The levels are now 34 and 37 uA. In the CI run of commit a448b54 peak-1 turns on at 0.327, 0.313, 0.375 and 0.334 and peak-2 at 0.476, 0.466, 0.539 and 0.466 (tt, ss_hot, ss_cold, ff_cold), so peak-2 holds its row and peak-1 misses at ss_cold by 0.005 (`zebda:spec:peak1_turnon` in signoff/pending). Bringing ss_cold in line needs a held level that follows the stages' turn-on over temperature, not another level.
+**Turn-on late at the slow corners on the corrected sweep.** With the damping gone, the peaks turn on later: at the 39 and 49 uA calibration levels, peak-1 at 0.341, 0.351 and 0.399 of the saturating drive at tt, ss_hot and ss_cold, and peak-2 at 0.528, 0.575 and 0.619 (`signoff sim` of power_sweep at the four corners on the tree of commit 3535ca6 with `.option method=trap` added; ff_cold stopped on a vanishing time step). ss_cold sits about 0.04 (peak-1) and 0.06 (peak-2) above the other corners, against windows of 0.07 and 0.11. At 35 and 42 uA the peaks turn on at 0.327, 0.313, 0.375 and 0.333 and at 0.497, 0.527, 0.582 and 0.500 (tt, ss_hot, ss_cold, ff_cold); at 32 and 37 uA at 0.313, 0.291 and 0.361 and at 0.478, 0.468 and 0.543 (tt, ss_hot, ss_cold). Both from `signoff sim` of power_sweep with `--at ical_p1=... --at ical_p2=...` with the drive sweep at 1 ps as in commit a448b54 (the runs at 34 uA and below with the iteration option of commit f2d51df, which moved no figure), extracted core. At 34 and 38 uA peak-1 turns on at 0.327, 0.313 and 0.375 (tt, ss_hot, ss_cold), and at 33 and 37 uA at 0.313, 0.291 and 0.375. Peak-1 moves in steps of about 0.014, one code: ss_cold stays on code 19 from 33 to 35 uA, while ss_hot steps from code 32 to 33 between 34 and 33 uA, so no single level holds both in the 0.30 to 0.37 row. The levels are now 34 and 37 uA. In the CI run of commit a448b54 peak-1 turns on at 0.327, 0.313, 0.375 and 0.334 and peak-2 at 0.476, 0.466, 0.539 and 0.466 (tt, ss_hot, ss_cold, ff_cold), so peak-2 holds its row and peak-1 misses at ss_cold by 0.005 (`zebda:spec:peak1_turnon` in signoff/pending). Bringing ss_cold in line needs a held level that follows the stages' turn-on over temperature, not another level.
 
 ## Run time
 
