@@ -71,12 +71,12 @@ The drive sweep at tt on the extracted core, from the `sweep.txt` of the CI run 
 
 ![Output power, gain and collector efficiency against input power at tt](doc/power_sweep_tt.png)
 
-Time of each bench in the CI run of commit a448b54, summed over its corners and points, one ngspice thread a run on 8 cores with nothing else of CI running: power_sweep 41.3 minutes over its 4 corners, small_signal 35.7 over 12 runs, top 19.9 over 4 corners, trim_mismatch 6.1 over 40 samples, breakdown 6.0, stage_stability 5.5 over 8 points, rectifier 4.9, comparator 1.2, bias 0.8, comparator_offset 0.6 over 40 samples and idac6 0.3. The planted faults add 30.8 (the comparator slip on the iq_trim row 10.4, the DAC bit order on it 9.7, over-neutralization 6.7 with its layout rebuild, the comparator slip at the top bench 3.6 and the DAC bit order on the DAC's row 0.4), and the logic's bench and flow run once. These are the runs' own times from their file times, with up to eight runs side by side, so they read above what each would take alone: the same small-signal deck took 27.7 minutes in the CI run of commit 3535ca6 (stopped during its faults), beside the shorter drive sweep of that commit. The whole run took 147 CPU-minutes and 23.8 minutes, and the CI run of commit 134c3d2, with the same benches and figures, 133 CPU-minutes and 21.5 minutes: within the plan's 30 minutes but over its 120 CPU-minutes.
+Time of each bench in the CI run of commit a448b54, summed over its corners and points, one ngspice thread a run on 8 cores with nothing else of CI running: power_sweep 41.3 minutes over its 4 corners, small_signal 35.7 over 12 runs, top 19.9 over 4 corners, trim_mismatch 6.1 over 40 samples, breakdown 6.0, stage_stability 5.5 over 8 points, rectifier 4.9, comparator 1.2, bias 0.8, comparator_offset 0.6 over 40 samples and idac6 0.3. The planted faults add 30.8 (the comparator slip on the iq_trim row 10.4, the DAC bit order on it 9.7, over-neutralization 6.7 with its layout rebuild, the comparator slip at the top bench 3.6 and the DAC bit order on the DAC's row 0.4), and the logic's bench and flow run once. These are the runs' own times from their file times, with up to eight runs side by side, so they read above what each would take alone: the same small-signal deck took 27.7 minutes in the CI run of commit 3535ca6 (stopped during its faults), beside the shorter drive sweep of that commit. The whole run took 147 CPU-minutes and 23.8 minutes, and the CI runs of commits 134c3d2 and 0afe638, with the same benches and figures, 133 and 129 CPU-minutes and 21.5 and 21.3 minutes: within the plan's 30 minutes but over its 120 CPU-minutes.
 
 ## Deviations from the specification
 
 - The replica comparator has four gain stages (two resistive preamplifiers, a mirror stage and a matched common-source stage) rather than the specified continuous-time two-stage comparator. With its inputs 90 mV under VCC, a two-stage comparator gives a gain of about 100 at most and 0.45 LSB of offset sigma in simulation, against the plan's 0.25 LSB. The four-stage comparator meets 20 ns and 0.25 LSB at the locked corners (`doc/design_notes.md`, "Comparator stays at four gain stages"). It is listed as `comparator-topology` in `signoff/pending`.
-- A whole CI run takes 133 to 147 CPU-minutes on 8 cores, over the plan's 120, though it keeps within its 30 minutes (`cpu-budget`). Three of the small-signal bench's points run twice, because signoff runs the gain row's point and the stability row's identical 1.08 V point separately (`small-signal-twice`, a tool item).
+- A whole CI run takes 129 to 147 CPU-minutes on 8 cores, over the plan's 120, though it keeps within its 30 minutes (`cpu-budget`). Three of the small-signal bench's points run twice, because signoff runs the gain row's point and the stability row's identical 1.08 V point separately (`small-signal-twice`, a tool item).
 
 ## Sign-off
 
