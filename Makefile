@@ -16,8 +16,9 @@ deps:
 	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null \
 		|| $(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
 
-# The main job: power-up, calibration with the logic, idle and full drive at typical
-top: deps cosim
+# The main job: power-up, calibration with the logic, idle and full drive at typical. The bench
+# simulates the drawn core's extraction, so the core's GDS is built first.
+top: deps cosim core-layout
 	$(SIGNOFF) sim signoff/zebda.toml top --corner tt
 
 pytest: deps
