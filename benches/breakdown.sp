@@ -1,4 +1,4 @@
-breakdown: peak collector-emitter voltage at full drive over breakdown under base drive
+breakdown: peak collector-emitter voltage at the saturating drive over breakdown under base drive
 .include board.inc
 .include ../blocks/zebda.sp
 
@@ -9,26 +9,40 @@ breakdown: peak collector-emitter voltage at full drive over breakdown under bas
 * every corner.
 .option klu
 
+* 1 pS from every node to ground, as in the power sweep, for the search's operating points
+.option rshunt=1e12
+
 Vsup vsup 0 {vdd}
 Vsup_pa vsup_pa 0 {vdd}
 Xbw_cc vsup vcc bondwire
 Xbw_pa vsup_pa vcc_pa bondwire
-
-* Every DAC at code 63 with cal_active low. Code 63 gives the stages at least the peak swing
-* of the trimmed codes (see the design notes), and saves the search.
-Vcode code_hi 0 {vdd}
-Vcal cal_active 0 0
-
 .include pins.inc
+.include codes.inc
 
-* full drive from 0.2 ns on
-Vamp amp 0 PWL(0 0 0.2n {full_drive})
+* Drive. With mode at 0 a staircase of 0.9 ns steps finds the saturating drive, as the power
+* sweep does: its two small-signal steps at 26 and 23.6 dB below full drive, then 2.4 dB steps
+* from 4.8 dB below full drive to 12 dB above it. With mode at 1 the amplitude held is set from
+* 0.2 ns on.
+.param tstep=0.9n
+.param nsteps=10
+.csparam step_time={tstep}
+.csparam step_count={nsteps}
+.csparam drive_full={full_drive}
+.csparam carrier_hz={carrier}
+Vmode mode 0 0
+Vheld held 0 0
+Bstep step 0 V=min(floor(time/tstep), nsteps-1)
+Blevel level 0 V=-26 + 2.4*min(v(step), 1) + 18.8*min(max(v(step) - 1, 0), 1) + 2.4*max(v(step) - 2, 0)
+Bamp amp 0 V=(1 - v(mode))*{full_drive}*pow(10, v(level)/20) + v(mode)*v(held)*min(time/0.2n, 1)
 Brf rf_src 0 V=v(amp)*sin(2*pi*carrier*time)
 Xsrc rf_in rf_src rfport
 
+* output phasor at the carrier, averaged over a window in the control block
+Bout_c out_c 0 V=v(rf_out)*cos(2*pi*carrier*time)
+Bout_s out_s 0 V=v(rf_out)*sin(2*pi*carrier*time)
+
 Xdut rf_in rf_out vcc vcc_pa 0 iref iref_main ith_p1 ith_p2 ical_p1 ical_p2
-+ code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi
-+ code_hi code_hi code_hi code_hi code_hi code_hi
++ cm5 cm4 cm3 cm2 cm1 cm0 ca5 ca4 ca3 ca2 ca1 ca0 cb5 cb4 cb3 cb2 cb1 cb0
 + cal_active cmp_main cmp_p1 cmp_p2 zebda
 
 * Line resistance probes, AC only. The driver line is about 300 times the resistance of a
@@ -41,32 +55,33 @@ Iprobe_drv 0 xdut.drv_line dc 0 ac 1e-3
 
 * Breakdown units, one for each stage line and one for the driver, each with the 50 ohm
 * ballast of its block and fed from the Thevenin equivalent of its base network. Source
-* values are set from the run itself. The collectors share the swept supply vce, each
+* values are set from the run itself, and the units stay off until then: at 85 C and 1.32 V a
+* unit held at 0.8 V ran away and stalled the staircase's operating point. The collectors share the swept supply vce, each
 * through its own ammeter and feed resistor rf_* (1 mohm while Vce is held at 1.2 V).
 Vce vce 0 1.2
 
-Vth_main th_main 0 0.8
+Vth_main th_main 0 0
 Rth_main th_main bb_main 1
 XRB_main bb_main b_main 0 rppd w=4u l=0.5u b=0
 XQ_main c_main b_main 0 0 npn13G2 Nx=1
 Vic_main vce f_main 0
 Rf_main f_main c_main 1m
 
-Vth_p1 th_p1 0 0.8
+Vth_p1 th_p1 0 0
 Rth_p1 th_p1 bb_p1 1
 XRB_p1 bb_p1 b_p1 0 rppd w=4u l=0.5u b=0
 XQ_p1 c_p1 b_p1 0 0 npn13G2 Nx=1
 Vic_p1 vce f_p1 0
 Rf_p1 f_p1 c_p1 1m
 
-Vth_p2 th_p2 0 0.8
+Vth_p2 th_p2 0 0
 Rth_p2 th_p2 bb_p2 1
 XRB_p2 bb_p2 b_p2 0 rppd w=4u l=0.5u b=0
 XQ_p2 c_p2 b_p2 0 0 npn13G2 Nx=1
 Vic_p2 vce f_p2 0
 Rf_p2 f_p2 c_p2 1m
 
-Vth_drv th_drv 0 0.8
+Vth_drv th_drv 0 0
 Rth_drv th_drv bb_drv 1
 XRB_drv bb_drv b_drv 0 rppd w=4u l=0.5u b=0
 XQ_drv c_drv b_drv 0 0 npn13G2 Nx=1
@@ -75,10 +90,6 @@ Rf_drv f_drv c_drv 1m
 
 .control
 set num_threads=1
-save xdut.line_main xdut.line_p1 xdut.line_p2 xdut.drv_line
-+ xdut.main_outp xdut.main_outn xdut.p1_outp xdut.p1_outn xdut.p2_outp xdut.p2_outn
-+ xdut.drv_outp xdut.drv_outn
-+ c_main c_p1 c_p2 c_drv i(vic_main) i(vic_p1) i(vic_p2) i(vic_drv)
 
 * Figures kept across analyses live in the const plot, created here and updated by name.
 setplot const
@@ -86,6 +97,7 @@ foreach name rline_main rline_p1 rline_p2 rline_drv rhalf_main rhalf_p1 rhalf_p2
 + vth_main vth_p1 vth_p2 vth_drv rth_main rth_p1 rth_p2 rth_drv
 + ic0_main ic0_p1 ic0_p2 ic0_drv ic2_main ic2_p1 ic2_p2 ic2_drv
 + rfeed_main rfeed_p1 rfeed_p2 rfeed_drv vce_stage_peak vce_drv_peak
++ pin_sat_dbm drive_sat_db drive_sat_v
   let $name = 0
 end
 
@@ -96,6 +108,87 @@ let units_stage = 24
 let side_stage = 12
 let units_drv = 20
 let side_drv = 10
+
+* The amplifier's own start-up trim at this supply, then the staircase. The reset keeps the
+* transient's operating point from stalling in gmin stepping after the search.
+.include trim.inc
+reset
+.include apply_codes.inc
+save amp out_c out_s xdut.line_main xdut.line_p1 xdut.line_p2 xdut.drv_line
++ xdut.main_outp xdut.main_outn xdut.p1_outp xdut.p1_outn xdut.p2_outp xdut.p2_outn
++ xdut.drv_outp xdut.drv_outn
++ c_main c_p1 c_p2 c_drv i(vic_main) i(vic_p1) i(vic_p2) i(vic_drv)
+
+* Output power over the last 8 carrier cycles of each step. The time step is capped at 1 ps
+* against Gear's damping of the carrier, and the run stops 10 ps short of the last step's end,
+* as in the power sweep.
+let tstop = step_count*step_time - 10p
+tran 1p $&tstop 0 1p
+let period = 1/carrier_hz
+let gain_db = vector(step_count)*0
+let pin_dbm = vector(step_count)*0
+let level_db = vector(step_count)*0
+let k = 0
+while k lt step_count
+  let t_end = (k + 1)*step_time - 10p
+  let t_window = t_end - 8*period
+  meas tran out_re avg v(out_c) from=$&t_window to=$&t_end
+  meas tran out_im avg v(out_s) from=$&t_window to=$&t_end
+  meas tran amp_k avg v(amp) from=$&t_window to=$&t_end
+  * phasor amplitude 2 sqrt(re^2 + im^2) into 50 ohm; available power of the source amplitude
+  let pout_w = 2*(out_re^2 + out_im^2)/50
+  let pin_w = amp_k^2/(8*50)
+  let pin_dbm[k] = 10*log10(pin_w/1m)
+  let gain_db[k] = 10*log10(pout_w/pin_w)
+  let level_db[k] = 20*log10(amp_k/drive_full)
+  let pin_k = pin_dbm[k]
+  let gain_k = gain_db[k]
+  echo "step $&k: input $&pin_k dBm, gain $&gain_k dB"
+  let k = k + 1
+end
+
+* Saturation as the power sweep finds it: the first step past the small-signal pair whose gain
+* has fallen 3 dB below their mean, interpolated in input power with the step before it. A
+* crossing at the first high step would interpolate across the 18.8 dB gap, so it fails.
+let target = (gain_db[0] + gain_db[1])/2 - 3
+let high = 0
+let k = 3
+while k lt step_count
+  if high eq 0
+    if gain_db[k] le target
+      let high = k
+    end
+  end
+  let k = k + 1
+end
+if gain_db[2] le target
+  echo "breakdown: gain already 3 dB down at the first high step, so the staircase starts too high"
+  let high = 0
+end
+if high eq 0
+  echo "breakdown: no step of the staircase reached 3 dB of gain drop"
+  let sat_share = unknown_saturation
+end
+let low = high - 1
+let sat_share = (gain_db[low] - target)/(gain_db[low] - gain_db[high])
+let const.pin_sat_dbm = pin_dbm[low] + sat_share*(pin_dbm[high] - pin_dbm[low])
+let const.drive_sat_db = level_db[low] + sat_share*(level_db[high] - level_db[low])
+let const.drive_sat_v = drive_full*10^(const.drive_sat_db/20)
+print const.code_main const.code_p1 const.code_p2
+print pin_sat_dbm drive_sat_db drive_sat_v
+
+* Every DAC at code 63 with the holds open. Code 63 gives the stages at least the peak swing of
+* the trimmed codes (see the design notes).
+reset
+foreach stage main p1 p2
+  alter vd5_$stage dc = $&trim_high
+  alter vd4_$stage dc = $&trim_high
+  alter vd3_$stage dc = $&trim_high
+  alter vd2_$stage dc = $&trim_high
+  alter vd1_$stage dc = $&trim_high
+  alter vd0_$stage dc = $&trim_high
+end
+alter vcal dc = 0
 
 * Line resistance at 1 MHz, as a magnitude. At code 63 the main line's real part is slightly
 * negative (about -0.1 ohm from 1 kHz up at tt), and a positive source is the safe side here.
@@ -111,11 +204,14 @@ let const.rhalf_p1 = @r.xdut.xbal_p1.xrsa.rdc[resistance]
 let const.rhalf_p2 = @r.xdut.xbal_p2.xrsa.rdc[resistance]
 let const.rhalf_drv = @r.xdut.xbal_in.xrsa.rdc[resistance]
 
-* Full drive. The peaks are taken from the onset on, where the lift and the supply ring
-* overshoot, and the lines over the last 13 carrier cycles. The time step is capped at 1 ps,
-* because Gear at the steps that truncation error alone allowed damps the carrier: the swing
-* ratio read 1.016 there, against 1.021 at both 1 ps and 0.5 ps (scratch runs of the ff_cold,
-* 1.32 V deck of the CI run of commit 3535ca6).
+* The saturating drive held at code 63. The peaks are taken from the onset on, where the lift
+* and the supply ring overshoot, and the lines over the last 13 carrier cycles. The time step is
+* capped at 1 ps: Gear at the steps that truncation error alone allowed read the swing ratio
+* 1.016 against 1.021 at both 1 ps and 0.5 ps (scratch runs of the ff_cold, 1.32 V deck of the
+* CI run of commit 3535ca6).
+alter vmode dc = 1
+let held_v = drive_sat_v
+alter vheld dc = $&held_v
 tran 1p 1.5n 0 1p
 meas tran vc_main_p max v(xdut.main_outp) from=0.5n to=1.5n
 meas tran vc_main_n max v(xdut.main_outn) from=0.5n to=1.5n
