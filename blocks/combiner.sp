@@ -25,15 +25,16 @@
 .param ksec = {kb*sqrt((1+kh)/2)}
 
 * Stage capacitance across each primary: the differential output admittance of the extracted
-* core at its quiescent point, 26 GHz, tt (main 4 mA, peaks 0.12 mA). It moves by about
-* +3.5 fF at ss_hot and -2 fF at ff_cold.
-.param cdevm = 36.5f cdeva = 38.8f cdevb = 38.8f
+* core at its quiescent point, 26 GHz, tt (main 4 mA, peaks 0.12 mA), with the collectors on
+* top-metal bands. It moves by about -2 fF at ff_cold. Main and peak-1 keep only 11.0 and
+* 8.8 fF of their own tuning at 0.62 nH, short of the 20 fF wanted (doc/core_layout.md).
+.param cdevm = 49.4f cdeva = 51.6f cdevb = 51.6f
 
 * Primary inductance of each balun. The whole winding sets the loss at Q 15, so the baluns
 * are kept small and their line sections stay separate. Only the leakage is taken into the
-* first inductor of a tee. Main and peak-1 take the largest primary that still leaves 20 fF
-* of tuning capacitance beside the stage (0.62 nH, 21.6 fF on peak-1), because a larger
-* primary loses less while its stage is off or at back-off.
+* first inductor of a tee. Main and peak-1 took the largest primary that left 20 fF of
+* tuning capacitance beside the stage of the thin-metal collectors (0.62 nH, 21.6 fF on
+* peak-1), because a larger primary loses less while its stage is off or at back-off.
 .param lpm = 0.62n lpa = 0.62n lpb = 0.5n
 .param lsm = {lpm*(nt/kb)**2}
 .param lsa = {lpa*(nt/kb)**2}

@@ -23,31 +23,33 @@ set tie_y -11.0
 set track_width 0.5
 set feed_track [dict create inp -6.8 line -8.0 inn -9.2]
 
-# Collector stack of every unit: Metal1 pad off the C strip and Via1 to Via4 arrays of 15
-# cuts, 0.7 um above the emitter band. Metal5 then runs to two TopVia1 cuts under the unit's
-# band, where a TopMetal1 pad takes it into the band (through one TopVia2 under TopMetal2).
+# Collector stack of every unit: Metal1 pad off the C strip, 2.6 um wide for the current
+# density of Metal1, and Via1 to Via4 arrays of 15 cuts, 0.7 um above the emitter band.
+# Metal5 then runs to two TopVia1 cuts under the unit's band, where a TopMetal1 pad takes it
+# into the band (through one TopVia2 under TopMetal2).
 set stack_low 1.5
 set stack_high 2.75
 set stack_half 0.925
+set pad_half 1.3
 set top_pad_half 1.05
 set top_via_half 0.73
 set top_via2_half 0.95
 set top_via_low -0.11
 set top_via_high 0.51
 
-# Collector bands, the lower one over row B's stacks (outn) and the upper one over row A's
-# (outp). Each band is TopMetal1 in one half of the stage and TopMetal2 in the other, so that
+# Collector bands, the lower one over row B's emitter band (outn) and the upper one over
+# row A's (outp), clear of the stacks of the units that cross to the other band. Each band is TopMetal1 in one half of the stage and TopMetal2 in the other, so that
 # the two collectors never face each other on the same thick metal.
 set band_low -0.8
 set band_high 1.2
 set crossing_offset 2.9
 
-# Ground: a pad on Metal2 to Metal5 below each emitter, straps on Metal4 and Metal5 over the
-# feed tracks, and a bus on Metal1 to TopMetal1 along each long edge.
+# Ground: a pad on Metal2 to Metal5 below each emitter, a Metal5 strap over the feed tracks,
+# and a bus on Metal1 to TopMetal1 along each long edge. Metal3 and Metal4 stay off the feed
+# tracks, which they would load heavily.
 set ground_half 2.3
 set ground_top -1.0
 set ground_pad_bottom -4.25
-set ground_m3_bottom -6.3
 set bus_inner -10.6
 set bus_outer -14.5
 
@@ -160,8 +162,8 @@ proc top_vias {x row band_metal} {
 }
 
 proc draw_unit {x kind row} {
-    global row_a ballast ballast_y track_width stack_low stack_high stack_half crossing_offset
-    global ground_half ground_top ground_pad_bottom ground_m3_bottom bus_inner top_via_low
+    global row_a ballast ballast_y track_width stack_low stack_high stack_half crossing_offset pad_half
+    global ground_half ground_top ground_pad_bottom bus_inner top_via_low
     lassign [unit_nets $kind] collector feed
     set half [expr {$track_width / 2.0}]
     if {$row eq "B"} {
@@ -176,7 +178,7 @@ proc draw_unit {x kind row} {
     # collector: Metal1 pad off the C strip, the thin-via stack, and Metal5 to the band
     set low [row_y $stack_low $row]
     set high [row_y $stack_high $row]
-    rect [expr {$x - $stack_half}] [row_y 1.01 $row] [expr {$x + $stack_half}] [row_y [expr {$stack_high + 0.06}] $row] m1
+    rect [expr {$x - $pad_half}] [row_y 1.01 $row] [expr {$x + $pad_half}] [row_y [expr {$stack_high + 0.06}] $row] m1
     foreach {cut lower upper} {v1 m1 m2 v2 m2 m3 v3 m3 m4 v4 m4 m5} {
         via_array [expr {$x - $stack_half}] $low [expr {$x + $stack_half}] $high $cut $lower $upper
     }
@@ -194,12 +196,12 @@ proc draw_unit {x kind row} {
     # row's band. Row B leaves to the left, row A to the right, so the two crossings of a
     # site pass each other 5.8 um apart.
     if {$tap != $x} {
-        rect $x [expr {$low - $dir * 0.06}] $tap [expr {$low + $dir * 1.14}] m5
+        rect $x [expr {$low - $dir * 0.06}] $tap [expr {$high + $dir * 0.06}] m5
     }
     rect [expr {$tap - 0.73}] $low [expr {$tap + 0.73}] [row_y $top_via_low $band] m5
     top_vias $tap $band $metal
 
-    # ground: pad under the emitter on Metal2 to Metal5, straps on Metal3 to Metal5
+    # ground: pad under the emitter on Metal2 to Metal5, strap on Metal5
     set left [expr {$x - $ground_half}]
     set right [expr {$x + $ground_half}]
     rect $left [row_y $ground_pad_bottom $row] $right [row_y 0.77 $row] m2
@@ -248,7 +250,7 @@ proc port_label {name layer} {
 }
 
 # Ground bus along one long edge, Metal1 to TopMetal1 with via arrays between them
-proc ground_bus {x1 x2 row top_metal} {
+proc ground_bus {x1 x2 row} {
     global bus_inner bus_outer
     set inner [row_y $bus_inner $row]
     set outer [row_y $bus_outer $row]
@@ -258,16 +260,14 @@ proc ground_bus {x1 x2 row top_metal} {
     set low [expr {min($inner, $outer) + 0.06}]
     set high [expr {max($inner, $outer) - 0.06}]
     foreach cut {v1 v2 v3 v4} { rect $a $low $b $high $cut }
-    if {$top_metal} {
-        rect $x1 $inner $x2 $outer m6
-        rect [expr {$a + 0.3}] [expr {$low + 0.3}] [expr {$b - 0.3}] [expr {$high - 0.3}] v5
-    }
+    rect $x1 $inner $x2 $outer m6
+    rect [expr {$a + 0.3}] [expr {$low + 0.3}] [expr {$b - 0.3}] [expr {$high - 0.3}] v5
 }
 
 proc draw_stage {center mirror prefix} {
     global x0 sign row_b_sites channel feed_track joiner_x spine_x half_width stage_half
     global neutral tie_y row_a track_width replica_end pitch band_low band_high
-    global stack_half top_pad_half top_via_half crossing_offset
+    global top_pad_half crossing_offset
     set x0 $center
     set sign $mirror
 
@@ -291,8 +291,8 @@ proc draw_stage {center mirror prefix} {
     }
 
     # ground buses along both long edges
-    ground_bus -$stage_half $stage_half B 1
-    ground_bus -$stage_half $stage_half A 1
+    ground_bus -$stage_half $stage_half B
+    ground_bus -$stage_half $stage_half A
 
     # Collector bands. Each half of a band runs from its outermost pad to the centre, where
     # the two halves overlap and join through TopVia2s beside the neutralization capacitor.

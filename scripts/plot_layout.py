@@ -16,6 +16,7 @@ LAYERS = [
     ((67, 0), 0xb0b0b0, "Metal5"),
     ((36, 0), 0xff40a0, "MIM"),
     ((126, 0), 0x806040, "TopMetal1"),
+    ((134, 0), 0xd02020, "TopMetal2"),
 ]
 
 gds, png = sys.argv[1], sys.argv[2]

@@ -61,7 +61,7 @@ The stage bench takes the main stage of the extracted core, where the base wirin
 
 The rectifier's 8.28 GHz is the finest its measure resolves, an average over one carrier period. The lift-to-line path behind it is the row above it.
 
-The drawn core (`signoff/core.toml`, extracted layout, the CI run of commit a448b54): zero DRC errors, LVS matched, 504.7 by 69.2 um (34,917 um²), and the replica-to-stage current ratio within 0.44 to 0.65% of 16/24 at the main stage's 4 mA (limit 1%). The planted layout fault, one neutralization capacitor drawn uncrossed, fails LVS. The floor plan and the extracted loads are in `doc/core_layout.md`. Each combiner primary keeps at least 21.6 fF of its own tuning capacitance beside the extracted stage (`doc/core_layout.md`, "Primary tuning").
+The drawn core (`signoff/core.toml`, extracted layout, `signoff run` on the branch layout with the top-metal collector bands, not yet a CI run): zero DRC errors, LVS matched, 626.5 by 37.4 um (23,405 um²), and the replica-to-stage current ratio within 0.44 to 0.65% of 16/24 at the main stage's 4 mA (limit 1%). The planted layout fault, one neutralization capacitor drawn uncrossed, fails LVS. The floor plan, the reckoning of its power paths and the extracted loads are in `doc/core_layout.md`. With the collectors on top-metal bands, main and peak-1 keep only 11.0 and 8.8 fF of their own tuning capacitance beside the extracted stage, short of 20 fF (`doc/core_layout.md`, "Primary tuning").
 
 ![The drawn core, peak-1, main and peak-2 from left to right](doc/core_layout.png)
 

@@ -174,6 +174,14 @@ The neutralization is already near its best. In scratch runs at tt and 1.32 V, 0
 
 **Stage bench and its fault on the drawn core.** The stage bench now takes the main stage of the core, with both peak stages off, so that it simulates the extracted core like the amplifier benches. At tt its mu_min is 0.572 at 1.08 V and 0.446 at 1.32 V (4.5 and 5.0 GHz, main quiescent state with the skin loss model). The planted over-neutralization patched only `blocks/stage.sp`, which the extracted core no longer reads, so the patch now enlarges both capacitors in `layout/core.tcl` as well, and the fault rebuilds the GDS. Under it mu_min fell to -0.166 at 29.9 GHz (tt, 1.32 V; `signoff sim` of stage_stability on a patched copy of the same tree, extracted core).
 
+**Power wiring that no simulation saw.** The emitters of a row shared one Metal2 band grounded at its ends, each collector was a 0.5 um Metal3 track fed from one end, and the gnd label sat at one point of a 0.8 um Metal1 tie. By hand that gave about 1.9 mV more emitter drop on the stage units than on the replica units, 5.5 ohm of spread collector resistance and 29 ohm from peak-2's spines to the label, none of which the capacitance-only extraction shows. Every unit now has its own Metal2 to Metal5 ground pad and a Metal5 strap to a ground bus along each long edge, the whole bus being the gnd port, and the collectors run on 2 um TopMetal1 and TopMetal2 bands fed from the middle. The decoupling capacitors moved between the stages to free both long edges. The reckoning is in `doc/core_layout.md`, "Power paths".
+
+**Thick-metal collectors and the tuning margin.** The first bands lay over the collector stacks, so the stack of each unit whose band is across the channel sat under the other collector, and the collectors coupled by 11.4 fF with 27 fF each to ground. Moving the bands out over the emitter bands and making each collector TopMetal1 in one half and TopMetal2 in the other brought the coupling to 8.6 fF. Each unit's stack, Metal5, TopVia1 and TopMetal1 pad still add about 1.8 fF, so the stage reads 12.4 fF (main) and 12.8 fF (peak) more than with the thin-metal tracks (scratch AC of the extracted core at tt). With the 0.62 nH primaries, main and peak-1 keep 11.0 and 8.8 fF of their own tuning, short of 20 fF. Smaller stacks saved little, since the fringe of every level's edges dominates, and cost collector resistance.
+
+**Metal5 over a MIM in the parent cell.** The first ground buses painted Metal5 over the decoupling capacitors, and LVS found the capacitors' bottom plates on nets of their own: Metal5 drawn over the MIM in the parent cuts the plate off the device. The buses now reach only the plate's rim outside the MIM, through a row of Via4 cuts.
+
+**Ground straps beside the feed tracks.** The first straps ran Metal3 down to 0.25 um from the inner feed track and Metal4 over all three tracks, and each base feed extracted at 57 fF to ground against 21.5 fF before. Metal3 and Metal4 now stay in the pad under the emitter and only Metal5 crosses the tracks. Each base feed still carries about 11 fF more to ground than before (32.6 fF).
+
 ## Output network
 
 **No tuning margin on the primaries.** The 0.85 nH main and peak-1 primaries needed 44.1 fF at 26 GHz, and the 41 fF taken for the stage left 3.1 fF of tuning capacitance. The stage's own share was then read from the extracted core, 36.5 fF on the main stage and 38.8 fF on a peak stage at tt (doc/core_layout.md, "Primary tuning"). Main and peak-1 primaries are now 0.62 nH, which leaves 23.9 fF and 21.6 fF of tuning capacitance, and peak-2's 0.5 nH leaves 36.1 fF.
