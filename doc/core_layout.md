@@ -168,7 +168,7 @@ The base feeds gained about 11 fF each to ground, from the Metal5 ground straps 
 
 ### Primary tuning
 
-The combiner resonates each primary with the stage's own output capacitance and a tuning capacitor of its own across the winding. The stage's share is read from the extracted core: an AC run of the extracted netlist at 26 GHz (a scratch deck, not committed), with each stage on its stage balun and splitter, its line set for 4.0 mA (main) or 0.12 mA (peak) by an operating-point search, its collectors fed through 1 uH, and a differential current into each collector pair. The imaginary part of the admittance gives the capacitance. The same deck on the earlier layout's extraction read 37.0 fF (main) and 38.8 fF (peak) at tt, against the 36.5 and 38.8 fF taken before.
+The combiner resonates each primary with the stage's own output capacitance and a tuning capacitor of its own across the winding. The stage's share is read from the extracted core of this commit: an AC run of the extracted netlist at 26 GHz (a scratch ngspice deck, not committed), with each stage on its stage balun and splitter, its line set for 4.0 mA (main) or 0.12 mA (peak) by an operating-point search, its collectors fed through 1 uH, and a differential current into each collector pair. The imaginary part of the admittance gives the capacitance. The same deck on the earlier layout's extraction read 37.0 fF (main) and 38.8 fF (peak) at tt, against the 36.5 and 38.8 fF taken before.
 
 | corner | main (fF) | peak (fF) | earlier layout, main / peak (fF) |
 |---|---|---|---|
