@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps top test pytest signoff pending crossed peak-mismatch clean core-layout
+.PHONY: all deps top test pytest signoff pending crossed peak-mismatch internal-kick clean core-layout
 
 all: cosim
 
@@ -94,3 +94,19 @@ peak-mismatch:
 		> build/peak_mismatch/sim.log 2>&1
 	@tail -4 build/peak_mismatch/sim.log
 	$(PYTHON) scripts/peak_mismatch_table.py build/peak_mismatch/run > build/peak_mismatch/table.md
+
+# One-sided kick at the main stage's bases with the peaks held on, at tt and outside CI: the
+# transient cross-check of the internal stability row. The figures and the commit they came
+# from go to build/internal_kick/result.txt.
+KICK_RUN := build/internal_kick/run/spec/internal_kick/tt
+
+internal-kick: $(CORE_GDS)
+	@mkdir -p build/internal_kick
+	@rm -rf build/internal_kick/run
+	-$(SIGNOFF) sim -j 1 --out build/internal_kick/run corners/internal_kick.toml internal_kick --corner tt \
+		> build/internal_kick/sim.log 2>&1
+	@tail -3 build/internal_kick/sim.log
+	@{ echo "signoff sim corners/internal_kick.toml internal_kick --corner tt, extracted core," \
+		"commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')"; \
+		$(PYTHON) benches/internal_kick.py $(KICK_RUN); } > build/internal_kick/result.txt
+	@cat build/internal_kick/result.txt

@@ -12,12 +12,15 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import rf, sparam  # noqa: E402
-from measure.data import figure, read_table, report, run_folder, scale_of  # noqa: E402
+from measure.data import MeasurementError, figure, read_table, report, run_folder, scale_of  # noqa: E402
 
 CARRIER = 26e9
 BAND = (1e9, 60e9)
+LEAST_POINTS = 200
 KICK_FILES = ["kick_off.txt", "kick_on.txt"]
 KICK_COLUMNS = ["time", "cm_main", "cm_p1", "cm_p2", "cm_drv"]
 KICK_TIME = 1e-9
@@ -33,6 +36,9 @@ def measure(folder, states):
     for index, state in enumerate(states):
         table = read_table(folder / f"sp_{state}.txt", ["frequency", "s_1_1", "s_1_2", "s_2_1", "s_2_2"])
         frequency = scale_of(table, "frequency")
+        inside = np.count_nonzero((frequency >= BAND[0] * (1 - 1e-9)) & (frequency <= BAND[1] * (1 + 1e-9)))
+        if inside < LEAST_POINTS:
+            raise MeasurementError(f"sp_{state}.txt holds {inside} points from 1 to 60 GHz, fewer than {LEAST_POINTS}")
         factor = sparam.mu(table["s_1_1"], table["s_1_2"], table["s_2_1"], table["s_2_2"])
         worst.append((*sparam.lowest(frequency, factor, *BAND), index))
         if gain is None:

@@ -47,7 +47,7 @@ set wr_vecnames
 
 * trimmed, peaks off
 .include trim.inc
-sp lin 60 1G 60G
+sp dec 113 1G 60G
 wrdata sp_trim.txt S_1_1 S_2_1 S_1_2 S_2_2
 
 * Peaks held on at the full-drive and 6 dB back-off levels. A reset comes before each
@@ -58,14 +58,14 @@ reset
 alter vcal dc = $&trim_high
 alter iical1 dc = $&held_full
 alter iical2 dc = $&held_full
-sp lin 60 1G 60G
+sp dec 113 1G 60G
 wrdata sp_full.txt S_1_1 S_2_1 S_1_2 S_2_2
 reset
 .include apply_codes.inc
 alter vcal dc = $&trim_high
 alter iical1 dc = $&held_back6
 alter iical2 dc = $&held_back6
-sp lin 60 1G 60G
+sp dec 113 1G 60G
 wrdata sp_back6.txt S_1_1 S_2_1 S_1_2 S_2_2
 
 * quiescent with every code at its extremes
@@ -78,7 +78,7 @@ foreach stage main p1 p2
   alter vd1_$stage dc = 0
   alter vd0_$stage dc = 0
 end
-sp lin 60 1G 60G
+sp dec 113 1G 60G
 wrdata sp_code0.txt S_1_1 S_2_1 S_1_2 S_2_2
 reset
 foreach stage main p1 p2
@@ -89,21 +89,21 @@ foreach stage main p1 p2
   alter vd1_$stage dc = $&trim_high
   alter vd0_$stage dc = $&trim_high
 end
-sp lin 60 1G 60G
+sp dec 113 1G 60G
 wrdata sp_code63.txt S_1_1 S_2_1 S_1_2 S_2_2
 
 * second inductor loss model, DC plus skin effect, trimmed and with the peaks held on
 alterparam inductor_skin=1
 reset
 .include apply_codes.inc
-sp lin 60 1G 60G
+sp dec 113 1G 60G
 wrdata sp_trim_skin.txt S_1_1 S_2_1 S_1_2 S_2_2
 reset
 .include apply_codes.inc
 alter vcal dc = $&trim_high
 alter iical1 dc = $&held_full
 alter iical2 dc = $&held_full
-sp lin 60 1G 60G
+sp dec 113 1G 60G
 wrdata sp_full_skin.txt S_1_1 S_2_1 S_1_2 S_2_2
 
 * common-mode kicks, with the peaks off and then held on

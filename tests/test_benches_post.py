@@ -67,8 +67,8 @@ def test_power_sweep_garbled_input_fails(tmp_path):
     assert "not a row of numbers" in done.stderr
 
 
-def write_sparams(path, s11, s12, s21, s22):
-    frequency = np.linspace(1e9, 60e9, 60)
+def write_sparams(path, s11, s12, s21, s22, points=201):
+    frequency = np.logspace(9, np.log10(60e9), points)
     rows = [(f, *(value for s in (s11, s21, s12, s22) for value in (s.real, s.imag))) for f in frequency]
     # as wrdata writes it: the scale once, each complex vector named over both its columns
     header = "frequency S_1_1 S_1_1 S_2_1 S_2_1 S_1_2 S_1_2 S_2_2 S_2_2"
@@ -104,6 +104,14 @@ def test_small_signal_withholds_mu_when_common_mode_rings(tmp_path):
     figures = dict(line.split(" = ") for line in small_signal.measure(tmp_path, ["trim"]))
     assert "mu_min" not in figures
     assert float(figures["cm_decay_worst"]) > 0.9
+
+
+def test_small_signal_coarse_grid_fails(tmp_path, monkeypatch):
+    write_sparams(tmp_path / "sp_trim.txt", 0.2 + 0j, 0.01 + 0j, 4.0 + 0j, 0.3 + 0j, points=60)
+    write_kick(tmp_path / "kick_off.txt", ringing=False)
+    write_kick(tmp_path / "kick_on.txt", ringing=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert small_signal.main(["small_signal.py", "trim"]) == 1
 
 
 def test_small_signal_missing_state_fails(tmp_path, monkeypatch):
