@@ -10,6 +10,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import rf  # noqa: E402
 from measure.data import figure, read_table, report, run_folder, scale_of  # noqa: E402
@@ -31,7 +33,7 @@ def measure(folder):
         early = (time >= KICK_TIME) & (time <= KICK_TIME + WINDOW)
         ratio = rf.decay_ratio(time, wave, KICK_TIME, WINDOW)
         ratios.append(ratio)
-        lines += [figure(f"decay_{name}", ratio), figure(f"swing_{name}_uv", 1e6 * float(wave[early].ptp()))]
+        lines += [figure(f"decay_{name}", ratio), figure(f"swing_{name}_uv", 1e6 * float(np.ptp(wave[early])))]
     lines.append(figure("decay_worst", max(ratios)))
     return lines
 

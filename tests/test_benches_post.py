@@ -211,3 +211,42 @@ def test_top_without_checks_fails(tmp_path):
     write_top_run(tmp_path, 0, 0.5)
     (tmp_path / "run.log").write_text("cal_cycles = 58\n")
     assert top.main(["top.py", str(tmp_path)]) == 1
+
+
+import internal_kick  # noqa: E402
+
+
+def write_internal_kick(folder, ringing_name=None):
+    """Each pair rings at 30 GHz after the kick and dies away with a 0.2 ns time constant, or keeps ringing."""
+    time = np.linspace(0, 5e-9, 5001)
+    after = np.maximum(time - internal_kick.KICK_TIME, 0)
+    names = [f"{mode}_{site}" for site in internal_kick.SITES for mode in internal_kick.MODES]
+    columns = []
+    for index, name in enumerate(names):
+        envelope = 1.0 if name == ringing_name else np.exp(-after / 0.2e-9)
+        columns.append(np.where(time >= internal_kick.KICK_TIME, (index + 1) * 1e-3 * envelope * np.sin(2 * np.pi * 30e9 * after), 0.0))
+    write(folder / "kick.txt", ["time"] + names, np.column_stack([time] + columns))
+
+
+def test_internal_kick_decay(tmp_path):
+    write_internal_kick(tmp_path)
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in internal_kick.measure(tmp_path))}
+    # the last window starts 4 ns after the kick: e^-20 of the first window's swing at most
+    assert figures["decay_worst"] < 1e-8
+    # first crest a quarter period after the kick, first trough three quarters
+    crests = np.exp(-0.25 / 30e9 / 0.2e-9) + np.exp(-0.75 / 30e9 / 0.2e-9)
+    assert figures["swing_dm_drv_uv"] == pytest.approx(1000.0 * crests, rel=0.01)
+    assert figures["swing_cm_p2_uv"] == pytest.approx(8000.0 * crests, rel=0.01)
+
+
+def test_internal_kick_ringing(tmp_path):
+    write_internal_kick(tmp_path, ringing_name="cm_main")
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in internal_kick.measure(tmp_path))}
+    assert figures["decay_cm_main"] == pytest.approx(1.0, rel=0.02)
+    assert figures["decay_worst"] == figures["decay_cm_main"]
+    assert figures["decay_dm_main"] < 1e-8
+
+
+def test_internal_kick_missing_column_fails(tmp_path):
+    write(tmp_path / "kick.txt", ["time", "dm_drv"], [(0.0, 0.0), (1e-9, 0.0)])
+    assert internal_kick.main(["internal_kick.py", str(tmp_path)]) == 1
