@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Decay of the ringing after the one-sided kick of benches/internal_kick.sp, at each collector pair.
-
-For every pair (driver, main, peak-1, peak-2) the differential and the common-mode voltage
-give a decay ratio, the peak-to-peak swing over the last 0.5 ns of the run over that in the
-0.5 ns after the kick, and the first window's swing in microvolts.
-"""
+"""Decay of the ringing at each collector pair after the kick of internal_kick.sp."""
 
 import os
 import sys
@@ -24,6 +19,8 @@ WINDOW = 0.5e-9
 
 
 def measure(folder):
+    """Decay ratio of each pair's differential and common-mode voltage, the last window's swing
+    over the first's, and the first window's swing in microvolts."""
     names = [f"{mode}_{site}" for site in SITES for mode in MODES]
     kick = read_table(Path(folder) / "kick.txt", ["time"] + names)
     time = scale_of(kick, "time")

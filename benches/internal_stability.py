@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""Least damping ratio of the poles identified in the driving-point impedances that
-benches/internal_stability.sp writes (z_SITE_MODE_STATE.txt).
-
-Each impedance is fitted at two orders. A pole counts where both fits place it within 1% of
-its magnitude, its magnitude lies in the swept band, and it carries at least 1e-5 of the
-impedance somewhere in the band, which keeps out the poles that only follow the rounding of
-the printed data (about 1e-10). zeta_min is the least damping ratio of
-the counted poles over every file, negative for a pole in the right half-plane; its frequency,
-state, site and mode are printed beside it as indices into the lists below.
-"""
+"""Least damping ratio of the poles identified in the impedances that internal_stability.sp writes."""
 
 import os
 import sys
@@ -29,6 +20,9 @@ SITES = ["drv", "main", "p1", "p2"]
 MODES = ["dm", "cm"]
 BAND = (0.1e9, 100e9)
 LEAST_POINTS = 400
+# A pole counts where both fits place it within MATCH of its magnitude, in the band, and where it
+# carries at least SIGNIFICANT of the impedance somewhere in the band. The last keeps out poles
+# that only follow the rounding of the printed data (11 digits), which can repeat between orders.
 ORDERS = (40, 48)
 MATCH = 0.01
 SIGNIFICANT = 1e-5
@@ -62,6 +56,8 @@ def counted_poles(path):
 
 
 def measure(folder):
+    """zeta_min over every file, with its frequency and, as indices into STATES, SITES and MODES,
+    where it was found."""
     folder = Path(folder)
     candidates = []
     for state_index, state in enumerate(STATES):

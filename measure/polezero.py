@@ -1,11 +1,4 @@
-"""Pole identification of a frequency response by vector fitting, unstable poles kept.
-
-Vector fitting relocates a set of starting poles by repeated linear least-squares fits of
-sigma(s) h(s) and sigma(s), with relaxed non-triviality (Gustavsen and Semlyen; Gustavsen's
-relaxation). Usual implementations flip every right-half-plane pole into the left half-plane
-at each iteration, which hides exactly the poles a stability check looks for, so this one
-never does. A pole is trusted only where fits at two orders agree on it.
-"""
+"""Pole identification of a frequency response by vector fitting, unstable poles kept."""
 
 import dataclasses
 
@@ -64,7 +57,11 @@ def _solve(matrix, target):
 
 
 def _relocate(s, h, weight, real, upper):
-    """One pole relocation step: the zeros of the fitted sigma(s) become the new poles."""
+    """One pole relocation step (Gustavsen and Semlyen, with Gustavsen's relaxation): the zeros
+    of the fitted sigma(s) become the new poles.
+
+    Usual implementations flip every right-half-plane zero into the left half-plane here. This
+    one never does, since those are the poles a stability check looks for."""
     basis = _basis(s, real, upper)
     count = basis.shape[1]
     fitted = np.hstack((basis, np.ones((len(s), 1))))

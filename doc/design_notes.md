@@ -162,6 +162,40 @@ The neutralization is already near its best. In scratch runs at tt and 1.32 V, 0
 
 **Stabilizer outside the core, tried and not adopted.** Since the core is drawn, a damping block beside it was tried in scratch runs: an rppd of 150 ohm across each stage's bases, 1200 ohm across its collectors and a 2.3 fF cap_cmim from each collector to its own base, which takes back part of the neutralization once both ports are damped. It brought the stage's mu to 1.090 to 1.103 at the four corners and both supply ends, and to 1.026 to 1.103 at the crossed corners, and the planted over-neutralization then failed the row (0.909 to 1.002). But the stage lost 3.8 dB of gain at 26 GHz in the 100 ohm fixture (tt, 1.32 V), and one power sweep at tt gave 12.93% collector efficiency at back-off, 14.41 dBm Psat and 2.18 dB of driver compression, with both peaks turning on early (0.252 and 0.404), since the driver had to supply about 4 dB more (`signoff sim` of `stage_stability` and `power_sweep` with that block, schematic). That trades a locked row's margin for a project row, so the block is not in the product. A lighter one (300 and 1500 ohm) cost 2.4 dB but left 0.908 and 0.947 at the crossings. The balance would be better mended in the core, with a neutralization capacitor that tracks the HBT's own feedback capacitance rather than a separate MIM corner, and the row stays open.
 
+## Internal stability
+
+**What the row judges.** mu and the stage's two-port row say whether some passive terminations could make a block oscillate. Whether the amplifier as built oscillates inside itself is judged by pole identification, as PA designers do it. The `internal_stability` bench simulates the whole amplifier (the extracted core inside the schematic of the other blocks) with vcc, vcc_pa and gnd each reaching the board through the bond wire of `benches/board.inc`, and rf_in and rf_out loaded by 50 ohm behind 10 pF. It trims the stages as the small-signal bench does and then holds two states: quiescent with the trimmed codes, and the peaks held on (cal_active high, 140 uA on both ical pins). In each state a 1 A AC current is injected at one pair of bases per sweep, into the p base and out of the n base (differential) or into both (common mode), at the driver and at each of the three stages. That gives 16 driving-point impedances, the differential one as v(p) - v(n) and the common-mode one as (v(p) + v(n))/2, each on 403 log-spaced points from 0.1 to 100 GHz.
+
+**The fit.** `measure/polezero.py` fits each impedance by vector fitting with relaxed non-triviality, weighted by 1/|Z|, and never moves a pole out of the right half-plane. scikit-rf's VectorFitting is not used, because its pole relocation flips every unstable pole into the left half-plane at each iteration and so can never report one. Each impedance is fitted at orders 40 and 48, and both fits must reach 1e-6 rms relative error over the band (they reach 1e-11 to 1e-7 on the amplifier). A pole counts where both fits place it within 1% of its magnitude, its magnitude lies in the band, and it carries at least 1e-5 of the impedance somewhere in the band. The last test is needed because wrdata prints 11 digits, and the fits then place poles near the axis to follow the rounding, with residues about 1e-10 of the impedance. Some of those repeat between the two orders within 1%: a synthetic impedance with only stable poles, written and read back as the bench does, came back with one at a damping of -0.013 at 12.7 GHz before that test was added. The row's figure is the least damping ratio, zeta = -Re(p)/|p|, over the counted poles of all 16 impedances. The bench also prints its frequency and, as indices, its state (0 quiescent, 1 peaks held on), its site (0 driver, 1 main, 2 peak-1, 3 peak-2) and its mode (0 differential, 1 common mode). The row's minimum of 0 is inclusive in signoff, so a damping of exactly 0 would pass.
+
+**Findings.** No pole lies in the right half-plane at any corner, and the same poles appear from every injection site, which shows that the modes are global. The figures below are from `signoff sim signoff/zebda.toml internal_stability --corner C`, extracted core: ss_hot and ss_cold on commit 9073709, ff_cold on commit 8e0b329, and tt on the uncommitted tree that became 8e0b329, all with the same bench and measurement files. The CPU times are each run's own, with one other simulation beside it.
+
+| corner | zeta_min | where | state, injection | poles counted | CPU time |
+|---|---|---|---|---|---|
+| tt | 0.0586 | 82.45 GHz | quiescent, common mode at the peak-2 bases | 181 | 98 s |
+| ss_hot | 0.0784 | 44.79 GHz | quiescent, differential at the peak-2 bases | 179 | 129 s |
+| ss_cold | 0.0693 | 79.06 GHz | quiescent, differential at the main stage's bases | 187 | 121 s |
+| ff_cold | 0.0308 | 76.04 GHz | peaks held on, differential at the peak-1 bases | 183 | 80 s |
+
+At tt the least damped pole, near 82.5 GHz, is seen at a damping of 0.0586 to 0.0589 from the common-mode injection at every site in both states. The least damped differential poles lie near 45 GHz (0.076 to 0.078) and at 76 to 82 GHz (0.059), and the one nearest the carrier, at 29.8 GHz, has a damping of 0.097. At ff_cold the pole near the top of the band has moved to 83.1 GHz (quiescent) and 76.0 GHz (peaks held on) and its damping has halved to 0.031, again from nearly every site. At ss_hot the least damped is the differential pole near 44.8 GHz, seen from the driver and both peaks at 0.078 to 0.080.
+
+**Planted over-neutralization.** With both neutralization capacitors at 1.3 times (the planted fault, on a patched copy of the tree of commit 8e0b329 with its core GDS rebuilt, same command), the differential pole near 30 GHz loses most of its damping, from 0.097 to 0.029 at tt, and is seen from every site in both states. It stays in the left half-plane at every corner, so the row still holds:
+
+| corner | zeta_min under the fault | where | state, injection |
+|---|---|---|---|
+| tt | 0.0291 | 29.82 GHz | peaks held on, differential at the main stage's bases |
+| ss_hot | 0.0451 | 29.01 GHz | peaks held on, differential at the peak-2 bases |
+| ss_cold | 0.0257 | 29.40 GHz | peaks held on, differential at the main stage's bases |
+| ff_cold | 0.0180 | 30.65 GHz | peaks held on, differential at the peak-2 bases |
+
+In the amplifier each stage sees the balun, splitter and combiner rather than the worst passive terminations that the stage's mu row assumes, and those keep the pole damped. The fault entry `over_neutralization_internal` therefore cannot fail its row, and it is a listed miss in `signoff/pending`. Note that at ss_hot the patched run's searches ended at codes 33, 40 and 31 against 30, 32 and 31 without the patch, although the capacitors carry no DC; this was not looked into.
+
+**Transient cross-check.** `make internal-kick` runs `benches/internal_kick.sp` once at tt outside CI, through `corners/internal_kick.toml`: the whole amplifier as in the row's bench, peaks held on, a 0.3 mA, 10 ps current pulse into the main stage's p base alone at 0.5 ns, Gear with its step capped at 1 ps, for 5 ns. For each collector pair it prints the decay ratio, the peak-to-peak swing over the last 0.5 ns over that in the 0.5 ns after the kick, of the differential and the common-mode voltage. At tt every differential voltage fell to below 1e-9 of its first swing over the run (the main pair swung 77 mV peak-to-peak in the first window), and every common-mode voltage to 0.0011 of it or less (driver 0.0011, main 0.0002, peaks 0.0009), in 105 s of CPU time (`make internal-kick` on commit 9073709, extracted core). Gear's numerical damping at a 1 ps step is not small near 80 GHz, about 12 steps a period, so the kick confirms that the ringing dies away but does not measure the damping of the fastest poles.
+
+**Mu on a log grid.** The locked stability row's bench now takes every S-parameter sweep on 201 log-spaced points from 1 to 60 GHz (`sp dec 113 1G 60G`) in place of 60 linear ones, and its post step fails on fewer than 200. mu_min is 1.0834 at 1 GHz in state 5 (trimmed, skin loss model) at tt and at both supply ends, the same as on the 60 linear points, because mu is lowest at the band's lower edge (`signoff sim signoff/zebda.toml small_signal --corner tt` on commit 8e0b329, and on the same tree with the deck of commit 7b245cc, extracted core). The gain at 26 GHz is now interpolated between log points and reads 27.912 dB against 27.922 dB. The three runs took 223 s of CPU time against 276 s before, each with one other simulation beside it, so the extra AC points cost less than the spread from the machine's load.
+
+**Loop variable shared with an include.** The first run of the bench wrote only the peak-2 files: `benches/apply_codes.inc` loops over a variable named `stage`, and the bench's own loop over the injection sites used the same name, so every sweep injected at peak-2. The site loop now uses its own name.
+
 ## Core layout
 
 **Wire loads refused by LVS.** signoff's LVS refuses a schematic that holds a cparasitic, since it can't be drawn (a test cell of one unit, one rppd and one cparasitic). The stage's six estimated loads moved unchanged into `blocks/stage_wires.sp`, which hangs beside every schematic stage instance, so the drawn core matches `blocks/core.sp` device for device.
