@@ -190,7 +190,7 @@ At tt the least damped pole, near 82.5 GHz, is seen at a damping of 0.0586 to 0.
 
 In the amplifier each stage sees the balun, splitter and combiner rather than the worst passive terminations that the stage's mu row assumes, and those keep the pole damped. The fault entry `over_neutralization_internal` therefore cannot fail its row, and it is a listed miss in `signoff/pending`. Note that at ss_hot the patched run's searches ended at codes 33, 40 and 31 against 30, 32 and 31 without the patch, although the capacitors carry no DC; this was not looked into.
 
-**Transient cross-check.** `make internal-kick` runs `benches/internal_kick.sp` once at tt outside CI, through `corners/internal_kick.toml`: the whole amplifier as in the row's bench, peaks held on, a 0.3 mA, 10 ps current pulse into the main stage's p base alone at 0.5 ns, Gear with its step capped at 1 ps, for 5 ns. For each collector pair it prints the decay ratio, the peak-to-peak swing over the last 0.5 ns over that in the 0.5 ns after the kick, of the differential and the common-mode voltage. At tt every differential voltage fell to below 1e-9 of its first swing over the run (the main pair swung 77 mV peak-to-peak in the first window), and every common-mode voltage to 0.0011 of it or less (driver 0.0011, main 0.0002, peaks 0.0009), in 105 s of CPU time (`make internal-kick` on commit 9073709, extracted core). Gear's numerical damping at a 1 ps step is not small near 80 GHz, about 12 steps a period, so the kick confirms that the ringing dies away but does not measure the damping of the fastest poles.
+**Transient cross-check.** `make internal-kick` runs `benches/internal_kick.sp` once at tt outside CI, through `corners/internal_kick.toml`: the whole amplifier as in the row's bench, peaks held on, a 0.3 mA, 10 ps current pulse into the main stage's p base alone at 0.5 ns, Gear with its step capped at 1 ps, for 5 ns. For each collector pair it prints the decay ratio, the peak-to-peak swing over the last 0.5 ns over that in the 0.5 ns after the kick, of the differential and the common-mode voltage. At tt every differential voltage fell to below 1e-9 of its first swing over the run (the main pair swung 77 mV peak-to-peak in the first window), and every common-mode voltage to 0.0011 of it or less (driver 0.0011, main 0.0002, peaks 0.0009), in 103 s of CPU time (`make internal-kick` on commit e5d339c, extracted core). Gear's numerical damping at a 1 ps step is not small near 80 GHz, about 12 steps a period, so the kick confirms that the ringing dies away but does not measure the damping of the fastest poles.
 
 **Mu on a log grid.** The locked stability row's bench now takes every S-parameter sweep on 201 log-spaced points from 1 to 60 GHz (`sp dec 113 1G 60G`) in place of 60 linear ones, and its post step fails on fewer than 200. mu_min is 1.0834 at 1 GHz in state 5 (trimmed, skin loss model) at tt and at both supply ends, the same as on the 60 linear points, because mu is lowest at the band's lower edge (`signoff sim signoff/zebda.toml small_signal --corner tt` on commit 8e0b329, and on the same tree with the deck of commit 7b245cc, extracted core). The gain at 26 GHz is now interpolated between log points and reads 27.912 dB against 27.922 dB. The three runs took 223 s of CPU time against 276 s before, each with one other simulation beside it, so the extra AC points cost less than the spread from the machine's load.
 
