@@ -67,8 +67,8 @@ def test_power_sweep_garbled_input_fails(tmp_path):
     assert "not a row of numbers" in done.stderr
 
 
-def write_sparams(path, s11, s12, s21, s22):
-    frequency = np.linspace(1e9, 60e9, 60)
+def write_sparams(path, s11, s12, s21, s22, points=201):
+    frequency = np.logspace(9, np.log10(60e9), points)
     rows = [(f, *(value for s in (s11, s21, s12, s22) for value in (s.real, s.imag))) for f in frequency]
     # as wrdata writes it: the scale once, each complex vector named over both its columns
     header = "frequency S_1_1 S_1_1 S_2_1 S_2_1 S_1_2 S_1_2 S_2_2 S_2_2"
@@ -104,6 +104,14 @@ def test_small_signal_withholds_mu_when_common_mode_rings(tmp_path):
     figures = dict(line.split(" = ") for line in small_signal.measure(tmp_path, ["trim"]))
     assert "mu_min" not in figures
     assert float(figures["cm_decay_worst"]) > 0.9
+
+
+def test_small_signal_coarse_grid_fails(tmp_path, monkeypatch):
+    write_sparams(tmp_path / "sp_trim.txt", 0.2 + 0j, 0.01 + 0j, 4.0 + 0j, 0.3 + 0j, points=60)
+    write_kick(tmp_path / "kick_off.txt", ringing=False)
+    write_kick(tmp_path / "kick_on.txt", ringing=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert small_signal.main(["small_signal.py", "trim"]) == 1
 
 
 def test_small_signal_missing_state_fails(tmp_path, monkeypatch):
@@ -203,3 +211,42 @@ def test_top_without_checks_fails(tmp_path):
     write_top_run(tmp_path, 0, 0.5)
     (tmp_path / "run.log").write_text("cal_cycles = 58\n")
     assert top.main(["top.py", str(tmp_path)]) == 1
+
+
+import internal_kick  # noqa: E402
+
+
+def write_internal_kick(folder, ringing_name=None):
+    """Each pair rings at 30 GHz after the kick and dies away with a 0.2 ns time constant, or keeps ringing."""
+    time = np.linspace(0, 5e-9, 5001)
+    after = np.maximum(time - internal_kick.KICK_TIME, 0)
+    names = [f"{mode}_{site}" for site in internal_kick.SITES for mode in internal_kick.MODES]
+    columns = []
+    for index, name in enumerate(names):
+        envelope = 1.0 if name == ringing_name else np.exp(-after / 0.2e-9)
+        columns.append(np.where(time >= internal_kick.KICK_TIME, (index + 1) * 1e-3 * envelope * np.sin(2 * np.pi * 30e9 * after), 0.0))
+    write(folder / "kick.txt", ["time"] + names, np.column_stack([time] + columns))
+
+
+def test_internal_kick_decay(tmp_path):
+    write_internal_kick(tmp_path)
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in internal_kick.measure(tmp_path))}
+    # the last window starts 4 ns after the kick: e^-20 of the first window's swing at most
+    assert figures["decay_worst"] < 1e-8
+    # first crest a quarter period after the kick, first trough three quarters
+    crests = np.exp(-0.25 / 30e9 / 0.2e-9) + np.exp(-0.75 / 30e9 / 0.2e-9)
+    assert figures["swing_dm_drv_uv"] == pytest.approx(1000.0 * crests, rel=0.01)
+    assert figures["swing_cm_p2_uv"] == pytest.approx(8000.0 * crests, rel=0.01)
+
+
+def test_internal_kick_ringing(tmp_path):
+    write_internal_kick(tmp_path, ringing_name="cm_main")
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in internal_kick.measure(tmp_path))}
+    assert figures["decay_cm_main"] == pytest.approx(1.0, rel=0.02)
+    assert figures["decay_worst"] == figures["decay_cm_main"]
+    assert figures["decay_dm_main"] < 1e-8
+
+
+def test_internal_kick_missing_column_fails(tmp_path):
+    write(tmp_path / "kick.txt", ["time", "dm_drv"], [(0.0, 0.0), (1e-9, 0.0)])
+    assert internal_kick.main(["internal_kick.py", str(tmp_path)]) == 1
