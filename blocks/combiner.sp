@@ -26,16 +26,16 @@
 
 * Stage capacitance across each primary: the differential output admittance of the extracted
 * core at its quiescent point, 26 GHz, tt (main 4 mA, peaks 0.12 mA), with the collectors on
-* top-metal bands. It moves by about -2 fF at ff_cold. Main and peak-1 keep only 11.0 and
-* 8.8 fF of their own tuning at 0.62 nH, short of the 20 fF wanted (doc/core_layout.md).
+* top-metal bands. It moves by about -2 fF at ff_cold.
 .param cdevm = 49.4f cdeva = 51.6f cdevb = 51.6f
 
 * Primary inductance of each balun. The whole winding sets the loss at Q 15, so the baluns
 * are kept small and their line sections stay separate. Only the leakage is taken into the
-* first inductor of a tee. Main and peak-1 took the largest primary that left 20 fF of
-* tuning capacitance beside the stage of the thin-metal collectors (0.62 nH, 21.6 fF on
-* peak-1), because a larger primary loses less while its stage is off or at back-off.
-.param lpm = 0.62n lpa = 0.62n lpb = 0.5n
+* first inductor of a tee. Every primary is 0.5 nH, which needs 74.9 fF in all and leaves
+* 25.5 fF (main) and 23.3 fF (peaks) of tuning capacitance beside the stage. At 0.62 nH, which
+* loses less while a stage is off or at back-off, main and peak-1 kept only 11.0 and 8.8 fF
+* beside the top-metal collector bands.
+.param lpm = 0.5n lpa = 0.5n lpb = 0.5n
 .param lsm = {lpm*(nt/kb)**2}
 .param lsa = {lpa*(nt/kb)**2}
 .param lsb = {lpb*(nt/kb)**2}
