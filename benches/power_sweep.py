@@ -15,7 +15,7 @@ CARRIER = 26e9
 SOURCE_OHMS = 50.0
 LOAD_OHMS = 50.0
 WINDOW_PERIODS = 8
-COLUMNS = ["time", "drive", "vout", "vdrv", "vpa", "ipa", "vcc", "icc", "rep1", "ref1", "rep2", "ref2"]
+COLUMNS = ["time", "drive", "vout", "vdrv", "idrv", "vpa", "ipa", "vcc", "icc", "rep1", "ref1", "rep2", "ref2"]
 
 
 def steps(table):
@@ -37,7 +37,7 @@ def measure(folder):
         if amplitude <= 0:
             continue
         pout = rf.sine_power(rf.phasor(time, table["vout"], CARRIER, start, stop), LOAD_OHMS)
-        driver = abs(rf.phasor(time, table["vdrv"], CARRIER, start, stop))
+        driver = rf.delivered_power(time, table["vdrv"], table["idrv"], CARRIER, start, stop)
         collector = rf.mean(time, table["vpa"] * table["ipa"], start, stop)
         total = collector + rf.mean(time, table["vcc"] * table["icc"], start, stop)
         rows.append((amplitude, rf.available_power(amplitude, SOURCE_OHMS), pout, driver, collector, total,
@@ -49,11 +49,14 @@ def measure(folder):
     level, efficiency = rf.backoff(sweep)
     pae = rf.at_output_power(sweep, level, sweep.pae_pct)
     drive_sat = 10 ** ((pin_sat - sweep.pin_dbm[0]) / 20) * amplitude[0]
-    driver_gain_db = 20 * np.log10(driver / amplitude)
-    compression = float(np.mean(driver_gain_db[:2]) - np.interp(pin_sat, sweep.pin_dbm, driver_gain_db))
+    if np.any(driver <= 0):
+        raise MeasurementError("the driver delivers no power into drv_out at some step; check the sign of idrv")
+    driver_gain_db = rf.dbm(driver) - sweep.pin_dbm
+    compression = rf.gain_compression(sweep.pin_dbm, driver_gain_db, pin_sat)
     lines = [figure("psat_dbm", psat), figure("de_backoff_pct", efficiency), figure("pae_backoff_pct", pae),
              figure("backoff_pout_dbm", level), figure("gain_ss_db", rf.small_signal_gain(sweep)),
-             figure("pin_sat_dbm", pin_sat), figure("drv_compression_db", compression)]
+             figure("pin_sat_dbm", pin_sat), figure("drv_gain_ss_db", float(np.mean(driver_gain_db[:2]))),
+             figure("drv_compression_db", compression)]
     for name, lift in (("p1", lift1), ("p2", lift2)):
         try:
             drive = rf.crossing(amplitude, lift, 0.0)

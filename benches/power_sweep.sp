@@ -50,9 +50,12 @@ reset
 
 * The collectors' DC current is read in the combiner primaries' half windings, where it leaves
 * the centre taps, so that the bond wire's ring against the decoupling stays out of it.
+* The driver's output current is read by KCL in the balun_drv secondary's own two branches,
+* the winding and its capacitor, since no source may stand between the blocks: the current
+* they return to drv_out is what the splitter takes.
 save amp rf_out xdut.drv_out vcc_pa vcc i(vsup) xdut.rep_p1 ith_p1 xdut.rep_p2 ith_p2
 + i(l.xdut.xcomb.lmpa) i(l.xdut.xcomb.lmpb) i(l.xdut.xcomb.lapa) i(l.xdut.xcomb.lapb)
-+ i(l.xdut.xcomb.lbpa) i(l.xdut.xcomb.lbpb)
++ i(l.xdut.xcomb.lbpa) i(l.xdut.xcomb.lbpb) i(l.xdut.xbal_drv.lsec) @c.xdut.xbal_drv.csec[i]
 * The run stops 10 ps short of the last step's end: at ss_cold ngspice failed with a vanishing
 * time step on the very last point. The time step is capped at 1 ps. Gear at a 2 ps cap, 19
 * points a carrier period, damped the matching networks numerically and read small-signal gain
@@ -64,6 +67,7 @@ tran 1p 14.39n 0 1p
 let drive = v(amp)
 let vout = v(rf_out)
 let vdrv = v(xdut.drv_out)
+let idrv = -i(l.xdut.xbal_drv.lsec) - @c.xdut.xbal_drv.csec[i]
 let vpa = v(vcc_pa)
 let ipa = i(l.xdut.xcomb.lmpb) - i(l.xdut.xcomb.lmpa) + i(l.xdut.xcomb.lapb) - i(l.xdut.xcomb.lapa)
 + + i(l.xdut.xcomb.lbpb) - i(l.xdut.xcomb.lbpa)
@@ -72,6 +76,6 @@ let rep1 = v(xdut.rep_p1)
 let ref1 = v(ith_p1)
 let rep2 = v(xdut.rep_p2)
 let ref2 = v(ith_p2)
-wrdata sweep.txt drive vout vdrv vpa ipa vcc icc rep1 ref1 rep2 ref2
+wrdata sweep.txt drive vout vdrv idrv vpa ipa vcc icc rep1 ref1 rep2 ref2
 .endc
 .end

@@ -26,6 +26,18 @@ def phasor(time, wave, frequency, start, stop):
     return 2.0 * np.mean(values * np.exp(-2j * np.pi * frequency * grid))
 
 
+def delivered_power(time, voltage, current, frequency, start, stop):
+    """Power of one tone into a node, 0.5 Re(V I*) of the voltage and current phasors.
+
+    current is the current that enters the load, so that power into it comes out positive.
+    """
+    if len(voltage) != len(time) or len(current) != len(time):
+        raise MeasurementError("a delivered power needs a voltage and a current at every time point")
+    wave_v = phasor(time, voltage, frequency, start, stop)
+    wave_i = phasor(time, current, frequency, start, stop)
+    return 0.5 * float(np.real(wave_v * np.conj(wave_i)))
+
+
 def mean(time, wave, start, stop):
     """Time average over a window, by the trapezoidal rule on the simulator's own points."""
     if stop <= start:
@@ -142,9 +154,21 @@ def backoff(sweep, backoff_db=9.5):
 
 def compression_db(sweep, pin_dbm, steps=2):
     """Gain compression at an input power, against small-signal gain."""
-    if not sweep.pin_dbm[0] <= pin_dbm <= sweep.pin_dbm[-1]:
-        raise MeasurementError(f"input power {pin_dbm:.2f} dBm lies outside the sweep")
-    return float(small_signal_gain(sweep, steps) - np.interp(pin_dbm, sweep.pin_dbm, sweep.gain_db))
+    return gain_compression(sweep.pin_dbm, sweep.gain_db, pin_dbm, steps)
+
+
+def gain_compression(pin_dbm, gain_db, at_dbm, steps=2):
+    """Gain at the lowest steps less the gain interpolated at an input power; negative is expansion."""
+    pin_dbm, gain_db = np.asarray(pin_dbm, dtype=float), np.asarray(gain_db, dtype=float)
+    if len(pin_dbm) != len(gain_db) or len(pin_dbm) <= steps:
+        raise MeasurementError(f"a compression needs a gain at every step, and more than {steps} steps")
+    if not np.all(np.diff(pin_dbm) > 0):
+        raise MeasurementError("drive steps must rise")
+    if not np.all(np.isfinite(gain_db)):
+        raise MeasurementError("a gain is not a finite number")
+    if not pin_dbm[0] <= at_dbm <= pin_dbm[-1]:
+        raise MeasurementError(f"input power {at_dbm:.2f} dBm lies outside the sweep")
+    return float(np.mean(gain_db[:steps]) - np.interp(at_dbm, pin_dbm, gain_db))
 
 
 def crossing(drive, values, level=0.0):

@@ -17,8 +17,12 @@ def write(path, columns, rows):
     path.write_text(" ".join(columns) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
 
 
-def synthetic_sweep(folder, amplitudes, turn_on=(0.3, 0.5)):
-    """Stepped drive into a gain-compressing amplifier with a known Psat and known peak turn-on drives."""
+def synthetic_sweep(folder, amplitudes, turn_on=(0.3, 0.5), current_sign=1.0):
+    """Stepped drive into a gain-compressing amplifier with a known Psat and known peak turn-on drives.
+
+    The driver's output swing grows linearly with drive while its current, 60 degrees behind, falls
+    as 1/sqrt(1 + (a/0.4)^2), so only a reading of delivered power sees the driver compress.
+    """
     step, points = 1e-9, 2000
     rows = []
     full = amplitudes[-1]
@@ -28,11 +32,14 @@ def synthetic_sweep(folder, amplitudes, turn_on=(0.3, 0.5)):
         out = linear / (1 + (linear / 1.6) ** 2) ** 0.5
         vout = out * np.cos(2 * np.pi * F0 * time)
         vdrv = 2.0 * amplitude * np.cos(2 * np.pi * F0 * time)
+        share = 1 / (1 + (amplitude / 0.4) ** 2) ** 0.5
+        idrv = current_sign * share * 2.0 * amplitude / 50 * np.cos(2 * np.pi * F0 * time - np.pi / 3)
         ipa = 0.01 + 0.02 * out
         lift1 = amplitude - turn_on[0] * full
         lift2 = amplitude - turn_on[1] * full
         for k, t in enumerate(time):
-            rows.append((t, amplitude, vout[k], vdrv[k], 1.2, ipa, 1.2, 0.01, 1.1, 1.1 + lift1, 1.1, 1.1 + lift2))
+            rows.append((t, amplitude, vout[k], vdrv[k], idrv[k], 1.2, ipa, 1.2, 0.01, 1.1, 1.1 + lift1, 1.1,
+                         1.1 + lift2))
     write(folder / "sweep.txt", power_sweep.COLUMNS, rows)
 
 
@@ -45,11 +52,21 @@ def test_power_sweep_figures(tmp_path):
     assert float(figures["psat_dbm"]) == pytest.approx(expected, abs=0.2)
     # Source amplitude a gives a^2/400 W available and (4a)^2/100 W out when linear: a gain of 64 (18.06 dB).
     assert float(figures["gain_ss_db"]) == pytest.approx(18.06, abs=0.1)
-    assert float(figures["drv_compression_db"]) == pytest.approx(0.0, abs=0.01)
+    # Delivered 0.5 * 2a * (2a/50) * cos(60 deg) * share against a^2/400 available: 8 * share, 9.03 dB
+    # at low drive. At the saturating drive a = 0.4 the share is 1/sqrt(2), 1.51 dB down, and the two
+    # lowest steps already sit 0.03 dB down.
+    assert float(figures["drv_gain_ss_db"]) == pytest.approx(9.03 - 0.03, abs=0.02)
+    assert float(figures["drv_compression_db"]) == pytest.approx(1.505 - 0.027, abs=0.05)
     drive_sat = 1.6 / 4.0
     assert float(figures["p1_turnon_ratio"]) == pytest.approx(0.3 / drive_sat, rel=0.03)
     assert float(figures["p2_turnon_ratio"]) == pytest.approx(0.5 / drive_sat, rel=0.03)
     assert float(figures["p1_turnon_ratio"]) < float(figures["p2_turnon_ratio"])
+
+
+def test_power_sweep_refuses_driver_current_of_wrong_sign(tmp_path, monkeypatch):
+    synthetic_sweep(tmp_path, np.linspace(0.02, 1.0, 25), current_sign=-1.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert power_sweep.main(["power_sweep.py"]) == 1
 
 
 def test_power_sweep_missing_folder_fails(tmp_path):

@@ -27,6 +27,29 @@ def test_phasor_window_outside_run_fails():
         rf.phasor(time, wave, F0, time[0], time[-1] * 2)
 
 
+def test_delivered_power_takes_phase_and_sign():
+    time, voltage = tone(1.0, 0.0)
+    _, current = tone(0.02, -60.0)
+    # 0.5 * 1 V * 20 mA * cos(60 deg)
+    assert rf.delivered_power(time, voltage, current, F0, time[0], time[-1]) == pytest.approx(5e-3, rel=2e-3)
+    assert rf.delivered_power(time, voltage, -current, F0, time[0], time[-1]) == pytest.approx(-5e-3, rel=2e-3)
+    with pytest.raises(MeasurementError):
+        rf.delivered_power(time, voltage, current[:-1], F0, time[0], time[-1])
+
+
+def test_gain_compression_sign_and_interpolation():
+    pin = np.array([-20.0, -15.0, -10.0, -5.0, 0.0])
+    gain = np.array([10.0, 10.0, 9.5, 8.0, 6.0])
+    assert rf.gain_compression(pin, gain, -7.5) == pytest.approx(1.25)
+    assert rf.gain_compression(pin, 20.0 - gain, -7.5) == pytest.approx(-1.25)
+    with pytest.raises(MeasurementError):
+        rf.gain_compression(pin, gain, 5.0)
+    with pytest.raises(MeasurementError):
+        rf.gain_compression(pin[::-1], gain, -7.5)
+    with pytest.raises(MeasurementError):
+        rf.gain_compression(pin, np.array([10.0, np.nan, 9.5, 8.0, 6.0]), -7.5)
+
+
 def test_sine_power_and_dbm():
     assert rf.sine_power(1.0, 50.0) == pytest.approx(10e-3)
     assert rf.dbm(10e-3) == pytest.approx(10.0)
