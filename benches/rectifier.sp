@@ -1,4 +1,4 @@
-rectifier: lift against base amplitude, ripple and envelope bandwidth of the peak-1 rectifier
+rectifier: lift against base amplitude, ripple, and envelope bandwidth from the peak-1 rectifier to its line
 .include board.inc
 .include ../blocks/values.inc
 .include ../blocks/biasgen.sp
@@ -13,6 +13,7 @@ rectifier: lift against base amplitude, ripple and envelope bandwidth of the pea
 * stage bases at tt. The staircase runs from 0.2 to 1.2 of it, 1 ns a step, and ends on a
 * step from 0.5 to 0.6 of it, 2 ns each, for the envelope response.
 .param afull=0.675 f0=26e9 tstep=1n
+.csparam afull_c={afull}
 
 Vsup vsup 0 {vdd}
 Xbw vsup vcc bondwire
@@ -40,11 +41,21 @@ Xical ical refpush i={ical_p1}
 Vhold hold gnd 0
 Xrect inp inn ical hold lift vcc gnd rectifier rlift={rect_rlift}
 
+* Envelope path test current into the lift node beside the rectifier: 1 A AC at idle, and in
+* the transient a 20 uA step at 2.5 ns, switched on by son, about 8 mV on the lift.
+Iac gnd lift dc 0 ac 1
+Vson son 0 0
+Vramp ramp 0 pwl(0 0 2.5n 0 2.51n 1)
+Bstep gnd lift i = 20u*v(son)*v(ramp)
+
 * drive staircase
 Venv env 0 pwl(0 0 1n 0 1.02n {0.2*afull} 2n {0.2*afull} 2.02n {0.33*afull} 3n {0.33*afull}
 + 3.02n {0.5*afull} 4n {0.5*afull} 4.02n {0.7*afull} 5n {0.7*afull} 5.02n {afull} 6n {afull}
 + 6.02n {1.2*afull} 7n {1.2*afull} 7.02n {0.5*afull} 9n {0.5*afull} 9.01n {0.6*afull} 11n {0.6*afull})
-Bsrc src 0 v = v(env)*sin(2*pi*f0*time)
+* the staircase while stair is 1, a steady drive of amplitude v(level) for the step runs
+Vstair stair 0 1
+Vlevel level 0 0
+Bsrc src 0 v = (v(env)*v(stair) + v(level))*sin(2*pi*f0*time)
 Rsrc src bin 50
 
 * ripple demodulators on the line at the carrier and its second harmonic
@@ -57,6 +68,20 @@ Bsq sq 0 v = max(min(v(inp) - v(inn), 10), -10)*max(min(v(inp) - v(inn), 10), -1
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* Envelope bandwidth at idle, where an AC analysis can take the operating point. The row is
+* the lowest of the driven runs below, since a drive slows the path.
+ac dec 40 1e6 2e10
+let zline = mag(v(line))
+meas ac zline_lf find zline at=1e6
+let gline = zline/zline_lf
+meas ac env_bw_idle_hz when gline=0.7071 fall=1
+meas ac env_peaking_idle max gline
+let env_bw_idle_ghz = env_bw_idle_hz/1e9
+print zline_lf env_bw_idle_ghz env_peaking_idle
+
 save v(sq) v(rc) v(rs) v(hc) v(hs) v(line) v(lift) v(vsup)
 + @q.xrect.xqp.qnpn13g2[ic] @q.xrect.xqp.qnpn13g2[ib] @q.xrect.xqn.qnpn13g2[ic] @q.xrect.xqn.qnpn13g2[ib]
 tran 1p 11n 0 2p
@@ -103,9 +128,9 @@ let ripple2_db = 20*log10(2*sqrt(hc5^2 + hs5^2)/(l5 - lift_idle))
 print amp_02 amp_033 amp_05 amp_07 amp_full amp_12
 print lift_02_mv lift_033_mv lift_05_mv lift_07_mv lift_full_mv lift_12_mv line_full_v ripple_db ripple2_db
 
-* Envelope response to the 0.5 to 0.6 step, from the rectifier current averaged over each
-* carrier period, so that the ripple does not trip the crossing: time to 63% of the change.
-* A response within the first period reads 8.28 GHz, the finest this measure resolves.
+* Response of the rectifier's own current to the 0.5 to 0.6 step, averaged over each carrier
+* period, so that the ripple does not trip the crossing: time to 63% of the change. A response
+* within the first period reads 8.28 GHz, the finest this measure resolves.
 meas tran i_before avg irect from=8.5n to=9n
 meas tran i_after avg irect from=10.5n to=11n
 let i_63 = i_before + 0.632*(i_after - i_before)
@@ -124,11 +149,38 @@ while k lt 40
   let k = k + 1
 end
 if t63 eq 0
-  echo "envelope response never reached 63%"
-  let env_bw_ghz = unknown_step
+  echo "rectifier current never reached 63%"
+  let irect_bw_ghz = unknown_step
 end
-let env_bw_ghz = 1/(2*pi*t63)/1e9
-print env_bw_ghz
+let irect_bw_ghz = 1/(2*pi*t63)/1e9
+print irect_bw_ghz
+
+* Steady drives of 0.33, 0.5, 1 and 1.2 of full drive, each run with and without the current
+* step. The line drifts for nanoseconds after the drive starts, so the post script takes the
+* step's response as the difference of the two runs.
+* An operating point sought after a transient can stall, so each run starts from a reset,
+* which also drops the alters.
+foreach level 33 50 100 120
+  reset
+  let amplitude = $level/100*afull_c
+  alter @vstair[dc] = 0
+  alter @vlevel[dc] = amplitude
+  alter @vson[dc] = 1
+  save v(line) v(ramp)
+  tran 1p 5n 0 2p
+  let vline = v(line)
+  let ramp = v(ramp)
+  wrdata step{$level}_on.txt vline ramp
+  reset
+  let amplitude = $level/100*afull_c
+  alter @vstair[dc] = 0
+  alter @vlevel[dc] = amplitude
+  save v(line) v(ramp)
+  tran 1p 5n 0 2p
+  let vline = v(line)
+  let ramp = v(ramp)
+  wrdata step{$level}_off.txt vline ramp
+end
 
 .endc
 .end

@@ -48,6 +48,47 @@ def mean(time, wave, start, stop):
     return float(np.trapezoid(values, grid) / (stop - start))
 
 
+def period_means(time, wave, start, period, count):
+    """Averages of a waveform over count whole periods from start, one for each period."""
+    return np.array([mean(time, wave, start + k * period, start + (k + 1) * period) for k in range(count)])
+
+
+def step_bandwidth(run_on, run_off, start, period, settled=4):
+    """-3 dB bandwidth (Hz) and peaking of a small step's response, from two runs of (time, wave).
+
+    run_on takes the step at start and run_off does not, so that whatever drifts in both cancels.
+    Each run is averaged over whole periods (of the carrier, to drop its ripple), and the transfer
+    is the Fourier sum of the averaged response's increments over its final value, the mean of the
+    last `settled` periods, which must lie within 3% of where it stood a quarter of the run before.
+    """
+    end = min(run_on[0][-1], run_off[0][-1])
+    count = int(np.floor((end - start) / period + 1e-9))
+    if count < 4 * settled:
+        raise MeasurementError(f"the runs hold only {count} periods after the step, too few to judge it")
+    if start - settled * period < max(run_on[0][0], run_off[0][0]):
+        raise MeasurementError("the runs must start some periods before the step")
+    response = period_means(*run_on, start, period, count) - period_means(*run_off, start, period, count)
+    before = period_means(*run_on, start - settled * period, period, settled) - period_means(*run_off, start - settled * period, period, settled)
+    final = float(np.mean(response[-settled:]))
+    if final == 0 or np.max(np.abs(before)) > 0.05 * abs(final):
+        raise MeasurementError("the two runs differ before the step as much as the step moves them, or the step moved nothing")
+    if abs(np.mean(response[-count // 4 - settled:-count // 4]) - final) > 0.03 * abs(final):
+        raise MeasurementError("the step response has not settled by the end of the runs")
+    increments = np.diff(np.concatenate(([0.0], response))) / final
+    middle = (np.arange(count) + 0.5) * period
+    frequency = np.linspace(0.0, 0.25 / period, 4001)[1:]
+    gain = np.abs(np.exp(-2j * np.pi * np.outer(frequency, middle)) @ increments)
+    below = np.nonzero(gain < 1 / np.sqrt(2))[0]
+    if len(below) == 0:
+        raise MeasurementError(f"the response never fell 3 dB below {frequency[-1] / 1e9:.3g} GHz")
+    high = int(below[0])
+    if high == 0:
+        raise MeasurementError("the response is already 3 dB down at the lowest frequency")
+    share = (gain[high - 1] - 1 / np.sqrt(2)) / (gain[high - 1] - gain[high])
+    bandwidth = frequency[high - 1] + share * (frequency[high] - frequency[high - 1])
+    return float(bandwidth), float(max(1.0, gain[:high].max()))
+
+
 def dbm(watts):
     watts = np.asarray(watts, dtype=float)
     if np.any(watts <= 0):

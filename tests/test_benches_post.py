@@ -220,3 +220,39 @@ def test_top_without_checks_fails(tmp_path):
     write_top_run(tmp_path, 0, 0.5)
     (tmp_path / "run.log").write_text("cal_cycles = 58\n")
     assert top.main(["top.py", str(tmp_path)]) == 1
+
+
+import rectifier  # noqa: E402
+
+
+def write_step_runs(folder, level, tau, start=2.5e-9, end=5e-9):
+    time = np.linspace(0, end, 9001)
+    ramp = np.clip((time - start) / 10e-12, 0, 1)
+    common = 0.8 + 4e-3 * (1 - np.exp(-time / 1e-9)) + 0.03 * np.cos(4 * np.pi * F0 * time)
+    step = np.where(time > start, 8e-3 * (1 - np.exp(-(time - start) / tau)), 0.0)
+    write(folder / f"step{level}_on.txt", rectifier.COLUMNS, list(zip(time, common + step, ramp)))
+    write(folder / f"step{level}_off.txt", rectifier.COLUMNS, list(zip(time, common, ramp)))
+
+
+def test_rectifier_takes_the_slowest_drive(tmp_path):
+    write_step_runs(tmp_path, 50, 0.4e-9)
+    write_step_runs(tmp_path, 100, 0.2e-9)
+    figures = dict(line.split(" = ") for line in rectifier.measure(tmp_path, ["50", "100"]))
+    assert float(figures["env_bw_ghz"]) == pytest.approx(1 / (2 * np.pi * 0.4e-9) / 1e9, rel=0.03)
+    assert float(figures["env_bw_100_ghz"]) == pytest.approx(1 / (2 * np.pi * 0.2e-9) / 1e9, rel=0.03)
+    assert float(figures["env_bw_drive"]) == 0.5
+
+
+def test_rectifier_missing_run_fails(tmp_path, monkeypatch):
+    write_step_runs(tmp_path, 50, 0.4e-9)
+    (tmp_path / "step50_off.txt").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert rectifier.main(["rectifier.py", "50"]) == 1
+    assert rectifier.main(["rectifier.py"]) == 1
+
+
+def test_rectifier_garbled_run_fails(tmp_path, monkeypatch):
+    write_step_runs(tmp_path, 50, 0.4e-9)
+    (tmp_path / "step50_on.txt").write_text((ROOT / "tests" / "cases" / "garbled_step.txt").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert rectifier.main(["rectifier.py", "50"]) == 1

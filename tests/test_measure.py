@@ -188,3 +188,31 @@ def test_figure_refuses_nan():
     assert figure("x", 1.5) == "x = 1.5"
     with pytest.raises(MeasurementError):
         figure("x", float("nan"))
+
+
+def step_runs(tau, start=2.5e-9, end=5e-9, size=8e-3, drift=5e-3):
+    """A first-order step of time constant tau under carrier ripple and a drift that both runs share."""
+    time = np.linspace(0, end, 20001)
+    common = 0.8 + drift * (1 - np.exp(-time / 1e-9)) + 0.03 * np.cos(4 * np.pi * F0 * time)
+    response = np.where(time > start, size * (1 - np.exp(-(time - start) / tau)), 0.0)
+    return (time, common + response), (time, common)
+
+
+def test_step_bandwidth_of_a_single_pole():
+    tau = 0.3e-9
+    bandwidth, peaking = rf.step_bandwidth(*step_runs(tau), 2.5e-9, 1 / F0)
+    assert bandwidth == pytest.approx(1 / (2 * np.pi * tau), rel=0.03)
+    assert peaking == pytest.approx(1.0, abs=0.01)
+    # the sign of the step does not matter
+    on, off = step_runs(tau, size=-8e-3)
+    assert rf.step_bandwidth(on, off, 2.5e-9, 1 / F0)[0] == pytest.approx(bandwidth, rel=1e-6)
+
+
+def test_step_bandwidth_refuses_unsettled_or_missing_step():
+    with pytest.raises(MeasurementError, match="settled"):
+        rf.step_bandwidth(*step_runs(1.5e-9), 2.5e-9, 1 / F0)
+    on, off = step_runs(0.3e-9, size=0.0)
+    with pytest.raises(MeasurementError):
+        rf.step_bandwidth(on, off, 2.5e-9, 1 / F0)
+    with pytest.raises(MeasurementError, match="too few"):
+        rf.step_bandwidth(*step_runs(0.1e-9, end=2.7e-9), 2.5e-9, 1 / F0)
