@@ -167,7 +167,7 @@ foreach level 33 50 100 120
   alter @vlevel[dc] = amplitude
   alter @vson[dc] = 1
   save v(line) v(ramp)
-  tran 1p 5n 0 2p
+  tran 1p 6.5n 0 2p
   let vline = v(line)
   let ramp = v(ramp)
   wrdata step{$level}_on.txt vline ramp
@@ -176,7 +176,7 @@ foreach level 33 50 100 120
   alter @vstair[dc] = 0
   alter @vlevel[dc] = amplitude
   save v(line) v(ramp)
-  tran 1p 5n 0 2p
+  tran 1p 6.5n 0 2p
   let vline = v(line)
   let ramp = v(ramp)
   wrdata step{$level}_off.txt vline ramp
