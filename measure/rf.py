@@ -26,6 +26,18 @@ def phasor(time, wave, frequency, start, stop):
     return 2.0 * np.mean(values * np.exp(-2j * np.pi * frequency * grid))
 
 
+def delivered_power(time, voltage, current, frequency, start, stop):
+    """Power of one tone into a node, 0.5 Re(V I*) of the voltage and current phasors.
+
+    current is the current that enters the load, so that power into it comes out positive.
+    """
+    if len(voltage) != len(time) or len(current) != len(time):
+        raise MeasurementError("a delivered power needs a voltage and a current at every time point")
+    wave_v = phasor(time, voltage, frequency, start, stop)
+    wave_i = phasor(time, current, frequency, start, stop)
+    return 0.5 * float(np.real(wave_v * np.conj(wave_i)))
+
+
 def mean(time, wave, start, stop):
     """Time average over a window, by the trapezoidal rule on the simulator's own points."""
     if stop <= start:
@@ -34,6 +46,47 @@ def mean(time, wave, start, stop):
     grid = np.concatenate(([start], time[inside], [stop]))
     values = np.interp(grid, time, wave)
     return float(np.trapezoid(values, grid) / (stop - start))
+
+
+def period_means(time, wave, start, period, count):
+    """Averages of a waveform over count whole periods from start, one for each period."""
+    return np.array([mean(time, wave, start + k * period, start + (k + 1) * period) for k in range(count)])
+
+
+def step_bandwidth(run_on, run_off, start, period, settled=4):
+    """-3 dB bandwidth (Hz) and peaking of a small step's response, from two runs of (time, wave).
+
+    run_on takes the step at start and run_off does not, so that whatever drifts in both cancels.
+    Each run is averaged over whole periods (of the carrier, to drop its ripple), and the transfer
+    is the Fourier sum of the averaged response's increments over its final value, the mean of the
+    last `settled` periods, which must lie within 3% of where it stood a quarter of the run before.
+    """
+    end = min(run_on[0][-1], run_off[0][-1])
+    count = int(np.floor((end - start) / period + 1e-9))
+    if count < 4 * settled:
+        raise MeasurementError(f"the runs hold only {count} periods after the step, too few to judge it")
+    if start - settled * period < max(run_on[0][0], run_off[0][0]):
+        raise MeasurementError("the runs must start some periods before the step")
+    response = period_means(*run_on, start, period, count) - period_means(*run_off, start, period, count)
+    before = period_means(*run_on, start - settled * period, period, settled) - period_means(*run_off, start - settled * period, period, settled)
+    final = float(np.mean(response[-settled:]))
+    if final == 0 or np.max(np.abs(before)) > 0.05 * abs(final):
+        raise MeasurementError("the two runs differ before the step as much as the step moves them, or the step moved nothing")
+    if abs(np.mean(response[-count // 4 - settled:-count // 4]) - final) > 0.03 * abs(final):
+        raise MeasurementError("the step response has not settled by the end of the runs")
+    increments = np.diff(np.concatenate(([0.0], response))) / final
+    middle = (np.arange(count) + 0.5) * period
+    frequency = np.linspace(0.0, 0.25 / period, 4001)[1:]
+    gain = np.abs(np.exp(-2j * np.pi * np.outer(frequency, middle)) @ increments)
+    below = np.nonzero(gain < 1 / np.sqrt(2))[0]
+    if len(below) == 0:
+        raise MeasurementError(f"the response never fell 3 dB below {frequency[-1] / 1e9:.3g} GHz")
+    high = int(below[0])
+    if high == 0:
+        raise MeasurementError("the response is already 3 dB down at the lowest frequency")
+    share = (gain[high - 1] - 1 / np.sqrt(2)) / (gain[high - 1] - gain[high])
+    bandwidth = frequency[high - 1] + share * (frequency[high] - frequency[high - 1])
+    return float(bandwidth), float(max(1.0, gain[:high].max()))
 
 
 def dbm(watts):
@@ -142,9 +195,21 @@ def backoff(sweep, backoff_db=9.5):
 
 def compression_db(sweep, pin_dbm, steps=2):
     """Gain compression at an input power, against small-signal gain."""
-    if not sweep.pin_dbm[0] <= pin_dbm <= sweep.pin_dbm[-1]:
-        raise MeasurementError(f"input power {pin_dbm:.2f} dBm lies outside the sweep")
-    return float(small_signal_gain(sweep, steps) - np.interp(pin_dbm, sweep.pin_dbm, sweep.gain_db))
+    return gain_compression(sweep.pin_dbm, sweep.gain_db, pin_dbm, steps)
+
+
+def gain_compression(pin_dbm, gain_db, at_dbm, steps=2):
+    """Gain at the lowest steps less the gain interpolated at an input power; negative is expansion."""
+    pin_dbm, gain_db = np.asarray(pin_dbm, dtype=float), np.asarray(gain_db, dtype=float)
+    if len(pin_dbm) != len(gain_db) or len(pin_dbm) <= steps:
+        raise MeasurementError(f"a compression needs a gain at every step, and more than {steps} steps")
+    if not np.all(np.diff(pin_dbm) > 0):
+        raise MeasurementError("drive steps must rise")
+    if not np.all(np.isfinite(gain_db)):
+        raise MeasurementError("a gain is not a finite number")
+    if not pin_dbm[0] <= at_dbm <= pin_dbm[-1]:
+        raise MeasurementError(f"input power {at_dbm:.2f} dBm lies outside the sweep")
+    return float(np.mean(gain_db[:steps]) - np.interp(at_dbm, pin_dbm, gain_db))
 
 
 def crossing(drive, values, level=0.0):

@@ -17,8 +17,12 @@ def write(path, columns, rows):
     path.write_text(" ".join(columns) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
 
 
-def synthetic_sweep(folder, amplitudes, turn_on=(0.3, 0.5)):
-    """Stepped drive into a gain-compressing amplifier with a known Psat and known peak turn-on drives."""
+def synthetic_sweep(folder, amplitudes, turn_on=(0.3, 0.5), current_sign=1.0):
+    """Stepped drive into a gain-compressing amplifier with a known Psat and known peak turn-on drives.
+
+    The driver's output swing grows linearly with drive while its current, 60 degrees behind, falls
+    as 1/sqrt(1 + (a/0.4)^2), so only a reading of delivered power sees the driver compress.
+    """
     step, points = 1e-9, 2000
     rows = []
     full = amplitudes[-1]
@@ -28,11 +32,14 @@ def synthetic_sweep(folder, amplitudes, turn_on=(0.3, 0.5)):
         out = linear / (1 + (linear / 1.6) ** 2) ** 0.5
         vout = out * np.cos(2 * np.pi * F0 * time)
         vdrv = 2.0 * amplitude * np.cos(2 * np.pi * F0 * time)
+        share = 1 / (1 + (amplitude / 0.4) ** 2) ** 0.5
+        idrv = current_sign * share * 2.0 * amplitude / 50 * np.cos(2 * np.pi * F0 * time - np.pi / 3)
         ipa = 0.01 + 0.02 * out
         lift1 = amplitude - turn_on[0] * full
         lift2 = amplitude - turn_on[1] * full
         for k, t in enumerate(time):
-            rows.append((t, amplitude, vout[k], vdrv[k], 1.2, ipa, 1.2, 0.01, 1.1, 1.1 + lift1, 1.1, 1.1 + lift2))
+            rows.append((t, amplitude, vout[k], vdrv[k], idrv[k], 1.2, ipa, 1.2, 0.01, 1.1, 1.1 + lift1, 1.1,
+                         1.1 + lift2))
     write(folder / "sweep.txt", power_sweep.COLUMNS, rows)
 
 
@@ -45,11 +52,21 @@ def test_power_sweep_figures(tmp_path):
     assert float(figures["psat_dbm"]) == pytest.approx(expected, abs=0.2)
     # Source amplitude a gives a^2/400 W available and (4a)^2/100 W out when linear: a gain of 64 (18.06 dB).
     assert float(figures["gain_ss_db"]) == pytest.approx(18.06, abs=0.1)
-    assert float(figures["drv_compression_db"]) == pytest.approx(0.0, abs=0.01)
+    # Delivered 0.5 * 2a * (2a/50) * cos(60 deg) * share against a^2/400 available: 8 * share, 9.03 dB
+    # at low drive. At the saturating drive a = 0.4 the share is 1/sqrt(2), 1.51 dB down, and the two
+    # lowest steps already sit 0.03 dB down.
+    assert float(figures["drv_gain_ss_db"]) == pytest.approx(9.03 - 0.03, abs=0.02)
+    assert float(figures["drv_compression_db"]) == pytest.approx(1.505 - 0.027, abs=0.05)
     drive_sat = 1.6 / 4.0
     assert float(figures["p1_turnon_ratio"]) == pytest.approx(0.3 / drive_sat, rel=0.03)
     assert float(figures["p2_turnon_ratio"]) == pytest.approx(0.5 / drive_sat, rel=0.03)
     assert float(figures["p1_turnon_ratio"]) < float(figures["p2_turnon_ratio"])
+
+
+def test_power_sweep_refuses_driver_current_of_wrong_sign(tmp_path, monkeypatch):
+    synthetic_sweep(tmp_path, np.linspace(0.02, 1.0, 25), current_sign=-1.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert power_sweep.main(["power_sweep.py"]) == 1
 
 
 def test_power_sweep_missing_folder_fails(tmp_path):
@@ -250,3 +267,39 @@ def test_internal_kick_ringing(tmp_path):
 def test_internal_kick_missing_column_fails(tmp_path):
     write(tmp_path / "kick.txt", ["time", "dm_drv"], [(0.0, 0.0), (1e-9, 0.0)])
     assert internal_kick.main(["internal_kick.py", str(tmp_path)]) == 1
+
+
+import rectifier  # noqa: E402
+
+
+def write_step_runs(folder, level, tau, start=2.5e-9, end=5e-9):
+    time = np.linspace(0, end, 9001)
+    ramp = np.clip((time - start) / 10e-12, 0, 1)
+    common = 0.8 + 4e-3 * (1 - np.exp(-time / 1e-9)) + 0.03 * np.cos(4 * np.pi * F0 * time)
+    step = np.where(time > start, 8e-3 * (1 - np.exp(-(time - start) / tau)), 0.0)
+    write(folder / f"step{level}_on.txt", rectifier.COLUMNS, list(zip(time, common + step, ramp)))
+    write(folder / f"step{level}_off.txt", rectifier.COLUMNS, list(zip(time, common, ramp)))
+
+
+def test_rectifier_takes_the_slowest_drive(tmp_path):
+    write_step_runs(tmp_path, 50, 0.4e-9)
+    write_step_runs(tmp_path, 100, 0.2e-9)
+    figures = dict(line.split(" = ") for line in rectifier.measure(tmp_path, ["50", "100"]))
+    assert float(figures["env_bw_ghz"]) == pytest.approx(1 / (2 * np.pi * 0.4e-9) / 1e9, rel=0.03)
+    assert float(figures["env_bw_100_ghz"]) == pytest.approx(1 / (2 * np.pi * 0.2e-9) / 1e9, rel=0.03)
+    assert float(figures["env_bw_drive"]) == 0.5
+
+
+def test_rectifier_missing_run_fails(tmp_path, monkeypatch):
+    write_step_runs(tmp_path, 50, 0.4e-9)
+    (tmp_path / "step50_off.txt").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert rectifier.main(["rectifier.py", "50"]) == 1
+    assert rectifier.main(["rectifier.py"]) == 1
+
+
+def test_rectifier_garbled_run_fails(tmp_path, monkeypatch):
+    write_step_runs(tmp_path, 50, 0.4e-9)
+    (tmp_path / "step50_on.txt").write_text((ROOT / "tests" / "cases" / "garbled_step.txt").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert rectifier.main(["rectifier.py", "50"]) == 1

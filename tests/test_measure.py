@@ -27,6 +27,29 @@ def test_phasor_window_outside_run_fails():
         rf.phasor(time, wave, F0, time[0], time[-1] * 2)
 
 
+def test_delivered_power_takes_phase_and_sign():
+    time, voltage = tone(1.0, 0.0)
+    _, current = tone(0.02, -60.0)
+    # 0.5 * 1 V * 20 mA * cos(60 deg)
+    assert rf.delivered_power(time, voltage, current, F0, time[0], time[-1]) == pytest.approx(5e-3, rel=2e-3)
+    assert rf.delivered_power(time, voltage, -current, F0, time[0], time[-1]) == pytest.approx(-5e-3, rel=2e-3)
+    with pytest.raises(MeasurementError):
+        rf.delivered_power(time, voltage, current[:-1], F0, time[0], time[-1])
+
+
+def test_gain_compression_sign_and_interpolation():
+    pin = np.array([-20.0, -15.0, -10.0, -5.0, 0.0])
+    gain = np.array([10.0, 10.0, 9.5, 8.0, 6.0])
+    assert rf.gain_compression(pin, gain, -7.5) == pytest.approx(1.25)
+    assert rf.gain_compression(pin, 20.0 - gain, -7.5) == pytest.approx(-1.25)
+    with pytest.raises(MeasurementError):
+        rf.gain_compression(pin, gain, 5.0)
+    with pytest.raises(MeasurementError):
+        rf.gain_compression(pin[::-1], gain, -7.5)
+    with pytest.raises(MeasurementError):
+        rf.gain_compression(pin, np.array([10.0, np.nan, 9.5, 8.0, 6.0]), -7.5)
+
+
 def test_sine_power_and_dbm():
     assert rf.sine_power(1.0, 50.0) == pytest.approx(10e-3)
     assert rf.dbm(10e-3) == pytest.approx(10.0)
@@ -165,3 +188,31 @@ def test_figure_refuses_nan():
     assert figure("x", 1.5) == "x = 1.5"
     with pytest.raises(MeasurementError):
         figure("x", float("nan"))
+
+
+def step_runs(tau, start=2.5e-9, end=5e-9, size=8e-3, drift=5e-3):
+    """A first-order step of time constant tau under carrier ripple and a drift that both runs share."""
+    time = np.linspace(0, end, 20001)
+    common = 0.8 + drift * (1 - np.exp(-time / 1e-9)) + 0.03 * np.cos(4 * np.pi * F0 * time)
+    response = np.where(time > start, size * (1 - np.exp(-(time - start) / tau)), 0.0)
+    return (time, common + response), (time, common)
+
+
+def test_step_bandwidth_of_a_single_pole():
+    tau = 0.3e-9
+    bandwidth, peaking = rf.step_bandwidth(*step_runs(tau), 2.5e-9, 1 / F0)
+    assert bandwidth == pytest.approx(1 / (2 * np.pi * tau), rel=0.03)
+    assert peaking == pytest.approx(1.0, abs=0.01)
+    # the sign of the step does not matter
+    on, off = step_runs(tau, size=-8e-3)
+    assert rf.step_bandwidth(on, off, 2.5e-9, 1 / F0)[0] == pytest.approx(bandwidth, rel=1e-6)
+
+
+def test_step_bandwidth_refuses_unsettled_or_missing_step():
+    with pytest.raises(MeasurementError, match="settled"):
+        rf.step_bandwidth(*step_runs(1.5e-9), 2.5e-9, 1 / F0)
+    on, off = step_runs(0.3e-9, size=0.0)
+    with pytest.raises(MeasurementError):
+        rf.step_bandwidth(on, off, 2.5e-9, 1 / F0)
+    with pytest.raises(MeasurementError, match="too few"):
+        rf.step_bandwidth(*step_runs(0.1e-9, end=2.7e-9), 2.5e-9, 1 / F0)
