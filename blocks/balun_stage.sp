@@ -7,14 +7,15 @@
 .subckt balun_stage in outp outn ct gnd
 
 * Fitted at 26 GHz for 50 ohm in against the stage near saturation (about 25 - j80 ohm
-* differential at its bases) in parallel with the drawn core's base wiring, 16.6 fF
-* differential beyond the 5 fF first estimated (21.5 fF to ground and 12.4 fF to the line on
-* each base, 4.1 fF between them, in the core's extraction). The small primary and its shunt
-* capacitor do most of the match, and the secondary tunes out the base capacitance.
+* differential at its bases) in parallel with the drawn core's base wiring, 24.5 fF
+* differential beyond the 5 fF first estimated (32.6 fF to ground and 14.2 fF to the line on
+* each base, 5.6 fF between them, in the extraction of the core with its ground straps). The
+* small primary and its shunt capacitor do most of the match, and the secondary tunes out the
+* base capacitance.
 .param w0 = 1.6336e11
 .param ql = 15 qc = 25
 .param kb = 0.75 kh = 0.8
-.param lpri = 124p lsec = 408p cpri = 60f
+.param lpri = 116p lsec = 374p cpri = 60f
 .param lh = {lsec/(2*(1+kh))}
 .param ksec = {kb*sqrt((1+kh)/2)}
 
