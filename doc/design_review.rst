@@ -7,11 +7,15 @@ written down with a failing case (cases 1 to 8). A second review read the
 first cut as built, its netlists, benches and the figures of a whole CI run,
 and found cases 9 to 16. Cases 17 to 19 were found while the first cut was
 brought up, cases 20 and 21 when the amplifier first ran on the drawn
-core, and case 22 while the run time was cut. The table keeps each case, how severe it is, what was done, and
-which testbench or run in this project covers it. A row that names a pending
-item is not covered yet, and stays in ``signoff/pending`` until it is.
-Figures of the amplifier simulate the extracted core unless they say
-otherwise; they come from the CI run of commit a448b54 in a clean clone.
+core, and case 22 while the run time was cut. A third review read the
+drawn-core release, its layout script and measurement code, with the kit's
+extraction rules, and found cases 23 to 27. The table keeps each case, how
+severe it is, what was done, and which testbench or run in this project
+covers it. A row that names a pending item is not covered yet, and stays in
+``signoff/pending`` until it is. Figures of the amplifier simulate the
+extracted core unless they say otherwise. Those of cases 1 to 22 come from
+the CI run of commit a448b54 in a clean clone, those of cases 23 to 27 from
+the runs that their rows name.
 
 .. list-table::
    :header-rows: 1
@@ -253,3 +257,69 @@ otherwise; they come from the CI run of commit a448b54 in a clean clone.
        row at both slow corners: it turns on at 0.375 at ss_cold.
      - ``power_sweep`` and ``breakdown`` rows at every corner; pending
        ``zebda:spec:peak1_turnon`` and ``zebda:spec:breakdown``.
+   * - 23
+     - The core's power wiring was far too resistive and no simulation saw
+       it: one Metal2 emitter band a row grounded at its ends, 0.5 um Metal3
+       collectors fed from one end, one gnd label on a thin tie. By hand the
+       stage units sat about 2 mV above the replica units (iq_trim near 29
+       of 40), each collector saw 5.5 ohm, and peak-2's spines were 29 ohm
+       from the label.
+     - high
+     - Core redrawn: every unit, replica or stage, has the same Metal2 to
+       Metal5 ground pad and Metal5 strap to a ground bus along each long
+       edge, the whole bus labelled gnd; collectors on 2 um TopMetal1 and
+       TopMetal2 bands fed from the middle; decoupling between the stages.
+       Reckoned in ``doc/core_layout.md``, "Power paths": replica against
+       stage 0.010 mV (budget 0.25 mV), spread collector resistance
+       0.235 ohm a side (0.5 ohm), a stage's common ground 0.029 ohm
+       (0.2 ohm), every track and via array within the kit's current
+       density. Every primary at 0.5 nH keeps 23.3 fF or more of its own
+       tuning; the stage balun fitted again for the heavier base wiring.
+     - ``signoff/core.toml`` (DRC, LVS, ``replica_ratio``, the planted
+       layout fault); every amplifier bench on the redrawn extraction.
+   * - 24
+     - Internal stability was shown nowhere: the stage's two-port mu is
+       0.27 to 0.77, the amplifier's 1.083 is the combiner's at 1 GHz, the
+       amplifier's kicks were common mode only, and mu was taken on 60
+       linear points.
+     - high
+     - ``internal_stability`` bench: the whole amplifier with supplies and
+       ground through bond wires, differential and common-mode current
+       injected at the driver's and each stage's bases, quiescent and held
+       on, 403 log points from 0.1 to 100 GHz, poles identified by vector
+       fitting at two orders with unstable poles kept. mu on 201 log points.
+       A transient kick at tt as a cross-check.
+     - Project row ``internal_stability`` at every corner; fault entry
+       ``over_neutralization_internal`` (a listed miss: the pole near
+       30 GHz loses most of its damping but stays stable);
+       ``make internal-kick``.
+   * - 25
+     - Breakdown was judged at full drive, below the drive at which Psat is
+       reached (8 dB below it at ss_hot), where the peak lines lift further.
+     - high
+     - The breakdown bench trims the amplifier at 1.32 V, finds the drive
+       that saturates it by the power sweep's staircase and 3 dB rule, and
+       holds that drive at code 63 for the collector peaks and the line
+       levels of the breakdown sweep.
+     - ``breakdown`` row at every corner.
+   * - 26
+     - The envelope-bandwidth rows divided out the lift node's own pole:
+       the rectifier bench timed the cathode current and the bias bench
+       v(line)/v(lift).
+     - medium
+     - The rectifier row is measured from a current step into the lift
+       node, beside the rectifier, to the line, under steady drives of 0.33
+       to 1.2 of full drive. It reads 0.23 to 0.46 GHz, far short of 1 GHz:
+       the lift node's 400 ohm sees about 620 fF, not the 150 fF reckoned.
+     - ``rectifier`` row at every corner; pending
+       ``zebda:spec:rectifier_envelope_bandwidth``.
+   * - 27
+     - The driver-compression row measured the splitter's load, not the
+       driver, and passed only by being negative.
+     - medium
+     - The row takes the driver's delivered power, 0.5 Re(V I*) at
+       drv_out with the current read by KCL in the balun_drv secondary,
+       over the available input power. The driver itself expands by 0.4 to
+       1.6 dB up to the saturating drive, so the figure stays negative and
+       is judged as printed.
+     - ``driver_compression`` row at every corner.

@@ -162,6 +162,10 @@ The stage peaks are 88 and 128 mV higher at code 63. The driver peak at tt is 0.
 **Peak-1 over breakdown at ff_cold.** At ff_cold and 1.32 V the peak-1 collectors reach 3.292 V at full drive and code 63, while a unit on the peak-1 line, driven at the code-63 line level with its lift (0.885 V, 0.72 mA a unit at 1.2 V), doubles its current at 2.813 V (swing_ratio 1.170). The breakdown here follows the line's DC level far more than its resistance. In scratch decks of the unit alone with the ff_cold models, 0.866 V on the line (its level at the trimmed codes) gave 3.06 V, 0.850 V gave 3.36 V, while a source resistance of zero gave only 2.84 V and half the ballast 2.83 V. Even at the trimmed codes the peak-1 swing (3.16 V) lies above the 3.06 V that its own line level allows. The row stays open (see `signoff/pending`).
 
 
+**Breakdown judged at the saturating drive.** The bench held full drive, but at ss_hot the amplifier reaches Psat about 7 dB above it, and envelope peaks in use reach saturation. The bench now trims the amplifier itself at the row's 1.32 V, as the top level would at that supply, and runs the power sweep's staircase in its own deck: its two small-signal steps at 26 and 23.6 dB below full drive, then 2.4 dB steps from 4.8 dB below to 12 dB above full drive, 0.9 ns each. The saturating drive is where gain has fallen 3 dB below the mean of the small-signal pair, interpolated in input power between the steps around it, as `measure/rf.py` finds it for the sweep. That drive is then held at code 63 with the holds open, so the peak lines carry the lift that it gives, and the collector peaks and line levels are read as before. At code 63 alone the small-signal gain is about 5 dB higher and the staircase compresses 3 dB already below its first high step (ff_cold), so the saturating drive is taken from the trimmed amplifier. At 1.32 V it lies 1.9 dB above full drive at tt, 6.9 dB at ss_hot and 2.1 dB below it at ff_cold (`signoff sim` of breakdown on the tree of commit 85ea173, extracted core), so at ff_cold the row now sees less drive than the full drive it held before. The bench takes about 4 to 7 minutes of CPU a corner instead of 1.5.
+
+**Staircase operating point lost after the search at ss_hot.** At ss_hot and 1.32 V the transient operating point after the search failed gmin and source stepping and then the transient fallback ("timestep too small"), with a reset before it or without. The same codes converged in a fresh run, and in a run that first sought one operating point with the holds closed. A gmin of 100 pS (`option gmin=1e-10`, 0.1 nA a volt across each junction) set just before the staircase converged (scratch copies of the ss_hot deck of commit c4ac603). The breakdown units also stay at 0 V until the breakdown sweep sets their sources, since at 85 C a unit held at 0.8 V drove its ballast past the model's voltage limit during the search.
+
 ## Stage stability
 
 **Power stage only potentially stable.** The `stage_stability` bench judges one power stage alone, as a differential two-port between its stage balun and its combiner primary, with 100 ohm ports and the common mode terminated by the real balun and primary. mu is below 1 at every corner and supply end, in every state, from 1 GHz up to between 14 and 60 GHz by corner and state. The lowest is 0.410 at ff_cold and 1.32 V (4.06 GHz, main quiescent state with the skin loss model), and even the best corner, ss_hot at 1.08 V, reaches only 0.885 (signoff sim at commit ad2d944, schematic). Both ports are nearly lossless at low frequency (at 4 GHz, ff_cold and 1.32 V, |S11| is about 0.993 and |S22| about 0.997), so the small feedback left by the neutralization (S12 near -54 dB there and -35 dB at 26 GHz) is enough. The differential kick dies away with the ports' own terminations, so the stage does not oscillate on its own, but some passive source and load would make it. The amplifier's mu of 1.104 is set by the combiner and does not see this.
@@ -229,6 +233,10 @@ In the amplifier each stage sees the balun, splitter and combiner rather than th
 ## Output network
 
 **No tuning margin on the primaries.** The 0.85 nH main and peak-1 primaries needed 44.1 fF at 26 GHz, and the 41 fF taken for the stage left 3.1 fF of tuning capacitance. The stage's own share was then read from the extracted core, 36.5 fF on the main stage and 38.8 fF on a peak stage at tt (doc/core_layout.md, "Primary tuning"). Main and peak-1 primaries are now 0.62 nH, which leaves 23.9 fF and 21.6 fF of tuning capacitance, and peak-2's 0.5 nH leaves 36.1 fF.
+
+**Primaries at 0.5 nH for the top-metal collectors.** With the collectors on top-metal bands the stages read 49.4 fF (main) and 51.6 fF (peak) across their primaries at tt, and the 0.62 nH main and peak-1 primaries kept only 11.0 and 8.8 fF of their own tuning. All three primaries are now 0.5 nH, which keeps 25.5 fF (main) and 23.3 fF (peaks). At tt the amplifier gives 15.01 dBm of Psat and 17.75% at back-off with this combiner (`signoff sim` of power_sweep at tt on the tree of commit 85ea173, before the stage balun below was fitted again, extracted core).
+
+**Stage balun fitted again for the strapped core.** The ground straps added about 11 fF to ground on each base feed (32.6 fF against 21.5 fF), 24.5 fF differential beyond the first estimate against 16.6 fF. In the balun's scratch model (its windings, couplings and losses into the stage's 25 - j80 ohm with the wiring across it, which gives -55 dB for the earlier fit on the earlier load) the earlier values matched only at -16.6 dB, and the peaks turned on late: at ss_cold 0.386 and 0.603 of the saturating drive (`signoff sim` of power_sweep at ss_cold on the tree of commit 85ea173, extracted core). Fitted again (primary 116 pH and 60 fF, secondary 374 pH, -52 dB in the same model), the peaks turn on at 0.336 and 0.488 at tt, 0.313 and 0.479 at ss_hot, 0.371 and 0.553 at ss_cold and 0.341 and 0.479 at ff_cold, with Psat 15.12, 13.48, 13.67 and 14.58 dBm and 17.6, 14.9, 16.1 and 18.2% at back-off (`signoff sim` of power_sweep at each corner on the tree of commit 0633921, extracted core). Peak-1 still misses its row at ss_cold, by 0.001.
 
 **Collector crest over breakdown at ff_cold.** At ff_cold, 1.32 V, full drive and code 63 the stages bottom out at about 0.15 V, and the collector crest is the fundamental plus harmonics: on peak-1, 1.13 V of fundamental, 0.44 V of third and 0.31 V of second harmonic, 2.95 V in all. Peak-1 swings highest, since the combiner gives its voltage as z23 (2 I_main - I_peak2), and at code 63 the main stage is over-biased while peak-2 is short of current. The supply ring adds almost nothing (vcc_pa peaks at 1.35 V). Attempts, in scratch copies of the breakdown deck at ff_cold with only the combiner changed (extracted core): 0.62 nH primaries alone took the crest to 2.766 V (third harmonic 0.30 V, second 0.20 V), all primaries at 0.5 nH to 2.748 V, and a series third-harmonic trap across the main and peak-1 primaries to about 2.70 V (not run through the bench). A load line of 92 ohm instead of 115 ohm, with the 0.62 nH primaries, takes the stages out of hard saturation and met the row at 0.995 (`signoff sim` of breakdown at ff_cold on commit e544526, before the stage balun was refitted, extracted core). The margin was small, and with the stage balun refitted for the base wiring, which delivers more drive to the bases, the row misses again at 1.015: peak-1 crests at 2.742 V against 2.700 V on its line (`signoff sim` of breakdown at ff_cold on commit 76a713a, extracted core). The row stays open.
 
