@@ -12,6 +12,11 @@ breakdown: peak collector-emitter voltage at the saturating drive over breakdown
 * 1 pS from every node to ground, as in the power sweep, for the search's operating points
 .option rshunt=1e12
 
+* A gmin of 100 pS, 0.1 nA a volt across each junction. Under KLU at 1.32 V the search's first
+* operating point at tt, and the staircase's after the search at ss_hot, failed gmin and source
+* stepping and the transient fallback at the default 1 pS; the same decks converged with it.
+.option gmin=1e-10
+
 Vsup vsup 0 {vdd}
 Vsup_pa vsup_pa 0 {vdd}
 Xbw_cc vsup vcc bondwire
@@ -118,11 +123,6 @@ save amp out_c out_s xdut.line_main xdut.line_p1 xdut.line_p2 xdut.drv_line
 + xdut.main_outp xdut.main_outn xdut.p1_outp xdut.p1_outn xdut.p2_outp xdut.p2_outn
 + xdut.drv_outp xdut.drv_outn
 + c_main c_p1 c_p2 c_drv i(vic_main) i(vic_p1) i(vic_p2) i(vic_drv)
-
-* A gmin of 100 pS lets the staircase's operating point converge after the search: at ss_hot
-* and 1.32 V gmin and source stepping both failed after the search at the default 1 pS, though
-* the same codes converged in a fresh run. It adds 0.1 nA a volt to each junction.
-option gmin=1e-10
 
 * Output power over the last 8 carrier cycles of each step. The time step is capped at 1 ps
 * against Gear's damping of the carrier, and the run stops 10 ps short of the last step's end,

@@ -93,13 +93,14 @@ make top
 make test
 ```
 
-Both install the Python packages of `requirements.txt` if they are missing. `.ci/run` installs the system packages as well and then calls `make test`. Three targets run outside CI and keep their results under `build/`:
+`make top` builds the core's GDS first, since its bench simulates the core's extraction. Both install the Python packages of `requirements.txt` if they are missing. `.ci/run` installs the system packages as well and then calls `make top` and `make test`, as a newcomer would. Four targets run outside CI and keep their results under `build/`:
 
 | target | what it runs | recorded in |
 |---|---|---|
 | `make core-layout` | the core's GDS from `layout/core.tcl` | `doc/core_layout.md` |
 | `make crossed` | each block's short bench at the crossed corners of `corners/crossed.toml` | `doc/crossed_corners.md` |
 | `make peak-mismatch` | both peak searches over 40 mismatch seeds at ss_cold and ss_hot | `doc/peak_mismatch.md` |
+| `make internal-kick` | a one-sided current kick at the main stage's bases, peaks held on, at tt | `doc/design_notes.md`, "Internal stability" |
 
 ## Layout of the sources
 

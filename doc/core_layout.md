@@ -178,4 +178,4 @@ The combiner resonates each primary with the stage's own output capacitance and 
 
 At ss_hot ngspice 45 stopped with a segmentation fault in the AC analysis, after the operating-point search had set both currents, so that corner was not read.
 
-The bands add 12.4 fF to the main stage and 12.8 fF to a peak stage at tt. The combiner now takes cdevm = 49.4 fF and cdeva = cdevb = 51.6 fF, so each primary still resonates at 26 GHz. Main and peak-1 primaries of 0.62 nH need 60.4 fF in all, which leaves 11.0 fF (main) and 8.8 fF (peak-1) for their own tuning capacitors. Peak-2's 0.5 nH needs 74.9 fF and keeps 23.3 fF. Main and peak-1 thus keep less than the 20 fF of tuning margin wanted. A 0.5 nH primary for main and peak-1 as well would keep 25.5 and 23.3 fF, but the primaries are outside this change.
+The bands add 12.4 fF to the main stage and 12.8 fF to a peak stage at tt. The combiner now takes cdevm = 49.4 fF and cdeva = cdevb = 51.6 fF, so each primary still resonates at 26 GHz. At 0.62 nH, main and peak-1 primaries needed 60.4 fF in all, which left only 11.0 fF (main) and 8.8 fF (peak-1) for their own tuning capacitors. Every primary is therefore 0.5 nH, which needs 74.9 fF and keeps 25.5 fF (main) and 23.3 fF (peak-1 and peak-2) of its own tuning, at least 20 fF each. The smaller primaries lose a little more while a stage is off or at back-off (doc/design_notes.md, "Primaries at 0.5 nH for the top-metal collectors").

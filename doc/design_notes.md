@@ -164,7 +164,7 @@ The stage peaks are 88 and 128 mV higher at code 63. The driver peak at tt is 0.
 
 **Breakdown judged at the saturating drive.** The bench held full drive, but at ss_hot the amplifier reaches Psat about 7 dB above it, and envelope peaks in use reach saturation. The bench now trims the amplifier itself at the row's 1.32 V, as the top level would at that supply, and runs the power sweep's staircase in its own deck: its two small-signal steps at 26 and 23.6 dB below full drive, then 2.4 dB steps from 4.8 dB below to 12 dB above full drive, 0.9 ns each. The saturating drive is where gain has fallen 3 dB below the mean of the small-signal pair, interpolated in input power between the steps around it, as `measure/rf.py` finds it for the sweep. That drive is then held at code 63 with the holds open, so the peak lines carry the lift that it gives, and the collector peaks and line levels are read as before. At code 63 alone the small-signal gain is about 5 dB higher and the staircase compresses 3 dB already below its first high step (ff_cold), so the saturating drive is taken from the trimmed amplifier. At 1.32 V it lies 1.9 dB above full drive at tt, 6.9 dB at ss_hot and 2.1 dB below it at ff_cold (`signoff sim` of breakdown on the tree of commit 85ea173, extracted core), so at ff_cold the row now sees less drive than the full drive it held before. The bench takes about 4 to 7 minutes of CPU a corner instead of 1.5.
 
-**Staircase operating point lost after the search at ss_hot.** At ss_hot and 1.32 V the transient operating point after the search failed gmin and source stepping and then the transient fallback ("timestep too small"), with a reset before it or without. The same codes converged in a fresh run, and in a run that first sought one operating point with the holds closed. A gmin of 100 pS (`option gmin=1e-10`, 0.1 nA a volt across each junction) set just before the staircase converged (scratch copies of the ss_hot deck of commit c4ac603). The breakdown units also stay at 0 V until the breakdown sweep sets their sources, since at 85 C a unit held at 0.8 V drove its ballast past the model's voltage limit during the search.
+**Operating points lost at 1.32 V under KLU.** At ss_hot and 1.32 V the transient operating point after the search failed gmin and source stepping and then the transient fallback ("timestep too small"), with a reset before it or without, though the same codes converged in a fresh run (scratch copies of the ss_hot deck of commit c4ac603). A gmin of 100 pS set just before the staircase let it converge. In a whole run of commit f91b871 (`signoff run -j 6`, extracted core) the search's very first operating point at tt then failed the same way, where it had converged in earlier runs with another stage balun. The bench keeps KLU, which halves its transients, and sets `gmin = 1e-10` for the whole deck (0.1 nA a volt across each junction, against the microamperes of the searches and the breakdown units); the failing tt deck converged with it, and so did the same deck on Sparse 1.3 with the default gmin (scratch copies of the tt deck of that run). The breakdown units also stay at 0 V until the breakdown sweep sets their sources, since at 85 C a unit held at 0.8 V drove its ballast past the model's voltage limit during the search.
 
 ## Stage stability
 
