@@ -30,6 +30,7 @@ Vm2 m2 gnd 0
 Vm1 m1 gnd 0
 Vm0 m0 gnd 0
 Xdac_m m5 m4 m3 m2 m1 m0 xm ib_dac_m vcc gnd idac6 nmul={dac_main_nmul} ndiv={dac_main_ndiv} wu={dac_main_wu} nref={dac_main_nref}
++ nfix={dac_main_nfix} wsw={dac_main_wsw}
 Xbias_m xm gnd line_m ib_bias_m vcc gnd bias nib={bias_main_nib} cc={bias_main_cc}
 Xbal_m bin_m inp_m inn_m line_m gnd balun_stage
 Rbin_m bin_m gnd 50
@@ -45,16 +46,18 @@ Vp2 p2 gnd 0
 Vp1 p1 gnd 0
 Vp0 p0 gnd 0
 Xdac_p p5 p4 p3 p2 p1 p0 lift_p ib_dac_p vcc gnd idac6 nmul={dac_peak_nmul} ndiv={dac_peak_ndiv} wu={dac_peak_wu} nref={dac_peak_nref}
++ nfix={dac_peak_nfix} wsw={dac_peak_wsw}
 Xi5 iref_p refpush i=20u
 Xgen_p iref_p gnd gnd gnd gnd gnd gnd gnd gnd gnd ib_ref_p gnd gnd vcc gnd biasgen mref={peak_ref_m}
-Xbias_p ib_ref_p lift_p line_p ib_bias_p vcc gnd bias_peak nib={bias_peak_nib} cc={bias_peak_cc} nxref={bias_peak_nxref}
+Xbias_p ib_ref_p lift_p line_p ib_bias_p vcc gnd bias_peak nib={bias_peak_nib} cc={bias_peak_cc} nxref={bias_peak_nxref} wf={bias_peak_wf}
 Xbal_p bin_p inp_p inn_p line_p gnd balun_stage
 Rbin_p bin_p gnd 50
 Xst_p inp_p inn_p vcc vcc line_p vcc vcc gnd stage
 Xwst_p inp_p inn_p vcc vcc line_p vcc gnd stage_wires
 Xical_p ical_p refpush i={ical_p1}
 Vhold_p hold_p gnd 0
-Xrect_p inp_p inn_p ical_p hold_p lift_p vcc gnd rectifier rlift={rect_rlift}
+Xrect_p inp_p inn_p ical_p hold_p lift_p vcc gnd rectifier rlift={rect_rlift} rs={rect_rs}
++ cs={rect_cs} cf={rect_cf} nxd={rect_nxd}
 Ilift gnd lift_p dc 0 ac 0
 
 .control

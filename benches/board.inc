@@ -38,8 +38,8 @@ Cblk a node 10p
 * no level holds both ss_hot and ss_cold in its row: 34 uA keeps ss_hot at 0.313 and leaves
 * ss_cold at 0.375 (the CI run of commit a448b54), 33 uA takes ss_hot to 0.291 (`signoff sim` of
 * power_sweep with --at ical_p1=33u on commit f2d51df, extracted core).
-.param ical_p1=34u
-.param ical_p2=37u
+.param ical_p1=91u
+.param ical_p2=98u
 
 * full drive, where both peaks are fully on, as a source's open-circuit amplitude
 .param full_drive=0.165

@@ -16,6 +16,7 @@ Vd2 d2 0 0
 Vd1 d1 0 0
 Vd0 d0 0 0
 Xd d5 d4 d3 d2 d1 d0 out ib vcc 0 idac6 nmul={dac_main_nmul} ndiv={dac_main_ndiv} wu={dac_main_wu} nref={dac_main_nref}
++ nfix={dac_main_nfix} wsw={dac_main_wsw}
 .control
 set num_threads=1
 let iout = vector(64)

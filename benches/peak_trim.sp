@@ -44,22 +44,26 @@ Vd0_p2 b0 gnd 0
 
 * both peak paths as zebda.sp places them, each stage's input balun on 50 ohm
 Xdac1 a5 a4 a3 a2 a1 a0 lift1 ib_dac1 vcc gnd idac6 nmul={dac_peak_nmul} ndiv={dac_peak_ndiv} wu={dac_peak_wu} nref={dac_peak_nref}
-Xbias1 ib_ref1 lift1 line1 ib_bias1 vcc gnd bias_peak nib={bias_peak_nib} cc={bias_peak_cc} nxref={bias_peak_nxref}
++ nfix={dac_peak_nfix} wsw={dac_peak_wsw}
+Xbias1 ib_ref1 lift1 line1 ib_bias1 vcc gnd bias_peak nib={bias_peak_nib} cc={bias_peak_cc} nxref={bias_peak_nxref} wf={bias_peak_wf}
 Xbal1 bin1 inp1 inn1 line1 gnd balun_stage
 Rbin1 bin1 gnd 50
 Xst1 inp1 inn1 vcc vcc line1 rep1 vcc gnd stage
 Xsw1 inp1 inn1 vcc vcc line1 rep1 gnd stage_wires
 Xcmp1 rep1 vcc ith1 hold cmp_p1 ib_cmp1 vcc gnd comparator
-Xrect1 inp1 inn1 ical1 hold lift1 vcc gnd rectifier rlift={rect_rlift}
+Xrect1 inp1 inn1 ical1 hold lift1 vcc gnd rectifier rlift={rect_rlift} rs={rect_rs}
++ cs={rect_cs} cf={rect_cf} nxd={rect_nxd}
 Ccmp1 cmp_p1 gnd 5f
 Xdac2 b5 b4 b3 b2 b1 b0 lift2 ib_dac2 vcc gnd idac6 nmul={dac_peak_nmul} ndiv={dac_peak_ndiv} wu={dac_peak_wu} nref={dac_peak_nref}
-Xbias2 ib_ref2 lift2 line2 ib_bias2 vcc gnd bias_peak nib={bias_peak_nib} cc={bias_peak_cc} nxref={bias_peak_nxref}
++ nfix={dac_peak_nfix} wsw={dac_peak_wsw}
+Xbias2 ib_ref2 lift2 line2 ib_bias2 vcc gnd bias_peak nib={bias_peak_nib} cc={bias_peak_cc} nxref={bias_peak_nxref} wf={bias_peak_wf}
 Xbal2 bin2 inp2 inn2 line2 gnd balun_stage
 Rbin2 bin2 gnd 50
 Xst2 inp2 inn2 vcc vcc line2 rep2 vcc gnd stage
 Xsw2 inp2 inn2 vcc vcc line2 rep2 gnd stage_wires
 Xcmp2 rep2 vcc ith2 hold cmp_p2 ib_cmp2 vcc gnd comparator
-Xrect2 inp2 inn2 ical2 hold lift2 vcc gnd rectifier rlift={rect_rlift}
+Xrect2 inp2 inn2 ical2 hold lift2 vcc gnd rectifier rlift={rect_rlift} rs={rect_rs}
++ cs={rect_cs} cf={rect_cf} nxd={rect_nxd}
 Ccmp2 cmp_p2 gnd 5f
 
 * thermal voltage at the run's temperature, and the nominal line step of a code

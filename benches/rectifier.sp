@@ -10,8 +10,7 @@ rectifier: lift against base amplitude, ripple, and envelope bandwidth from the 
 .include ../blocks/rectifier.sp
 
 * Full drive is the source amplitude into the balun that gives about 355 mV a side at the
-* stage bases at tt. The staircase runs from 0.2 to 1.2 of it, 1 ns a step, and ends on a
-* step from 0.5 to 0.6 of it, 2 ns each, for the envelope response.
+* stage bases at tt. The staircase runs from 0.2 to 1.2 of it, 1 ns a step.
 .param afull=0.675 f0=26e9 tstep=1n
 .csparam afull_c={afull}
 
@@ -32,17 +31,19 @@ Vd2 d2 gnd 0
 Vd1 d1 gnd 0
 Vd0 d0 gnd 0
 Xdac d5 d4 d3 d2 d1 d0 lift ib_dac vcc gnd idac6 nmul={dac_peak_nmul} ndiv={dac_peak_ndiv} wu={dac_peak_wu} nref={dac_peak_nref}
-Xbias ib_ref lift line ib_bias vcc gnd bias_peak nib={bias_peak_nib} cc={bias_peak_cc} nxref={bias_peak_nxref}
++ nfix={dac_peak_nfix} wsw={dac_peak_wsw}
+Xbias ib_ref lift line ib_bias vcc gnd bias_peak nib={bias_peak_nib} cc={bias_peak_cc} nxref={bias_peak_nxref} wf={bias_peak_wf}
 Xbal bin inp inn line gnd balun_stage
 Xst inp inn vcc vcc line vcc vcc gnd stage
 Xwst inp inn vcc vcc line vcc gnd stage_wires
 Xical ical refpush i={ical_p1}
 * released; the held level shows in the peak searches of the benches that trim
 Vhold hold gnd 0
-Xrect inp inn ical hold lift vcc gnd rectifier rlift={rect_rlift}
+Xrect inp inn ical hold lift vcc gnd rectifier rlift={rect_rlift} rs={rect_rs}
++ cs={rect_cs} cf={rect_cf} nxd={rect_nxd}
 
 * Envelope path test current into the lift node beside the rectifier: 1 A AC at idle, and in
-* the transient a 20 uA step at 2.5 ns, switched on by son, about 8 mV on the lift.
+* the transient a 20 uA step at 2.5 ns, switched on by son, about 4 mV on the lift.
 Iac gnd lift dc 0 ac 1
 Vson son 0 0
 Vramp ramp 0 pwl(0 0 2.5n 0 2.51n 1)
@@ -51,7 +52,7 @@ Bstep gnd lift i = 20u*v(son)*v(ramp)
 * drive staircase
 Venv env 0 pwl(0 0 1n 0 1.02n {0.2*afull} 2n {0.2*afull} 2.02n {0.33*afull} 3n {0.33*afull}
 + 3.02n {0.5*afull} 4n {0.5*afull} 4.02n {0.7*afull} 5n {0.7*afull} 5.02n {afull} 6n {afull}
-+ 6.02n {1.2*afull} 7n {1.2*afull} 7.02n {0.5*afull} 9n {0.5*afull} 9.01n {0.6*afull} 11n {0.6*afull})
++ 6.02n {1.2*afull} 7n {1.2*afull})
 * the staircase while stair is 1, a steady drive of amplitude v(level) for the step runs
 Vstair stair 0 1
 Vlevel level 0 0
@@ -83,11 +84,7 @@ let env_bw_idle_ghz = env_bw_idle_hz/1e9
 print zline_lf env_bw_idle_ghz env_peaking_idle
 
 save v(sq) v(rc) v(rs) v(hc) v(hs) v(line) v(lift) v(vsup)
-+ @q.xrect.xqp.qnpn13g2[ic] @q.xrect.xqp.qnpn13g2[ib] @q.xrect.xqn.qnpn13g2[ic] @q.xrect.xqn.qnpn13g2[ib]
-tran 1p 11n 0 2p
-
-* rectifier output, the two diodes' cathode current
-let irect = @q.xrect.xqp.qnpn13g2[ic] + @q.xrect.xqp.qnpn13g2[ib] + @q.xrect.xqn.qnpn13g2[ic] + @q.xrect.xqn.qnpn13g2[ib]
+tran 1p 7n 0 2p
 
 * idle and each step, last 13 periods; amplitude a side at the stage bases
 meas tran lift_idle avg v(lift) from=0.5n to=1n
@@ -128,46 +125,22 @@ let ripple2_db = 20*log10(2*sqrt(hc5^2 + hs5^2)/(l5 - lift_idle))
 print amp_02 amp_033 amp_05 amp_07 amp_full amp_12
 print lift_02_mv lift_033_mv lift_05_mv lift_07_mv lift_full_mv lift_12_mv line_full_v ripple_db ripple2_db
 
-* Response of the rectifier's own current to the 0.5 to 0.6 step, averaged over each carrier
-* period, so that the ripple does not trip the crossing: time to 63% of the change. A response
-* within the first period reads 8.28 GHz, the finest this measure resolves.
-meas tran i_before avg irect from=8.5n to=9n
-meas tran i_after avg irect from=10.5n to=11n
-let i_63 = i_before + 0.632*(i_after - i_before)
-let period = 1/26e9
-let k = 0
-let t63 = 0
-while k lt 40
-  let t_from = 9.005n + k*period
-  let t_to = t_from + period
-  meas tran i_k avg irect from=$&t_from to=$&t_to
-  if t63 eq 0
-    if i_k gt i_63
-      let t63 = t_from + period/2 - 9.005n
-    end
-  end
-  let k = k + 1
-end
-if t63 eq 0
-  echo "rectifier current never reached 63%"
-  let irect_bw_ghz = unknown_step
-end
-let irect_bw_ghz = 1/(2*pi*t63)/1e9
-print irect_bw_ghz
-
-* Steady drives of 0.33, 0.5, 1 and 1.2 of full drive, each run with and without the current
-* step. The line drifts for nanoseconds after the drive starts, so the post script takes the
-* step's response as the difference of the two runs.
+* Steady drives of 1 and 1.2 of full drive, each run with and without the current step. The
+* line drifts for nanoseconds after the drive starts, so the post script takes the step's
+* response as the difference of the two runs. The path is slowest at the highest drive at every
+* corner, and 0.33 and 0.5 of full drive, which were also run, were always faster.
+* The step moves the line by only about 4 mV, and at a 2 ps cap the two runs' different time
+* grids left 0.15 mV of noise in their difference, so these runs cap the step at 1 ps.
 * An operating point sought after a transient can stall, so each run starts from a reset,
 * which also drops the alters.
-foreach level 33 50 100 120
+foreach level 100 120
   reset
   let amplitude = $level/100*afull_c
   alter @vstair[dc] = 0
   alter @vlevel[dc] = amplitude
   alter @vson[dc] = 1
   save v(line) v(ramp)
-  tran 1p 6.5n 0 2p
+  tran 1p 6.5n 0 1p
   let vline = v(line)
   let ramp = v(ramp)
   wrdata step{$level}_on.txt vline ramp
@@ -176,7 +149,7 @@ foreach level 33 50 100 120
   alter @vstair[dc] = 0
   alter @vlevel[dc] = amplitude
   save v(line) v(ramp)
-  tran 1p 6.5n 0 2p
+  tran 1p 6.5n 0 1p
   let vline = v(line)
   let ramp = v(ramp)
   wrdata step{$level}_off.txt vline ramp

@@ -40,6 +40,7 @@ Vd2 d2 0 0
 Vd1 d1 0 0
 Vd0 d0 0 0
 Xdac d5 d4 d3 d2 d1 d0 idac ib_dac vcc 0 idac6 nmul={dac_main_nmul} ndiv={dac_main_ndiv} wu={dac_main_wu} nref={dac_main_nref}
++ nfix={dac_main_nfix} wsw={dac_main_wsw}
 Xbias idac lift line ib_bias vcc 0 bias nib={bias_main_nib} cc={bias_main_cc}
 
 * The lift pin keeps the block's own 200 ohm to ground, which also carries the reference

@@ -32,6 +32,7 @@ Vd0_main d0 gnd 0
 
 * bias path, stage and replica
 Xdac d5 d4 d3 d2 d1 d0 xdac ib_dac vcc gnd idac6 nmul={dac_main_nmul} ndiv={dac_main_ndiv} wu={dac_main_wu} nref={dac_main_nref}
++ nfix={dac_main_nfix} wsw={dac_main_wsw}
 Xbias xdac gnd line ib_bias vcc gnd bias nib={bias_main_nib} cc={bias_main_cc}
 Xbal bin inp inn line gnd balun_stage
 Rbin bin gnd 50

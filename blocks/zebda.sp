@@ -42,22 +42,27 @@ Xgen iref ib_dac_main ib_dac_p1 ib_dac_p2 ib_bias_main ib_bias_p1 ib_bias_p2
 
 * main stage bias
 Xdac_main cm5 cm4 cm3 cm2 cm1 cm0 idac_main ib_dac_main vcc gnd idac6 nmul={dac_main_nmul} ndiv={dac_main_ndiv} wu={dac_main_wu} nref={dac_main_nref}
++ nfix={dac_main_nfix} wsw={dac_main_wsw}
 Xbias_main idac_main gnd line_main ib_bias_main vcc gnd bias nib={bias_main_nib} cc={bias_main_cc}
 Xcmp_main rep_main rep_main iref_main cal_active cmp_main ib_cmp_main vcc gnd comparator
 
 * peak-1 bias and envelope path
 Xdac_p1 ca5 ca4 ca3 ca2 ca1 ca0 lift_p1 ib_dac_p1 vcc gnd idac6 nmul={dac_peak_nmul} ndiv={dac_peak_ndiv} wu={dac_peak_wu} nref={dac_peak_nref}
++ nfix={dac_peak_nfix} wsw={dac_peak_wsw}
 Xbias_p1 ib_ref_p1 lift_p1 line_p1 ib_bias_p1 vcc gnd bias_peak nib={bias_peak_nib} cc={bias_peak_cc}
-+ nxref={bias_peak_nxref}
++ nxref={bias_peak_nxref} wf={bias_peak_wf}
 Xcmp_p1 rep_p1 vcc ith_p1 cal_active cmp_p1 ib_cmp_p1 vcc gnd comparator
-Xrect_p1 p1_inp p1_inn ical_p1 cal_active lift_p1 vcc gnd rectifier rlift={rect_rlift}
+Xrect_p1 p1_inp p1_inn ical_p1 cal_active lift_p1 vcc gnd rectifier rlift={rect_rlift} rs={rect_rs}
++ cs={rect_cs} cf={rect_cf} nxd={rect_nxd}
 
 * peak-2 bias and envelope path
 Xdac_p2 cb5 cb4 cb3 cb2 cb1 cb0 lift_p2 ib_dac_p2 vcc gnd idac6 nmul={dac_peak_nmul} ndiv={dac_peak_ndiv} wu={dac_peak_wu} nref={dac_peak_nref}
++ nfix={dac_peak_nfix} wsw={dac_peak_wsw}
 Xbias_p2 ib_ref_p2 lift_p2 line_p2 ib_bias_p2 vcc gnd bias_peak nib={bias_peak_nib} cc={bias_peak_cc}
-+ nxref={bias_peak_nxref}
++ nxref={bias_peak_nxref} wf={bias_peak_wf}
 Xcmp_p2 rep_p2 vcc ith_p2 cal_active cmp_p2 ib_cmp_p2 vcc gnd comparator
-Xrect_p2 p2_inp p2_inn ical_p2 cal_active lift_p2 vcc gnd rectifier rlift={rect_rlift}
+Xrect_p2 p2_inp p2_inn ical_p2 cal_active lift_p2 vcc gnd rectifier rlift={rect_rlift} rs={rect_rs}
++ cs={rect_cs} cf={rect_cf} nxd={rect_nxd}
 
 * supply decoupling, 8 x 2.4 pF on each supply
 XCD1 vcc gnd cap_cmim w=40u l=40u m=8
