@@ -33,13 +33,15 @@ Cblk a node 10p
 .param ith_peak=20.73u
 
 * Calibration levels: the held rectifier current that matches each peak's turn-on envelope
-* (one third of full drive for peak-1, one half for peak-2, which gets 3.5 dB less drive). ss_cold
-* turns on latest against the saturating drive. Peak-1 moves in steps of about 0.014 a code, and
-* no level holds both ss_hot and ss_cold in its row: 34 uA keeps ss_hot at 0.313 and leaves
-* ss_cold at 0.375 (the CI run of commit a448b54), 33 uA takes ss_hot to 0.291 (`signoff sim` of
-* power_sweep with --at ical_p1=33u on commit f2d51df, extracted core).
-.param ical_p1=91u
-.param ical_p2=98u
+* (one third of full drive for peak-1, one half for peak-2, which gets 3.5 dB less drive). Held,
+* the diodes carry the level itself, so the held lift over the released one is the level less
+* the diodes' idle current (23 to 44 uA over the corners) times the 200 ohm lift resistor. The
+* levels were first scaled from the rectifier bench's lift at 0.33 of full drive at ss_cold and
+* then set from power sweeps at ss_cold and ss_hot: 91 and 98 uA turned the peaks on at 0.407
+* and 0.620 at ss_cold, and 71 and 75 uA at 0.351 and 0.530 (ss_cold) and 0.361 and 0.529
+* (ss_hot).
+.param ical_p1=71u
+.param ical_p2=75u
 
 * full drive, where both peaks are fully on, as a source's open-circuit amplitude
 .param full_drive=0.165
@@ -47,6 +49,8 @@ Cblk a node 10p
 
 * Held-on levels of the stability bench. Held at DC, a peak's line lifted to its
 * full-drive envelope level would carry tens of milliamps, far above its average current under
-* RF, so these levels put each peak stage near the main stage's quiescent density instead.
-.param ical_full=140u
-.param ical_back6=100u
+* RF, so these levels put each peak stage near the main stage's quiescent density instead. They
+* lift each line by about 42 and 26 mV over its calibration point, as 140 and 100 uA did on the
+* earlier 400 ohm lift resistor.
+.param ical_full=280u
+.param ical_back6=200u
