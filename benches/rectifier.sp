@@ -127,8 +127,8 @@ print lift_02_mv lift_033_mv lift_05_mv lift_07_mv lift_full_mv lift_12_mv line_
 
 * Steady drives of 1 and 1.2 of full drive, each run with and without the current step. The
 * line drifts for nanoseconds after the drive starts, so the post script takes the step's
-* response as the difference of the two runs. The path is slowest at the highest drive at every
-* corner, and 0.33 and 0.5 of full drive, which were also run, were always faster.
+* response as the difference of the two runs. The path is slowest at one of these two drives at
+* every corner, and 0.33 and 0.5 of full drive, which were also run, were always faster.
 * The step moves the line by only about 4 mV, and at a 2 ps cap the two runs' different time
 * grids left 0.15 mV of noise in their difference, so these runs cap the step at 1 ps.
 * An operating point sought after a transient can stall, so each run starts from a reset,

@@ -96,6 +96,47 @@ Two cross-checks at tt: the AC bandwidth at idle (0.513 GHz, printed by the benc
 
 **Carrier ripple on the line.** The line's ripple at the carrier lies 39.7 dB under the lift that full drive adds at tt and 51.1 dB at ff_cold, but only 26.7 dB at ss_hot and 31.6 dB at ss_cold, and the line carries a second harmonic only 6.8 to 11.2 dB under that lift (ripple2_db, same runs). At tt that second harmonic is 34 mV on the line against 14.5 mV on the lift node, so most of it is the stage bases' own common mode through the balun centre tap rather than rectifier ripple, but any cut of cf will raise the part that comes from the lift node.
 
+**Lift node and reference loop rebuilt for the envelope.** The lift node now carries 200 ohm, and everything that loads it was cut or rescaled around that. The three scratch attempts above showed that a lower resistor alone is not enough: under drive the reference loop reflects the capacitance of the reference collector node onto the lift node, because the line lags the lift and every siemens that sits between the two (the reference emitters, and under RF the rectifier diodes) then acts like a capacitor of about g/omega on the lift node, where omega is the loop's own bandwidth. The stage bases load the line heavily under drive, so the follower's gain and with it that bandwidth drop several times, which is why drive slowed the old path from 0.45 to 0.23 GHz at ss_cold. The changes, all in blocks/values.inc and the blocks:
+
+| part | before | now | why |
+|---|---|---|---|
+| lift resistor (rect_rlift) | 400 ohm | 200 ohm | halves the lift node's time constant |
+| peak DAC unit (dac_peak_nmul/ndiv) | 20 uA x 1/7 | 20 uA x 2/7 | keeps 1.14 mV a code, ±36 mV over the range |
+| DAC fixed part (dac_peak_nfix) | 47 units | 1 unit | leaves room for a denser reference (below) |
+| DAC steering switches (dac_peak_wsw) | 16u for bit 5, 24u fixed | 8u for bit 5, 0.5u fixed | less drain on the lift node; bit 5's source keeps 0.3 V at ss_cold |
+| reference HBTs (bias_peak) | eight Nx = 10 at 40 uA | two Nx = 10 at 80 uA (peak_ref_m = 4) | twice the loop gm on a quarter of the collector capacitance |
+| line follower (bias_peak_wf) | 240u | 120u | its gate is most of the reference collector's capacitance |
+| rectifier diodes, rs, cs, cf | Nx = 10, 200 ohm, 100 fF, 150 fF | Nx = 4, 100 ohm, 50 fF, 30 fF | enough lift without slowing the path under drive |
+
+The denser reference sits about 54 mV higher in Vbe, which the smaller fixed part gives back, so the line at code 32 stays within 15 mV of where it was at every corner (scratch operating points of the rectifier deck). The DAC block takes `nfix` and `wsw` as parameters, and the main DAC keeps 47 and 1. The reference HBTs still run saturated at idle (Vce about 0.09 V at tt and ss_cold), as before.
+
+With these the row is met at every corner: 1.709 GHz at tt (at 1 of full drive), 1.293 GHz at ss_hot, 1.168 GHz at ss_cold and 1.643 GHz at ff_cold (the last three at 1.2 of full drive; `rectifier` bench on commit cfda682, schematic, whose next commit changes only comments and this note). The bias rows hold: lift bandwidth 2.51, 2.20, 2.33 and 2.62 GHz at tt, ss_hot, ss_cold and ff_cold (it was 1.04 to 1.40), line resistance under 0.5 ohm and settling under 0.32 ns (`bias` bench, same tree). The lift-to-line transfer now peaks by 1.59 to 1.67 at ff_cold and ss_cold in the bias bench, and the end-to-end step response by up to 1.26 (ff_cold). The carrier ripple on the line lies 39.3, 59.7, 39.1 and 53.5 dB under the lift (39.7, 26.7, 31.6 and 51.1 dB before), but the second harmonic is closer at ff_cold: 3.3 dB under the lift there, 6.7 to 10.1 dB at the other corners (ripple2_db, same runs). Most of it is the stage bases' common mode, which the narrower follower now damps less; no row judges it.
+
+The price is lift. At full drive the rectifier lifts the line by 79.8 mV at tt, 57.9 mV at ss_hot, 86.1 mV at ss_cold and 73.5 mV at ff_cold, against 96, 91 and 94 mV before at tt, ss_cold and ff_cold. Each step towards the old lift (a smaller rs, a larger cs) cost bandwidth at ss_cold, 1.2 of full drive, in scratch runs with one drive level:
+
+| rectifier (Nx, rs, cs) | lift at 1.2 of full drive | bandwidth |
+|---|---|---|
+| 4, 30 ohm, 200 fF | 128 mV | 0.66 GHz |
+| 4, 60 ohm, 200 fF | 118 mV | 0.78 GHz |
+| 2, 60 ohm, 70 fF | 103 mV | 1.05 GHz |
+| 2, 100 ohm, 100 fF | 98 mV | 1.01 GHz |
+| 4, 100 ohm, 50 fF (chosen) | 93 mV | 1.15 GHz |
+| 4, 200 ohm, 100 fF | 82 mV | 1.06 GHz |
+| 4, 600 ohm, 200 fF | 44 mV | 1.11 GHz |
+
+The coupling capacitor matters more than its size suggests: with Nx = 2 diodes and 200 ohm, going from 200 fF to 100 fF raised the figure from 0.94 to 1.22 GHz at the same lift. A more lift under drive also raises the line and with it the stage bases' current, which starves the follower: with rs at 30 ohm it kept only 0.32 mA of its 2 mA at 1.2 of full drive, ss_cold. A larger pull-up did not help (nib of 130 and 160, with and without a 160u follower, all 0.77 to 0.78 GHz at ss_cold, 1.2 of full drive), nor did a wider follower (480u at nib 150: 0.46 GHz, against 0.92 GHz at 120u, with the earlier Nx = 10 rectifier on 200 ohm).
+
+Both attempts that went through the bench are these:
+
+| attempt | tt | ss_hot | ss_cold | ff_cold | run |
+|---|---|---|---|---|---|
+| rectifier Nx = 4, 30 ohm, 200 fF | 1.377 GHz | not run | 0.650 GHz | not run | `rectifier`, four levels, uncommitted tree of branch env2 |
+| rectifier Nx = 4, 100 ohm, 50 fF | 1.709 GHz | 1.293 GHz | 1.168 GHz | 1.643 GHz | `rectifier`, two levels, commit cfda682 |
+
+**Peak calibration on the new lift.** Held, the diodes carry ical itself, so the held lift over the released idle is ical less the diodes' idle current, times the lift resistor. The denser reference makes the diodes idle at 23 to 44 uA (25, 44, 23 and 25 uA at tt, ss_hot, ss_cold and ff_cold), against about 10 uA before, so ical rises by more than the factor of two that the resistor asks for. Scaled from the rectifier bench's lift at a third of full drive at ss_cold, 91 and 98 uA turned the peaks on late, at 0.407 and 0.620 (`power_sweep`, ss_cold, commit 7692022). At 71 and 75 uA they turn on at 0.313 and 0.476 at tt, 0.361 and 0.529 at ss_hot, 0.351 and 0.530 at ss_cold and 0.335 and 0.483 at ff_cold, with peak codes 34 and 33, 20 and 20, 26 and 25, and 31 and 30 (`power_sweep` with `--at ical_p1=71u --at ical_p2=75u` at ss_hot and ss_cold on commit 7692022, and at tt and ff_cold on the tree of commit cfda682, extracted core). Peak-1 now meets its row at ss_cold too, where it turned on at 0.375 before: ss_cold and ss_hot lie within 0.01 of each other, where they were 0.06 apart. The held-on levels of the stability benches are scaled to 280 and 200 uA, which lift the lines by about the same millivolts over the calibration point as 140 and 100 uA did on 400 ohm; the small-signal and internal stability benches were not run on them.
+
+**Rectifier bench on two drive levels.** The eight step runs took about 5 minutes a corner. The path is slowest at 1 or 1.2 of full drive at every corner and on every design tried, and 0.33 and 0.5 of full drive were always faster (on the new design 1.66 and 1.45 GHz at 0.33 and 0.5 against 1.15 GHz at 1.2 at ss_cold, and 1.55 and 1.52 against 1.27 GHz at ss_hot, four-level bench at a 2 ps cap on the blocks of commit 7692022), so the bench now runs only 1 and 1.2 of full drive. The two stay close: at tt 1 of full drive is the slower by 1% (1.709 against 1.723 GHz), so neither can go. The 20 uA step moves the line by only about 4 mV on 200 ohm, and at the 2 ps step cap the two runs' different time grids left about 0.15 mV of noise in their difference, enough to fail the settling check at ss_cold; the step runs now cap the step at 1 ps, which removes it (1.186 GHz at 1 of full drive in a scratch run at 1 ps, where the 2 ps run could not be judged). The staircase also drops its 0.5 to 0.6 step and the rectifier current's own response time, which no row reads. A corner now takes 2.0 to 2.9 minutes (tt and ss_hot side by side, then ss_cold and ff_cold, against 4.9 minutes for ss_cold before), not the minute the plan asks for.
+
 ## Peak trim lever
 
 **Peak trim range too narrow over temperature.** The first peak bias fed its DAC into the reference HBTs' collectors and lifted the line through 200 ohm with the rectifier current, so the DAC moved the line only by Vt ln(110/47) plus 63 x 0.5 uA x 200 ohm, about 29 mV over all 64 codes, and the held level was a fixed 45 mV over the rectifier junction. At ss_cold both searches ended at code 0 and at ss_hot and ff_cold at 59 and 4 (CI run of commit 19a98d1). The peak DAC now pushes its current into the lift node, where the rectifier's 400 ohm load resistor turns it into a line offset of about 1.1 mV a code (1.17 to 1.32 mV measured, ±36 mV over the range), and the reference HBTs carry a fixed 40 uA from the bias generator (`bias_peak`). With the held level also set by a current (see below), the peak-1 search, then a DC sweep of the code with the hold closed, landed on code 36.5 at tt, 37.6 at ss_hot, 20.6 at ss_cold and 29.6 at ff_cold (`peak_trim` bench, schematic, at a calibration level of 53 uA and a comparator ratio of 96). In the CI run of commit 56259b3 in a clean clone the two peak searches of the power sweep end at 33 and 29 at tt, 31 and 27 at ss_hot, 18 and 14 at ss_cold and 26 and 22 at ff_cold.
