@@ -19,7 +19,7 @@ XQP ap ap out gnd npn13G2 Nx={nxd}
 XQN an an out gnd npn13G2 Nx={nxd}
 
 * Filter: the lift resistor, which also carries the DAC and the bias reference, against cf and
-* the node's own capacitance of about 0.4 pF, a pole near 2 GHz at idle. At 200 ohm the lift
+* the node's own capacitance of about 0.4 pF, a pole near 1.5 to 2 GHz at idle. At 200 ohm the lift
 * node is fast enough only because little else hangs on it; the carrier ripple on the line still
 * lies over 50 dB under the lift.
 XRL out gnd gnd rppd w=4u l={rlift*4u/260} b=0

@@ -88,7 +88,7 @@ The comparator therefore keeps the earlier topology: two rppd-loaded preamplifie
 
 **Common-mode ring on the supplies.** The supply kick of the small-signal bench rang near 1.2 GHz on every stage's collectors, the bond wire against the on-chip decoupling, and with the peaks held on the ring grew (the last nanosecond of a 3 ns run swung 1.6 times the first). An RC snubber on each supply (38 pF through about 4 ohm) damps it: with the peaks off the ring fell to 0.14 of its first swing within 2 ns, and with the peaks on it decays at about 0.9 GHz (a scratch run of the kick at 1.08 V, tt). The kick transient now runs 6 ns, so that its last window lies 4 ns after the first.
 
-**Envelope bandwidth measured around its slowest part.** The rectifier bench timed the rectifier's own cathode current, which settles within one carrier period (8.28 GHz, the finest that measure resolves), and the bias bench divides out the lift node, so neither saw the lift node's pole. Measured end to end, from a 20 uA step into the lift node beside the rectifier to the line averaged over each carrier period, with a second run without the step subtracted to remove the line's own drift, the path reaches only 0.41 GHz at tt, 0.29 GHz at ss_hot, 0.23 GHz at ss_cold and 0.46 GHz at ff_cold against the 1 GHz that the 400 MHz envelope needs (`rectifier` bench of commit 5aed808, schematic, about 5 minutes a corner). The lift node is not the 1.5 GHz pole it was reckoned to be. Its 400 ohm sees about 620 fF at 100 MHz: cf (150 fF), the peak DAC's output (about 125 fF), the rectifier diodes (about 60 fF), and about 250 fF that we put down to the reference loop, since the line lags the lift above a few hundred MHz and the reference emitters then draw current from the lift node, which carries the capacitance of the reference collectors and the follower's gate. Drive slows the path below its idle figure (0.51, 0.45, 0.45 and 0.58 GHz by AC), most at ss_hot and ss_cold and at 1.2 of full drive, we think because the stage bases take up to 1.7 mA of the 2 mA that the follower shares with them. No block was changed, and the row is unmet.
+**Envelope bandwidth measured around its slowest part.** The rectifier bench timed the rectifier's own cathode current, which settles within one carrier period (8.28 GHz, the finest that measure resolves), and the bias bench divides out the lift node, so neither saw the lift node's pole. Measured end to end, from a 20 uA step into the lift node beside the rectifier to the line averaged over each carrier period, with a second run without the step subtracted to remove the line's own drift, the path reaches only 0.41 GHz at tt, 0.29 GHz at ss_hot, 0.23 GHz at ss_cold and 0.46 GHz at ff_cold against the 1 GHz that the 400 MHz envelope needs (`rectifier` bench of commit 5aed808, schematic, about 5 minutes a corner). The lift node is not the 1.5 GHz pole it was reckoned to be. Its 400 ohm sees about 620 fF at 100 MHz: cf (150 fF), the peak DAC's output (about 125 fF), the rectifier diodes (about 60 fF), and about 250 fF that we put down to the reference loop, since the line lags the lift above a few hundred MHz and the reference emitters then draw current from the lift node, which carries the capacitance of the reference collectors and the follower's gate. Drive slows the path below its idle figure (0.51, 0.45, 0.45 and 0.58 GHz by AC), most at ss_hot and ss_cold and at 1.2 of full drive, we think because the stage bases take up to 1.7 mA of the 2 mA that the follower shares with them. No block was changed then; the rebuild under "Lift node and reference loop rebuilt for the envelope" meets the row.
 
 The levers were tried by AC at idle, tt (scratch copies of the rectifier deck, where the figure is 0.51 GHz): cf cut to 1 fF gives 0.59 GHz, cf cut and a follower of half the width 0.73 GHz (line 9 mV higher), and a 200 ohm lift with the DAC's unit current and the reference current doubled, cf cut and the half-width follower 1.15 GHz, with the line 26 mV higher (about 23 codes) and half the rectifier's lift. Under drive each is about a fifth slower. Reaching 1 GHz therefore needs a lower lift impedance with the reference loop and the rectifier rescaled around it, and a follower that keeps its current at full drive, not only a smaller filter capacitor.
 
