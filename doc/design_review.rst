@@ -45,8 +45,8 @@ the runs that their rows name.
      - Bias line driven from at most 40 ohm, small DC base resistance,
        breakdown under base drive found from the Thevenin equivalent of the
        shared base network (case 13).
-     - ``breakdown`` bench, ``swing_ratio`` at every corner. Unmet at ff_cold
-       (``swing_ratio`` 1.155); pending ``zebda:spec:breakdown``.
+     - ``breakdown`` bench, ``swing_ratio`` at every corner, at the
+       saturating drive since case 25.
    * - 3
      - Calibration window too short. With a two-flop synchroniser sampling at
        edge 2 the analog path had 40 ns against about 46 ns needed, and the
@@ -164,10 +164,10 @@ the runs that their rows name.
        at code 63 and the full-drive lift, to where its current doubles from
        its value at 1.2 V; the driver likewise. A tenfold line resistance
        lowers every breakdown found.
-     - ``breakdown`` bench, ``swing_ratio`` at every corner; unmet at ff_cold
-       (1.022; case 2). A 92 ohm load line and smaller combiner primaries
-       took the crest down, but the stage balun refitted for the drawn core
-       drives the bases harder.
+     - ``breakdown`` bench, ``swing_ratio`` at every corner. At full drive
+       it missed at ff_cold (1.022, the CI run of commit a448b54); judged at
+       the saturating drive on the redrawn core it is met at every corner
+       (case 25).
    * - 14
      - CPU time: a whole run of about 245 CPU-minutes, 56 minutes on 8
        cores.
@@ -256,7 +256,7 @@ the runs that their rows name.
        on the corrected sweep (34 and 37 uA). No level holds peak-1 in its
        row at both slow corners: it turns on at 0.375 at ss_cold.
      - ``power_sweep`` and ``breakdown`` rows at every corner; pending
-       ``zebda:spec:peak1_turnon`` and ``zebda:spec:breakdown``.
+       ``zebda:spec:peak1_turnon``.
    * - 23
      - The core's power wiring was far too resistive and no simulation saw
        it: one Metal2 emitter band a row grounded at its ends, 0.5 um Metal3

@@ -88,13 +88,54 @@ The comparator therefore keeps the earlier topology: two rppd-loaded preamplifie
 
 **Common-mode ring on the supplies.** The supply kick of the small-signal bench rang near 1.2 GHz on every stage's collectors, the bond wire against the on-chip decoupling, and with the peaks held on the ring grew (the last nanosecond of a 3 ns run swung 1.6 times the first). An RC snubber on each supply (38 pF through about 4 ohm) damps it: with the peaks off the ring fell to 0.14 of its first swing within 2 ns, and with the peaks on it decays at about 0.9 GHz (a scratch run of the kick at 1.08 V, tt). The kick transient now runs 6 ns, so that its last window lies 4 ns after the first.
 
-**Envelope bandwidth measured around its slowest part.** The rectifier bench timed the rectifier's own cathode current, which settles within one carrier period (8.28 GHz, the finest that measure resolves), and the bias bench divides out the lift node, so neither saw the lift node's pole. Measured end to end, from a 20 uA step into the lift node beside the rectifier to the line averaged over each carrier period, with a second run without the step subtracted to remove the line's own drift, the path reaches only 0.41 GHz at tt, 0.29 GHz at ss_hot, 0.23 GHz at ss_cold and 0.46 GHz at ff_cold against the 1 GHz that the 400 MHz envelope needs (`rectifier` bench of commit 5aed808, schematic, about 5 minutes a corner). The lift node is not the 1.5 GHz pole it was reckoned to be. Its 400 ohm sees about 620 fF at 100 MHz: cf (150 fF), the peak DAC's output (about 125 fF), the rectifier diodes (about 60 fF), and about 250 fF that we put down to the reference loop, since the line lags the lift above a few hundred MHz and the reference emitters then draw current from the lift node, which carries the capacitance of the reference collectors and the follower's gate. Drive slows the path below its idle figure (0.51, 0.45, 0.45 and 0.58 GHz by AC), most at ss_hot and ss_cold and at 1.2 of full drive, we think because the stage bases take up to 1.7 mA of the 2 mA that the follower shares with them. No block was changed, and the row is unmet.
+**Envelope bandwidth measured around its slowest part.** The rectifier bench timed the rectifier's own cathode current, which settles within one carrier period (8.28 GHz, the finest that measure resolves), and the bias bench divides out the lift node, so neither saw the lift node's pole. Measured end to end, from a 20 uA step into the lift node beside the rectifier to the line averaged over each carrier period, with a second run without the step subtracted to remove the line's own drift, the path reaches only 0.41 GHz at tt, 0.29 GHz at ss_hot, 0.23 GHz at ss_cold and 0.46 GHz at ff_cold against the 1 GHz that the 400 MHz envelope needs (`rectifier` bench of commit 5aed808, schematic, about 5 minutes a corner). The lift node is not the 1.5 GHz pole it was reckoned to be. Its 400 ohm sees about 620 fF at 100 MHz: cf (150 fF), the peak DAC's output (about 125 fF), the rectifier diodes (about 60 fF), and about 250 fF that we put down to the reference loop, since the line lags the lift above a few hundred MHz and the reference emitters then draw current from the lift node, which carries the capacitance of the reference collectors and the follower's gate. Drive slows the path below its idle figure (0.51, 0.45, 0.45 and 0.58 GHz by AC), most at ss_hot and ss_cold and at 1.2 of full drive, we think because the stage bases take up to 1.7 mA of the 2 mA that the follower shares with them. No block was changed then; the rebuild under "Lift node and reference loop rebuilt for the envelope" meets the row.
 
 The levers were tried by AC at idle, tt (scratch copies of the rectifier deck, where the figure is 0.51 GHz): cf cut to 1 fF gives 0.59 GHz, cf cut and a follower of half the width 0.73 GHz (line 9 mV higher), and a 200 ohm lift with the DAC's unit current and the reference current doubled, cf cut and the half-width follower 1.15 GHz, with the line 26 mV higher (about 23 codes) and half the rectifier's lift. Under drive each is about a fifth slower. Reaching 1 GHz therefore needs a lower lift impedance with the reference loop and the rectifier rescaled around it, and a follower that keeps its current at full drive, not only a smaller filter capacitor.
 
 Two cross-checks at tt: the AC bandwidth at idle (0.513 GHz, printed by the bench as env_bw_idle_ghz) agrees with the step method at idle (0.501 GHz, a scratch run), and the bench's envelope step from 0.5 to 0.6 of full drive moves the line to 63% of its change only after 638 ps (0.25 GHz as 1/(2 pi t)). That step first moves the line the wrong way, by half its final change, because the stage's base current rises before the lift follows (scratch run of the rectifier deck at tt, commit 7b245cc).
 
 **Carrier ripple on the line.** The line's ripple at the carrier lies 39.7 dB under the lift that full drive adds at tt and 51.1 dB at ff_cold, but only 26.7 dB at ss_hot and 31.6 dB at ss_cold, and the line carries a second harmonic only 6.8 to 11.2 dB under that lift (ripple2_db, same runs). At tt that second harmonic is 34 mV on the line against 14.5 mV on the lift node, so most of it is the stage bases' own common mode through the balun centre tap rather than rectifier ripple, but any cut of cf will raise the part that comes from the lift node.
+
+**Lift node and reference loop rebuilt for the envelope.** The lift node now carries 200 ohm, and everything that loads it was cut or rescaled around that. The three scratch attempts above showed that a lower resistor alone is not enough: under drive the reference loop reflects the capacitance of the reference collector node onto the lift node, because the line lags the lift and every siemens that sits between the two (the reference emitters, and under RF the rectifier diodes) then acts like a capacitor of about g/omega on the lift node, where omega is the loop's own bandwidth. The stage bases load the line heavily under drive, so the follower's gain and with it that bandwidth drop several times, which is why drive slowed the old path from 0.45 to 0.23 GHz at ss_cold. The changes, all in blocks/values.inc and the blocks:
+
+| part | before | now | why |
+|---|---|---|---|
+| lift resistor (rect_rlift) | 400 ohm | 200 ohm | halves the lift node's time constant |
+| peak DAC unit (dac_peak_nmul/ndiv) | 20 uA x 1/7 | 20 uA x 2/7 | keeps 1.14 mV a code, ±36 mV over the range |
+| DAC fixed part (dac_peak_nfix) | 47 units | 1 unit | leaves room for a denser reference (below) |
+| DAC steering switches (dac_peak_wsw) | 16u for bit 5, 24u fixed | 8u for bit 5, 0.5u fixed | less drain on the lift node; bit 5's source keeps 0.3 V at ss_cold |
+| reference HBTs (bias_peak) | eight Nx = 10 at 40 uA | two Nx = 10 at 80 uA (peak_ref_m = 4) | twice the loop gm on a quarter of the collector capacitance |
+| line follower (bias_peak_wf) | 240u | 120u | its gate is most of the reference collector's capacitance |
+| rectifier diodes, rs, cs, cf | Nx = 10, 200 ohm, 100 fF, 150 fF | Nx = 4, 100 ohm, 50 fF, 30 fF | enough lift without slowing the path under drive |
+
+The denser reference sits about 54 mV higher in Vbe, which the smaller fixed part gives back, so the line at code 32 stays within 15 mV of where it was at every corner (scratch operating points of the rectifier deck). The DAC block takes `nfix` and `wsw` as parameters, and the main DAC keeps 47 and 1. The reference HBTs still run saturated at idle (Vce about 0.09 V at tt and ss_cold), as before.
+
+With these the row is met at every corner: 1.709 GHz at tt (at 1 of full drive), 1.293 GHz at ss_hot, 1.168 GHz at ss_cold and 1.643 GHz at ff_cold (the last three at 1.2 of full drive; `rectifier` bench on commit cfda682, schematic, whose next commit changes only comments and this note). The bias rows hold: lift bandwidth 2.51, 2.20, 2.33 and 2.62 GHz at tt, ss_hot, ss_cold and ff_cold (it was 1.04 to 1.40), line resistance under 0.5 ohm and settling under 0.32 ns (`bias` bench, same tree). The lift-to-line transfer now peaks by 1.59 to 1.67 at ff_cold and ss_cold in the bias bench, and the end-to-end step response by up to 1.26 (ff_cold). The carrier ripple on the line lies 39.3, 59.7, 39.1 and 53.5 dB under the lift (39.7, 26.7, 31.6 and 51.1 dB before), but the second harmonic is closer at ff_cold: 3.3 dB under the lift there, 6.7 to 10.1 dB at the other corners (ripple2_db, same runs). Most of it is the stage bases' common mode, which the narrower follower now damps less; no row judges it.
+
+The price is lift. At full drive the rectifier lifts the line by 79.8 mV at tt, 57.9 mV at ss_hot, 86.1 mV at ss_cold and 73.5 mV at ff_cold, against 96, 91 and 94 mV before at tt, ss_cold and ff_cold. Each step towards the old lift (a smaller rs, a larger cs) cost bandwidth at ss_cold, 1.2 of full drive, in scratch runs with one drive level:
+
+| rectifier (Nx, rs, cs) | lift at 1.2 of full drive | bandwidth |
+|---|---|---|
+| 4, 30 ohm, 200 fF | 128 mV | 0.66 GHz |
+| 4, 60 ohm, 200 fF | 118 mV | 0.78 GHz |
+| 2, 60 ohm, 70 fF | 103 mV | 1.05 GHz |
+| 2, 100 ohm, 100 fF | 98 mV | 1.01 GHz |
+| 4, 100 ohm, 50 fF (chosen) | 93 mV | 1.15 GHz |
+| 4, 200 ohm, 100 fF | 82 mV | 1.06 GHz |
+| 4, 600 ohm, 200 fF | 44 mV | 1.11 GHz |
+
+The coupling capacitor matters more than its size suggests: with Nx = 2 diodes and 200 ohm, going from 200 fF to 100 fF raised the figure from 0.94 to 1.22 GHz at the same lift. A more lift under drive also raises the line and with it the stage bases' current, which starves the follower: with rs at 30 ohm it kept only 0.32 mA of its 2 mA at 1.2 of full drive, ss_cold. A larger pull-up did not help (nib of 130 and 160, with and without a 160u follower, all 0.77 to 0.78 GHz at ss_cold, 1.2 of full drive), nor did a wider follower (480u at nib 150: 0.46 GHz, against 0.92 GHz at 120u, with the earlier Nx = 10 rectifier on 200 ohm).
+
+Both attempts that went through the bench are these:
+
+| attempt | tt | ss_hot | ss_cold | ff_cold | run |
+|---|---|---|---|---|---|
+| rectifier Nx = 4, 30 ohm, 200 fF | 1.377 GHz | not run | 0.650 GHz | not run | `rectifier`, four levels, uncommitted tree of branch env2 |
+| rectifier Nx = 4, 100 ohm, 50 fF | 1.709 GHz | 1.293 GHz | 1.168 GHz | 1.643 GHz | `rectifier`, two levels, commit cfda682 |
+
+**Peak calibration on the new lift.** Held, the diodes carry ical itself, so the held lift over the released idle is ical less the diodes' idle current, times the lift resistor. The denser reference makes the diodes idle at 23 to 44 uA (25, 44, 23 and 25 uA at tt, ss_hot, ss_cold and ff_cold), against about 10 uA before, so ical rises by more than the factor of two that the resistor asks for. Scaled from the rectifier bench's lift at a third of full drive at ss_cold, 91 and 98 uA turned the peaks on late, at 0.407 and 0.620 (`power_sweep`, ss_cold, commit 7692022). At 71 and 75 uA they turn on at 0.313 and 0.476 at tt, 0.361 and 0.529 at ss_hot, 0.351 and 0.530 at ss_cold and 0.335 and 0.483 at ff_cold, with peak codes 34 and 33, 20 and 20, 26 and 25, and 31 and 30 (`power_sweep` with `--at ical_p1=71u --at ical_p2=75u` at ss_hot and ss_cold on commit 7692022, and at tt and ff_cold on the tree of commit cfda682, extracted core). Peak-1 now meets its row at ss_cold too, where it turned on at 0.375 before: ss_cold and ss_hot lie within 0.01 of each other, where they were 0.06 apart. The held-on levels of the stability benches are scaled to 280 and 200 uA, which lift the lines by about the same millivolts over the calibration point as 140 and 100 uA did on 400 ohm; the small-signal and internal stability benches were not run on them.
+
+**Rectifier bench on two drive levels.** The eight step runs took about 5 minutes a corner. The path is slowest at 1 or 1.2 of full drive at every corner and on every design tried, and 0.33 and 0.5 of full drive were always faster (on the new design 1.66 and 1.45 GHz at 0.33 and 0.5 against 1.15 GHz at 1.2 at ss_cold, and 1.55 and 1.52 against 1.27 GHz at ss_hot, four-level bench at a 2 ps cap on the blocks of commit 7692022), so the bench now runs only 1 and 1.2 of full drive. The two stay close: at tt 1 of full drive is the slower by 1% (1.709 against 1.723 GHz), so neither can go. The 20 uA step moves the line by only about 4 mV on 200 ohm, and at the 2 ps step cap the two runs' different time grids left about 0.15 mV of noise in their difference, enough to fail the settling check at ss_cold; the step runs now cap the step at 1 ps, which removes it (1.186 GHz at 1 of full drive in a scratch run at 1 ps, where the 2 ps run could not be judged). The staircase also drops its 0.5 to 0.6 step and the rectifier current's own response time, which no row reads. A corner now takes 2.0 to 2.9 minutes (tt and ss_hot side by side, then ss_cold and ff_cold, against 4.9 minutes for ss_cold before), not the minute the plan asks for.
 
 ## Peak trim lever
 
