@@ -35,13 +35,13 @@ Cblk a node 10p
 * Calibration levels: the held rectifier current that matches each peak's turn-on envelope
 * (one third of full drive for peak-1, one half for peak-2, which gets 3.5 dB less drive). Held,
 * the diodes carry the level itself, so the held lift over the released one is the level less
-* the diodes' idle current (23 to 44 uA over the corners) times the 200 ohm lift resistor. The
-* levels were first scaled from the rectifier bench's lift at 0.33 of full drive at ss_cold and
-* then set from power sweeps at ss_cold and ss_hot: 91 and 98 uA turned the peaks on at 0.407
-* and 0.620 at ss_cold, and 71 and 75 uA at 0.351 and 0.530 (ss_cold) and 0.361 and 0.529
-* (ss_hot).
-.param ical_p1=71u
-.param ical_p2=75u
+* the diodes' idle current (23 to 44 uA over the corners) times the 200 ohm lift resistor. Set
+* from power sweeps at the four corners once the stage balun was fitted again (extracted core):
+* at 71 and 75 uA peak-1 turned on at 0.298 at tt and peak-2 at 0.437, at 74 and 85 uA peak-2
+* at 0.577 at ss_hot. tt's peak-1 code steps from 34 to 33 between 74.6 and 75 uA, and at 75 uA
+* ss_hot's search lost an operating point (see the design notes), hence 75.3 uA.
+.param ical_p1=75.3u
+.param ical_p2=82u
 
 * full drive, where both peaks are fully on, as a source's open-circuit amplitude
 .param full_drive=0.165

@@ -23,6 +23,11 @@ power_sweep: start-up trim, then a stepped drive sweep at 26 GHz
 * operating points of the peak search stalled in gmin and source stepping at ss_hot
 .option rshunt=1e12
 
+* A gmin of 100 pS, 0.1 nA a volt across each junction: at ss_hot the staircase's operating point
+* after the search failed gmin and source stepping and the transient fallback at the default
+* 1 pS, with the peak levels at 75 and 85 uA (as in the breakdown bench)
+.option gmin=1e-10
+
 Vsup vsup 0 {vdd}
 Vsup_pa vsup_pa 0 {vdd}
 Xbw_cc vsup vcc bondwire

@@ -4,7 +4,7 @@ ZEBDA is a 26 GHz three-way Doherty power amplifier on IHP SG13G2 for the transm
 
 The turn-on point of an adaptive bias drifts with process, supply and HBT mismatch, so it is not left to the process. At start-up, with RF off, a SystemVerilog successive-approximation search trims a 6-bit bias DAC for each stage against a replica of that stage. The main stage is trimmed to its quiescent target. Each peak stage is trimmed with its rectifier held at the DC level of its intended turn-on envelope, until its replica carries a small threshold current.
 
-A peak stage's DAC works as a linear lever on its line. The DAC pushes its current into the lift node, whose 400 ohm rppd load also carries the rectifier's current, so each code moves the line by about 1.2 mV (plus or minus 38 mV over the range) on top of a reference junction that runs from a fixed current. The rectifier is a pair of diode-connected npn13G2 hanging from the stage bases, with the lift node's rppd and cap_cmim as its filter. While held, its own diodes carry the calibration current `ical`, so the held level is a current and does not move with Vt.
+A peak stage's DAC works as a linear lever on its line. The DAC pushes its current into the lift node, whose 200 ohm rppd load also carries the rectifier's current, so each code moves the line by about 1.14 mV (plus or minus 36 mV over the range) on top of a reference junction that runs from a fixed current. The rectifier is a pair of diode-connected npn13G2 hanging from the stage bases, with the lift node's rppd and cap_cmim as its filter. While held, its own diodes carry the calibration current `ical`, so the held level is a current and does not move with Vt.
 
 The whole amplifier is hand-written SPICE for ngspice 45, with sg13_lv MOS for bias and sensing, from one collector supply of 1.08 to 1.32 V and from -20 to 85 C. The core, the three stages with their replicas, ballast resistors and neutralization capacitors, is drawn by one Magic Tcl script (`layout/core.tcl`) and passes the kit's DRC and LVS on its own (`signoff/core.toml`).
 
@@ -76,6 +76,7 @@ Time of each bench in the CI run of commit a448b54, summed over its corners and 
 ## Deviations from the specification
 
 - The replica comparator has four gain stages (two resistive preamplifiers, a mirror stage and a matched common-source stage) rather than the specified continuous-time two-stage comparator. With its inputs 90 mV under VCC, a two-stage comparator gives a gain of about 100 at most and 0.45 LSB of offset sigma in simulation, against the plan's 0.25 LSB. The four-stage comparator meets 20 ns and 0.25 LSB at the locked corners (`doc/design_notes.md`, "Comparator stays at four gain stages"). It is listed as `comparator-topology` in `signoff/pending`.
+- The peak stages' DACs have a fixed part of one LSB rather than 60% of nominal, so they span about 0.03 to 2 times their mid-code current instead of the specified plus or minus 40%. On a peak stage the DAC current is a lever on the lift node (about 1.14 mV a code, plus or minus 36 mV), and the fixed part only set the lift's DC level, which the denser reference of the 1 GHz envelope path now takes over. The main stage's DAC spans 0.6 to 1.4 as specified. It is listed as `peak-dac-span` in `signoff/pending`.
 - A whole CI run takes 129 to 147 CPU-minutes on 8 cores, over the plan's 120, though it keeps within its 30 minutes (`cpu-budget`). Three of the small-signal bench's points run twice, because signoff runs the gain row's point and the stability row's identical 1.08 V point separately (`small-signal-twice`, a tool item).
 
 ## Sign-off

@@ -135,6 +135,8 @@ Both attempts that went through the bench are these:
 
 **Peak calibration on the new lift.** Held, the diodes carry ical itself, so the held lift over the released idle is ical less the diodes' idle current, times the lift resistor. The denser reference makes the diodes idle at 23 to 44 uA (25, 44, 23 and 25 uA at tt, ss_hot, ss_cold and ff_cold), against about 10 uA before, so ical rises by more than the factor of two that the resistor asks for. Scaled from the rectifier bench's lift at a third of full drive at ss_cold, 91 and 98 uA turned the peaks on late, at 0.407 and 0.620 (`power_sweep`, ss_cold, commit 7692022). At 71 and 75 uA they turn on at 0.313 and 0.476 at tt, 0.361 and 0.529 at ss_hot, 0.351 and 0.530 at ss_cold and 0.335 and 0.483 at ff_cold, with peak codes 34 and 33, 20 and 20, 26 and 25, and 31 and 30 (`power_sweep` with `--at ical_p1=71u --at ical_p2=75u` at ss_hot and ss_cold on commit 7692022, and at tt and ff_cold on the tree of commit cfda682, extracted core). Peak-1 now meets its row at ss_cold too, where it turned on at 0.375 before: ss_cold and ss_hot lie within 0.01 of each other, where they were 0.06 apart. The held-on levels of the stability benches are scaled to 280 and 200 uA, which lift the lines by about the same millivolts over the calibration point as 140 and 100 uA did on 400 ohm; the small-signal and internal stability benches were not run on them.
 
+**Calibration levels after the stage balun refit.** The stage balun fitted again for the strapped core ("Stage balun fitted again for the strapped core") drives the bases harder, and at 71 and 75 uA the peaks then turned on early at tt, peak-1 at 0.298 and peak-2 at 0.437, and peak-2 at 0.449 at ff_cold (`power_sweep` at the four corners on the merge of both changes, commit 7f0d6c2, extracted core). Peak-2 is three times as steep in the level at ss_hot as at tt: at 74 and 85 uA it turned on at 0.462 at tt and 0.577 at ss_hot, and at 78 and 90 uA at 0.482 and 0.616. Peak-1 steps from code 34 to 33 at tt between 74.6 and 75 uA (0.298 to 0.313) and stays on code 20 at ss_hot up to 75.3 uA (0.348), but moves to code 19 (0.375) by 78 uA. At 75 uA the ss_hot search lost an operating point twice, with and without a gmin of 100 pS: a trial point of the peak searches failed gmin and source stepping and the transient fallback, the search went on from a failed point, and the sweep after it failed too. At 75.3 uA the same deck converges. The levels are 75.3 and 82 uA, which put peak-1 at 0.313, 0.348, 0.352 and 0.330 and peak-2 at 0.460, 0.536, 0.513 and 0.468 (tt, ss_hot, ss_cold, ff_cold; `power_sweep` with `--at` on commit 7f0d6c2 with the power sweep's gmin added, extracted core, 75 uA at ss_cold and ff_cold). The power sweep keeps a gmin of 100 pS as the breakdown bench does. That a level 0.3 uA away loses an operating point means the searches' convergence at ss_hot is not robust, and another change of the design can meet it again.
+
 **Rectifier bench on two drive levels.** The eight step runs took about 5 minutes a corner. The path is slowest at 1 or 1.2 of full drive at every corner and on every design tried, and 0.33 and 0.5 of full drive were always faster (on the new design 1.66 and 1.45 GHz at 0.33 and 0.5 against 1.15 GHz at 1.2 at ss_cold, and 1.55 and 1.52 against 1.27 GHz at ss_hot, four-level bench at a 2 ps cap on the blocks of commit 7692022), so the bench now runs only 1 and 1.2 of full drive. The two stay close: at tt 1 of full drive is the slower by 1% (1.709 against 1.723 GHz), so neither can go. The 20 uA step moves the line by only about 4 mV on 200 ohm, and at the 2 ps step cap the two runs' different time grids left about 0.15 mV of noise in their difference, enough to fail the settling check at ss_cold; the step runs now cap the step at 1 ps, which removes it (1.186 GHz at 1 of full drive in a scratch run at 1 ps, where the 2 ps run could not be judged). The staircase also drops its 0.5 to 0.6 step and the rectifier current's own response time, which no row reads. A corner now takes 2.0 to 2.9 minutes (tt and ss_hot side by side, then ss_cold and ff_cold, against 4.9 minutes for ss_cold before), not the minute the plan asks for.
 
 ## Peak trim lever
