@@ -102,7 +102,7 @@ foreach name rline_main rline_p1 rline_p2 rline_drv rhalf_main rhalf_p1 rhalf_p2
 + vth_main vth_p1 vth_p2 vth_drv rth_main rth_p1 rth_p2 rth_drv
 + ic0_main ic0_p1 ic0_p2 ic0_drv ic2_main ic2_p1 ic2_p2 ic2_drv
 + rfeed_main rfeed_p1 rfeed_p2 rfeed_drv vce_stage_peak vce_drv_peak
-+ pin_sat_dbm drive_sat_db drive_sat_v
++ pin_sat_dbm drive_sat_db drive_sat_v vce_main_peak vce_p1_peak vce_p2_peak
   let $name = 0
 end
 
@@ -231,8 +231,20 @@ meas tran vline_p1 avg v(xdut.line_p1) from=1n to=1.5n
 meas tran vline_p2 avg v(xdut.line_p2) from=1n to=1.5n
 meas tran vline_drv avg v(xdut.drv_line) from=1n to=1.5n
 
-let const.vce_stage_peak = vc_main_p
-foreach peak vc_main_n vc_p1_p vc_p1_n vc_p2_p vc_p2_n
+let const.vce_main_peak = vc_main_p
+if vc_main_n gt vce_main_peak
+  let const.vce_main_peak = vc_main_n
+end
+let const.vce_p1_peak = vc_p1_p
+if vc_p1_n gt vce_p1_peak
+  let const.vce_p1_peak = vc_p1_n
+end
+let const.vce_p2_peak = vc_p2_p
+if vc_p2_n gt vce_p2_peak
+  let const.vce_p2_peak = vc_p2_n
+end
+let const.vce_stage_peak = vce_main_peak
+foreach peak vce_p1_peak vce_p2_peak
   if $peak gt vce_stage_peak
     let const.vce_stage_peak = $peak
   end
@@ -292,9 +304,21 @@ foreach unit main p1 p2 drv
   end
 end
 
-* each kind against its own breakdown, the stages against the lowest of their lines
+* Each stage's collectors against the breakdown under its own line's drive, and the driver's
+* against its own, as the row reads. ratio_lowest_line, every stage's highest crest against the
+* lowest of the three lines' breakdowns, is printed beside it and judges nothing.
 if bv_ok gt 0
   print bv_main bv_p1 bv_p2 bv_drv
+  let ratio_main = vce_main_peak/bv_main
+  let ratio_p1 = vce_p1_peak/bv_p1
+  let ratio_p2 = vce_p2_peak/bv_p2
+  let ratio_drv = vce_drv_peak/bv_drv
+  let swing_ratio = ratio_main
+  foreach ratio ratio_p1 ratio_p2 ratio_drv
+    if $ratio gt swing_ratio
+      let swing_ratio = $ratio
+    end
+  end
   let bv_stage = bv_main
   if bv_p1 lt bv_stage
     let bv_stage = bv_p1
@@ -302,14 +326,9 @@ if bv_ok gt 0
   if bv_p2 lt bv_stage
     let bv_stage = bv_p2
   end
-  let ratio_stage = vce_stage_peak/bv_stage
-  let ratio_drv = vce_drv_peak/bv_drv
-  let swing_ratio = ratio_stage
-  if ratio_drv gt swing_ratio
-    let swing_ratio = ratio_drv
-  end
-  print vce_stage_peak vce_drv_peak
-  print bv_stage ratio_stage ratio_drv swing_ratio
+  let ratio_lowest_line = vce_stage_peak/bv_stage
+  print vce_main_peak vce_p1_peak vce_p2_peak vce_drv_peak
+  print ratio_main ratio_p1 ratio_p2 ratio_drv ratio_lowest_line swing_ratio
 end
 .endc
 .end

@@ -43,11 +43,11 @@ Xrect inp inn ical hold lift vcc gnd rectifier rlift={rect_rlift} rs={rect_rs}
 + cs={rect_cs} cf={rect_cf} nxd={rect_nxd}
 
 * Envelope path test current into the lift node beside the rectifier: 1 A AC at idle, and in
-* the transient a 20 uA step at 2.5 ns, switched on by son, about 4 mV on the lift.
+* the transient a 40 uA step at 2.5 ns, switched on by son, about 8 mV on the lift.
 Iac gnd lift dc 0 ac 1
 Vson son 0 0
 Vramp ramp 0 pwl(0 0 2.5n 0 2.51n 1)
-Bstep gnd lift i = 20u*v(son)*v(ramp)
+Bstep gnd lift i = 40u*v(son)*v(ramp)
 
 * drive staircase
 Venv env 0 pwl(0 0 1n 0 1.02n {0.2*afull} 2n {0.2*afull} 2.02n {0.33*afull} 3n {0.33*afull}
@@ -129,8 +129,9 @@ print lift_02_mv lift_033_mv lift_05_mv lift_07_mv lift_full_mv lift_12_mv line_
 * line drifts for nanoseconds after the drive starts, so the post script takes the step's
 * response as the difference of the two runs. The path is slowest at one of these two drives at
 * every corner, and 0.33 and 0.5 of full drive, which were also run, were always faster.
-* The step moves the line by only about 4 mV, and at a 2 ps cap the two runs' different time
-* grids left 0.15 mV of noise in their difference, so these runs cap the step at 1 ps.
+* The two runs' different time grids leave noise in their difference, 0.15 mV at a 2 ps cap and
+* about 0.1 mV at 1 ps, so these runs cap the step at 1 ps, and the step is 40 uA: at 20 uA the
+* response at ff_cold (about 3 mV) did not settle within 3% for that noise.
 * An operating point sought after a transient can stall, so each run starts from a reset,
 * which also drops the alters.
 foreach level 100 120

@@ -300,7 +300,10 @@ the runs that their rows name.
      - The breakdown bench trims the amplifier at 1.32 V, finds the drive
        that saturates it by the power sweep's staircase and 3 dB rule, and
        holds that drive at code 63 for the collector peaks and the line
-       levels of the breakdown sweep.
+       levels of the breakdown sweep. Each stage's crest is held against
+       the breakdown under its own line's drive, as the row reads; against
+       the lowest line, as before, ss_hot reads 1.018 (printed as
+       ``ratio_lowest_line``).
      - ``breakdown`` row at every corner.
    * - 26
      - The envelope-bandwidth rows divided out the lift node's own pole:

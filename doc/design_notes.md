@@ -135,6 +135,8 @@ Both attempts that went through the bench are these:
 
 **Peak calibration on the new lift.** Held, the diodes carry ical itself, so the held lift over the released idle is ical less the diodes' idle current, times the lift resistor. The denser reference makes the diodes idle at 23 to 44 uA (25, 44, 23 and 25 uA at tt, ss_hot, ss_cold and ff_cold), against about 10 uA before, so ical rises by more than the factor of two that the resistor asks for. Scaled from the rectifier bench's lift at a third of full drive at ss_cold, 91 and 98 uA turned the peaks on late, at 0.407 and 0.620 (`power_sweep`, ss_cold, commit 7692022). At 71 and 75 uA they turn on at 0.313 and 0.476 at tt, 0.361 and 0.529 at ss_hot, 0.351 and 0.530 at ss_cold and 0.335 and 0.483 at ff_cold, with peak codes 34 and 33, 20 and 20, 26 and 25, and 31 and 30 (`power_sweep` with `--at ical_p1=71u --at ical_p2=75u` at ss_hot and ss_cold on commit 7692022, and at tt and ff_cold on the tree of commit cfda682, extracted core). Peak-1 now meets its row at ss_cold too, where it turned on at 0.375 before: ss_cold and ss_hot lie within 0.01 of each other, where they were 0.06 apart. The held-on levels of the stability benches are scaled to 280 and 200 uA, which lift the lines by about the same millivolts over the calibration point as 140 and 100 uA did on 400 ohm; the small-signal and internal stability benches were not run on them.
 
+**Envelope step lost in the grids' noise at ff_cold.** In the CI run of commit ad2b5eb the rectifier bench gave no figure at ff_cold: with the stage balun fitted again the 20 uA step moved the line by only about 3.2 mV there, and the difference of the two runs, each on its own time grid, kept about 0.1 mV of noise, so the response's last periods never stood within 3% of their level a quarter of the run earlier. The step is now 40 uA (about 8 mV on the lift), and the row reads 1.68, 1.22, 1.10 and 1.62 GHz at tt, ss_hot, ss_cold and ff_cold (`signoff sim` of rectifier at each corner on the tree after commit ad2b5eb, schematic stage with the extracted wire loads).
+
 **Calibration levels after the stage balun refit.** The stage balun fitted again for the strapped core ("Stage balun fitted again for the strapped core") drives the bases harder, and at 71 and 75 uA the peaks then turned on early at tt, peak-1 at 0.298 and peak-2 at 0.437, and peak-2 at 0.449 at ff_cold (`power_sweep` at the four corners on the merge of both changes, commit 7f0d6c2, extracted core). Peak-2 is three times as steep in the level at ss_hot as at tt: at 74 and 85 uA it turned on at 0.462 at tt and 0.577 at ss_hot, and at 78 and 90 uA at 0.482 and 0.616. Peak-1 steps from code 34 to 33 at tt between 74.6 and 75 uA (0.298 to 0.313) and stays on code 20 at ss_hot up to 75.3 uA (0.348), but moves to code 19 (0.375) by 78 uA. At 75 uA the ss_hot search lost an operating point twice, with and without a gmin of 100 pS: a trial point of the peak searches failed gmin and source stepping and the transient fallback, the search went on from a failed point, and the sweep after it failed too. At 75.3 uA the same deck converges. The levels are 75.3 and 82 uA, which put peak-1 at 0.313, 0.348, 0.352 and 0.330 and peak-2 at 0.460, 0.536, 0.513 and 0.468 (tt, ss_hot, ss_cold, ff_cold; `power_sweep` with `--at` on commit 7f0d6c2 with the power sweep's gmin added, extracted core, 75 uA at ss_cold and ff_cold). The power sweep keeps a gmin of 100 pS as the breakdown bench does. That a level 0.3 uA away loses an operating point means the searches' convergence at ss_hot is not robust, and another change of the design can meet it again.
 
 **Rectifier bench on two drive levels.** The eight step runs took about 5 minutes a corner. The path is slowest at 1 or 1.2 of full drive at every corner and on every design tried, and 0.33 and 0.5 of full drive were always faster (on the new design 1.66 and 1.45 GHz at 0.33 and 0.5 against 1.15 GHz at 1.2 at ss_cold, and 1.55 and 1.52 against 1.27 GHz at ss_hot, four-level bench at a 2 ps cap on the blocks of commit 7692022), so the bench now runs only 1 and 1.2 of full drive. The two stay close: at tt 1 of full drive is the slower by 1% (1.709 against 1.723 GHz), so neither can go. The 20 uA step moves the line by only about 4 mV on 200 ohm, and at the 2 ps step cap the two runs' different time grids left about 0.15 mV of noise in their difference, enough to fail the settling check at ss_cold; the step runs now cap the step at 1 ps, which removes it (1.186 GHz at 1 of full drive in a scratch run at 1 ps, where the 2 ps run could not be judged). The staircase also drops its 0.5 to 0.6 step and the rectifier current's own response time, which no row reads. A corner now takes 2.0 to 2.9 minutes (tt and ss_hot side by side, then ss_cold and ff_cold, against 4.9 minutes for ss_cold before), not the minute the plan asks for.
@@ -206,6 +208,8 @@ The stage peaks are 88 and 128 mV higher at code 63. The driver peak at tt is 0.
 
 
 **Breakdown judged at the saturating drive.** The bench held full drive, but at ss_hot the amplifier reaches Psat about 7 dB above it, and envelope peaks in use reach saturation. The bench now trims the amplifier itself at the row's 1.32 V, as the top level would at that supply, and runs the power sweep's staircase in its own deck: its two small-signal steps at 26 and 23.6 dB below full drive, then 2.4 dB steps from 4.8 dB below to 12 dB above full drive, 0.9 ns each. The saturating drive is where gain has fallen 3 dB below the mean of the small-signal pair, interpolated in input power between the steps around it, as `measure/rf.py` finds it for the sweep. That drive is then held at code 63 with the holds open, so the peak lines carry the lift that it gives, and the collector peaks and line levels are read as before. At code 63 alone the small-signal gain is about 5 dB higher and the staircase compresses 3 dB already below its first high step (ff_cold), so the saturating drive is taken from the trimmed amplifier. At 1.32 V it lies 1.9 dB above full drive at tt, 6.9 dB at ss_hot and 2.1 dB below it at ff_cold (`signoff sim` of breakdown on the tree of commit 85ea173, extracted core), so at ff_cold the row now sees less drive than the full drive it held before. The bench takes about 4 to 7 minutes of CPU a corner instead of 1.5.
+
+**Each stage against its own line.** The bench held every stage's highest crest against the lowest of the three lines' breakdowns, which is stricter than the row, whose figure is each device's peak over its breakdown under its own base drive. With the peak levels of the 200 ohm lift the ss_hot search at 1.32 V ends on peak codes 7 and 6, and at the saturating drive (6.7 dB above full drive) the main collectors crest at 2.472 V against 2.428 V under the peak-2 line's drive, 1.018 by the old combination, while the main units' own line gives them 3.391 V (0.729), peak-1 2.372 V against 2.435 V (0.974) and peak-2 2.313 V against 2.428 V (0.953) (the CI run of commit ad2b5eb, extracted core). The bench now takes each stage's collectors against its own line's breakdown, and the driver's against its own, and prints the old combination as ratio_lowest_line, which judges nothing.
 
 **Operating points lost at 1.32 V under KLU.** At ss_hot and 1.32 V the transient operating point after the search failed gmin and source stepping and then the transient fallback ("timestep too small"), with a reset before it or without, though the same codes converged in a fresh run (scratch copies of the ss_hot deck of commit c4ac603). A gmin of 100 pS set just before the staircase let it converge. In a whole run of commit f91b871 (`signoff run -j 6`, extracted core) the search's very first operating point at tt then failed the same way, where it had converged in earlier runs with another stage balun. The bench keeps KLU, which halves its transients, and sets `gmin = 1e-10` for the whole deck (0.1 nA a volt across each junction, against the microamperes of the searches and the breakdown units); the failing tt deck converged with it, and so did the same deck on Sparse 1.3 with the default gmin (scratch copies of the tt deck of that run). The breakdown units also stay at 0 V until the breakdown sweep sets their sources, since at 85 C a unit held at 0.8 V drove its ballast past the model's voltage limit during the search.
 
