@@ -311,18 +311,22 @@ the runs that their rows name.
        v(line)/v(lift).
      - medium
      - The rectifier row is measured from a current step into the lift
-       node, beside the rectifier, to the line, under steady drives of 0.33
-       to 1.2 of full drive. It reads 0.23 to 0.46 GHz, far short of 1 GHz:
-       the lift node's 400 ohm sees about 620 fF, not the 150 fF reckoned.
-     - ``rectifier`` row at every corner; pending
-       ``zebda:spec:rectifier_envelope_bandwidth``.
+       node, beside the rectifier, to the line, under steady drives of 1
+       and 1.2 of full drive. It first read 0.23 to 0.46 GHz: the lift
+       node's 400 ohm saw about 620 fF, not the 150 fF reckoned. The path
+       was rebuilt around a 200 ohm lift with a denser reference, a
+       narrower follower, a smaller rectifier and filter and a one-LSB fixed part
+       on the peak DACs (a deviation, ``peak-dac-span``): 1.10 to 1.68 GHz
+       in the CI run of commit 91fd4dc.
+     - ``rectifier`` row at every corner; ``bias`` rows; the turn-on rows
+       of ``power_sweep``.
    * - 27
      - The driver-compression row measured the splitter's load, not the
        driver, and passed only by being negative.
      - medium
      - The row takes the driver's delivered power, 0.5 Re(V I*) at
        drv_out with the current read by KCL in the balun_drv secondary,
-       over the available input power. The driver itself expands by 0.4 to
-       1.6 dB up to the saturating drive, so the figure stays negative and
-       is judged as printed.
+       over the available input power. The driver itself expands by 0.3 to
+       2.5 dB up to the saturating drive (the CI run of commit 91fd4dc), so
+       the figure stays negative and is judged as printed.
      - ``driver_compression`` row at every corner.

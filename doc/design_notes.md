@@ -133,7 +133,7 @@ Both attempts that went through the bench are these:
 | rectifier Nx = 4, 30 ohm, 200 fF | 1.377 GHz | not run | 0.650 GHz | not run | `rectifier`, four levels, uncommitted tree of branch env2 |
 | rectifier Nx = 4, 100 ohm, 50 fF | 1.709 GHz | 1.293 GHz | 1.168 GHz | 1.643 GHz | `rectifier`, two levels, commit cfda682 |
 
-**Peak calibration on the new lift.** Held, the diodes carry ical itself, so the held lift over the released idle is ical less the diodes' idle current, times the lift resistor. The denser reference makes the diodes idle at 23 to 44 uA (25, 44, 23 and 25 uA at tt, ss_hot, ss_cold and ff_cold), against about 10 uA before, so ical rises by more than the factor of two that the resistor asks for. Scaled from the rectifier bench's lift at a third of full drive at ss_cold, 91 and 98 uA turned the peaks on late, at 0.407 and 0.620 (`power_sweep`, ss_cold, commit 7692022). At 71 and 75 uA they turn on at 0.313 and 0.476 at tt, 0.361 and 0.529 at ss_hot, 0.351 and 0.530 at ss_cold and 0.335 and 0.483 at ff_cold, with peak codes 34 and 33, 20 and 20, 26 and 25, and 31 and 30 (`power_sweep` with `--at ical_p1=71u --at ical_p2=75u` at ss_hot and ss_cold on commit 7692022, and at tt and ff_cold on the tree of commit cfda682, extracted core). Peak-1 now meets its row at ss_cold too, where it turned on at 0.375 before: ss_cold and ss_hot lie within 0.01 of each other, where they were 0.06 apart. The held-on levels of the stability benches are scaled to 280 and 200 uA, which lift the lines by about the same millivolts over the calibration point as 140 and 100 uA did on 400 ohm; the small-signal and internal stability benches were not run on them.
+**Peak calibration on the new lift.** Held, the diodes carry ical itself, so the held lift over the released idle is ical less the diodes' idle current, times the lift resistor. The denser reference makes the diodes idle at 23 to 44 uA (25, 44, 23 and 25 uA at tt, ss_hot, ss_cold and ff_cold), against about 10 uA before, so ical rises by more than the factor of two that the resistor asks for. Scaled from the rectifier bench's lift at a third of full drive at ss_cold, 91 and 98 uA turned the peaks on late, at 0.407 and 0.620 (`power_sweep`, ss_cold, commit 7692022). At 71 and 75 uA they turn on at 0.313 and 0.476 at tt, 0.361 and 0.529 at ss_hot, 0.351 and 0.530 at ss_cold and 0.335 and 0.483 at ff_cold, with peak codes 34 and 33, 20 and 20, 26 and 25, and 31 and 30 (`power_sweep` with `--at ical_p1=71u --at ical_p2=75u` at ss_hot and ss_cold on commit 7692022, and at tt and ff_cold on the tree of commit cfda682, extracted core). Peak-1 now meets its row at ss_cold too, where it turned on at 0.375 before: ss_cold and ss_hot lie within 0.01 of each other, where they were 0.06 apart. The held-on levels of the stability benches are scaled to 280 and 200 uA, which lift the lines by about the same millivolts over the calibration point as 140 and 100 uA did on 400 ohm; the small-signal and internal stability benches ran on them in the CI run of commit 91fd4dc.
 
 **Envelope step lost in the grids' noise at ff_cold.** In the CI run of commit ad2b5eb the rectifier bench gave no figure at ff_cold: with the stage balun fitted again the 20 uA step moved the line by only about 3.2 mV there, and the difference of the two runs, each on its own time grid, kept about 0.1 mV of noise, so the response's last periods never stood within 3% of their level a quarter of the run earlier. The step is now 40 uA (about 8 mV on the lift), and the row reads 1.68, 1.22, 1.10 and 1.62 GHz at tt, ss_hot, ss_cold and ff_cold (`signoff sim` of rectifier at each corner on the tree after commit ad2b5eb, schematic stage with the extracted wire loads).
 
