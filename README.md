@@ -82,7 +82,7 @@ Time of each bench in the CI run of commit 91fd4dc, summed over its corners and 
 
 - The replica comparator has four gain stages (two resistive preamplifiers, a mirror stage and a matched common-source stage) rather than the specified continuous-time two-stage comparator. With its inputs 90 mV under VCC, a two-stage comparator gives a gain of about 100 at most and 0.45 LSB of offset sigma in simulation, against the plan's 0.25 LSB. The four-stage comparator meets 20 ns and 0.25 LSB at the locked corners (`doc/design_notes.md`, "Comparator stays at four gain stages"). It is listed as `comparator-topology` in `signoff/pending`.
 - The peak stages' DACs have a fixed part of one LSB rather than 60% of nominal, so they span about 0.03 to 2 times their mid-code current instead of the specified plus or minus 40%. On a peak stage the DAC current is a lever on the lift node (about 1.14 mV a code, plus or minus 36 mV), and the fixed part only set the lift's DC level, which the denser reference of the 1 GHz envelope path now takes over. The main stage's DAC spans 0.6 to 1.4 as specified. It is listed as `peak-dac-span` in `signoff/pending`.
-- A whole CI run takes 115 to 121 CPU-minutes and 23 minutes on 8 cores, at the plan's 120 CPU-minutes and within its 30 minutes (`cpu-budget`). Three of the small-signal bench's points run twice, because signoff runs the gain row's point and the stability row's identical 1.08 V point separately (`small-signal-twice`, a tool item).
+- A whole CI run takes 113 to 119 user CPU-minutes (115 to 121 with system time) and 23 minutes on 8 cores, at the plan's 120 CPU-minutes with under 2 to spare, and within its 30 minutes (`cpu-budget`). Three of the small-signal bench's points run twice, because signoff runs the gain row's point and the stability row's identical 1.08 V point separately (`small-signal-twice`, a tool item).
 
 ## Sign-off
 
