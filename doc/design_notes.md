@@ -74,6 +74,8 @@ The comparator therefore keeps the earlier topology: two rppd-loaded preamplifie
 
 **DAC compliance figure misses, by design of the bias loop.** The plan asked the DAC to hold its current within 0.5 LSB down to 0.15 V below VCC, because a diode-fed line would have put its output there. In the flipped-follower bias block the DAC output is the reference collector, which sits near 0.3 V, so the unit sources never come near VCC. The `idac6` bench still prints the error at VCC - 0.15 V (-17.8 LSB at tt) and it is not a goal.
 
+**Main job stopped on a fresh clone.** `make top` simulates the extracted core but did not build it, so on a fresh clone it stopped at once with no build/core/core.gds. The target now depends on core-layout, and `.ci/run` runs `make top` before `make test`; on a fresh clone it built the GDS and ran the top bench in 3 minutes (a clone of commit 49f9ae4, and every CI run since).
+
 ## Envelope path
 
 **Slow envelope response.** The first rectifier reached only 0.4 GHz of envelope bandwidth. Its 25 fF taps also carry the bias line's common mode, and through 5 kohm base feeds each move of the line stayed on the rectifier bases for about a nanosecond and fed back through the lift. With 400 ohm base feeds and a 1.35 pF reference capacitor the bandwidth is 1.4 to 2.3 GHz (`rectifier` bench, tt, ss_cold and ss_hot).
