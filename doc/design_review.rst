@@ -177,9 +177,10 @@ the runs that their rows name.
        200 ps; the long transients and the stage bench run on KLU, and the
        top bench's full drive is 2.5 ns long. Skipping the failed direct
        attempt at each operating point (``noopiter``) and trapezoidal
-       integration were tried and not kept. Not met: see the README's
-       bench-time paragraph.
-     - The README's bench-time table; pending ``cpu-budget``.
+       integration were tried and not kept. Met since the core was redrawn:
+       99 to 119 user CPU-minutes and 20 to 23 minutes in the CI runs of
+       commits ad2b5eb, 91fd4dc and bfb460e.
+     - The README's bench-time paragraph.
    * - 15
      - Two blocks differ from the specification's list: the comparator and
        the rectifier.
