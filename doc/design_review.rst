@@ -9,7 +9,8 @@ and found cases 9 to 16. Cases 17 to 19 were found while the first cut was
 brought up, cases 20 and 21 when the amplifier first ran on the drawn
 core, and case 22 while the run time was cut. A third review read the
 drawn-core release, its layout script and measurement code, with the kit's
-extraction rules, and found cases 23 to 27. The table keeps each case, how
+extraction rules, and found cases 23 to 27. Case 28, a start-up after a
+fast supply ramp, came later. The table keeps each case, how
 severe it is, what was done, and which testbench or run in this project
 covers it. A row that names a pending item is not covered yet, and stays in
 ``signoff/pending`` until it is. Figures of the amplifier simulate the
@@ -331,3 +332,9 @@ the runs that their rows name.
        2.5 dB up to the saturating drive (the CI run of commit 91fd4dc), so
        the figure stays negative and is judged as printed.
      - ``driver_compression`` row at every corner.
+   * - 28
+     - ``cal_en`` raised as the supply comes up: the first main decision
+       precedes bias settling, and the search ends at code 32.
+     - low
+     - README: raise ``cal_en`` at least 350 ns after the supply is up.
+     - None; ``top`` enables 350 ns after its ramp.

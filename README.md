@@ -2,7 +2,7 @@
 
 ZEBDA is a 26 GHz three-way Doherty power amplifier on IHP SG13G2 for the transmit channel of a 5G mm-wave phased-array front end. A class AB driver feeds a lumped quadrature splitter, which drives three identical differential common-emitter stages (main, peak-1 and peak-2) built from npn13G2 units with cross-coupled cap_cmim neutralization. A lumped balun-first combiner adds their outputs into 50 ohm. The main stage runs in deep class AB, and the peak stages sit below turn-on until an envelope rectifier lifts their base bias lines.
 
-The turn-on point of an adaptive bias drifts with process, supply and HBT mismatch, so it is not left to the process. At start-up, with RF off, a SystemVerilog successive-approximation search trims a 6-bit bias DAC for each stage against a replica of that stage. The main stage is trimmed to its quiescent target. Each peak stage is trimmed with its rectifier held at the DC level of its intended turn-on envelope, until its replica carries a small threshold current.
+The turn-on point of an adaptive bias drifts with process, supply and HBT mismatch, so it is not left to the process. At start-up, with RF off, a SystemVerilog successive-approximation search trims a 6-bit bias DAC for each stage against a replica of that stage. The main stage is trimmed to its quiescent target. Each peak stage is trimmed with its rectifier held at the DC level of its intended turn-on envelope, until its replica carries a small threshold current. Raise `cal_en` at least 350 ns after the supply is up, as the top bench does. The first main decision falls about eleven clock cycles (220 ns) after `cal_en`, and a search that starts as soon as the supply is up can take it before the bias lines have settled, so that it ends at main code 32 with the main current above its target.
 
 A peak stage's DAC works as a linear lever on its line. The DAC pushes its current into the lift node, whose 200 ohm rppd load also carries the rectifier's current, so each code moves the line by about 1.14 mV (plus or minus 36 mV over the range) on top of a reference junction that runs from a fixed current. The rectifier is a pair of diode-connected npn13G2 hanging from the stage bases, with the lift node's rppd and cap_cmim as its filter. While held, its own diodes carry the calibration current `ical`, so the held level is a current and does not move with Vt.
 
