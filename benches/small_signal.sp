@@ -7,6 +7,11 @@ small_signal: start-up trim, S-parameters from 1 to 60 GHz in held states, commo
 * not converge at ss_hot and 1.32 V (doc/design_notes.md, "Operating points that failed")
 .option rshunt=1e12
 
+* Pivots at 1% of their column's largest entry rather than 0.1%. At ss_hot and 1.32 V one
+* operating point of the peak search failed gmin and source stepping at 0.1%, once the
+* combiner's z34 became a high-pass tee, and converged at 1%.
+.option pivrel=1e-2
+
 * supply and bias kick of the common-mode check, at 1 ns
 .param kick=50m
 Vsup vsup 0 PWL(0 {vdd} 1n {vdd} 1.05n {vdd+kick})

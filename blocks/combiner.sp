@@ -9,8 +9,10 @@
 * design values
 * Every stage sees ropt differential at full power, and each balun turns that into
 * z23 = ropt*nt^2 single-ended. The quarter-wave lines are z14 = sqrt(3*z23*rload), z23 and
-* z34 = z14/2, all low-pass, and the load is rload with no further match. Peak-1 turns on at
-* one third and peak-2 at one half of full current, so the three devices are equal.
+* z34 = z14/2, and the load is rload with no further match. z14 and z23 are low-pass tees
+* beside the baluns, whose first inductors take up the baluns' leakage, and z34 is a high-pass
+* tee. Peak-1 turns on at one third and peak-2 at one half of full current, so the three
+* devices are equal.
 .param w0 = 1.6336e11
 .param ql = 15 qc = 25
 
@@ -61,26 +63,26 @@ Kmsb Lmpb Lms {ksec}
 Cmp mp mpc {cpm}
 Rmp mpc mn {1/(w0*cpm*qc)}
 
-* peak-1 balun
+* peak-1 balun, secondary wound the other way for the high-pass z34
 Lapa p1p acta {lpa/(2*(1+kh))}
 XRapa acta vpa combiner_coil r26={w0*lpa/(2*(1+kh))/ql}
 Lapb vpa actb {lpa/(2*(1+kh))}
 XRapb actb p1n combiner_coil r26={w0*lpa/(2*(1+kh))/ql}
-Las as asr {lsa}
-XRas asr gnd combiner_coil r26={w0*lsa/ql}
+Las asr as {lsa}
+XRas gnd asr combiner_coil r26={w0*lsa/ql}
 Kah Lapa Lapb {kh}
 Kasa Lapa Las {ksec}
 Kasb Lapb Las {ksec}
 Cap p1p apc {cpa}
 Rap apc p1n {1/(w0*cpa*qc)}
 
-* peak-2 balun
+* peak-2 balun, secondary wound the other way for the high-pass z34
 Lbpa p2p bcta {lpb/(2*(1+kh))}
 XRbpa bcta vpa combiner_coil r26={w0*lpb/(2*(1+kh))/ql}
 Lbpb vpa bctb {lpb/(2*(1+kh))}
 XRbpb bctb p2n combiner_coil r26={w0*lpb/(2*(1+kh))/ql}
-Lbs bs bsr {lsb}
-XRbs bsr gnd combiner_coil r26={w0*lsb/ql}
+Lbs bsr bs {lsb}
+XRbs gnd bsr combiner_coil r26={w0*lsb/ql}
 Kbh Lbpa Lbpb {kh}
 Kbsa Lbpa Lbs {ksec}
 Kbsb Lbpb Lbs {ksec}
@@ -105,13 +107,15 @@ R23c c23 gnd {z23/qc}
 L23b n2 l23b {z23/w0}
 XR23b l23b n3 combiner_coil r26={z23/ql}
 
-* z34, low-pass pi from the peak-2 node to the output
+* z34, high-pass tee from the peak-2 node to the output. It turns both peak paths by 180
+* degrees against a low-pass line, and the reversed peak secondaries turn them back, so the
+* network at 26 GHz and the splitter's phases are those of the all low-pass combiner.
 C34a n3 c34a {1/(w0*z34)}
-R34a c34a gnd {z34/qc}
-L34 n3 l34 {z34/w0}
-XR34 l34 out combiner_coil r26={z34/ql}
-C34b out c34b {1/(w0*z34)}
-R34b c34b gnd {z34/qc}
+R34a c34a n4 {z34/qc}
+L34 n4 l34 {z34/w0}
+XR34 l34 gnd combiner_coil r26={z34/ql}
+C34b n4 c34b {1/(w0*z34)}
+R34b c34b out {z34/qc}
 
 * Series loss of one winding, r26 at 26 GHz. The skin model keeps about a quarter of r26 at
 * DC and adds R-L sections at 5 and 15 GHz, so R rises about as sqrt(f) below the carrier.
