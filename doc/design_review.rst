@@ -9,8 +9,9 @@ and found cases 9 to 16. Cases 17 to 19 were found while the first cut was
 brought up, cases 20 and 21 when the amplifier first ran on the drawn
 core, and case 22 while the run time was cut. A third review read the
 drawn-core release, its layout script and measurement code, with the kit's
-extraction rules, and found cases 23 to 27. Case 28, a start-up after a
-fast supply ramp, came later. The table keeps each case, how
+extraction rules, and found cases 23 to 27. Cases 28 (a start-up after a
+fast supply ramp) and 29 (the combiner's sections against the
+specification) came later. The table keeps each case, how
 severe it is, what was done, and which testbench or run in this project
 covers it. A row that names a pending item is not covered yet, and stays in
 ``signoff/pending`` until it is. Figures of the amplifier simulate the
@@ -338,3 +339,10 @@ the runs that their rows name.
      - low
      - README: raise ``cal_en`` at least 350 ns after the supply is up.
      - None; ``top`` enables 350 ns after its ramp.
+   * - 29
+     - Combiner all low-pass, against the specified mix of low-pass and
+       high-pass lines, and not listed as a deviation.
+     - low
+     - z34 made a high-pass tee, both peak secondaries reversed.
+     - ``power_sweep``, ``small_signal``, ``breakdown`` and
+       ``internal_stability`` at every corner.

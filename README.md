@@ -1,6 +1,6 @@
 # ZEBDA
 
-ZEBDA is a 26 GHz three-way Doherty power amplifier on IHP SG13G2 for the transmit channel of a 5G mm-wave phased-array front end. A class AB driver feeds a lumped quadrature splitter, which drives three identical differential common-emitter stages (main, peak-1 and peak-2) built from npn13G2 units with cross-coupled cap_cmim neutralization. A lumped balun-first combiner adds their outputs into 50 ohm. The main stage runs in deep class AB, and the peak stages sit below turn-on until an envelope rectifier lifts their base bias lines.
+ZEBDA is a 26 GHz three-way Doherty power amplifier on IHP SG13G2 for the transmit channel of a 5G mm-wave phased-array front end. A class AB driver feeds a lumped quadrature splitter, which drives three identical differential common-emitter stages (main, peak-1 and peak-2) built from npn13G2 units with cross-coupled cap_cmim neutralization. A lumped balun-first combiner, two low-pass quarter-wave tees beside the baluns and a high-pass one to the output, adds their outputs into 50 ohm. The main stage runs in deep class AB, and the peak stages sit below turn-on until an envelope rectifier lifts their base bias lines.
 
 The turn-on point of an adaptive bias drifts with process, supply and HBT mismatch, so it is not left to the process. At start-up, with RF off, a SystemVerilog successive-approximation search trims a 6-bit bias DAC for each stage against a replica of that stage. The main stage is trimmed to its quiescent target. Each peak stage is trimmed with its rectifier held at the DC level of its intended turn-on envelope, until its replica carries a small threshold current. Raise `cal_en` at least 350 ns after the supply is up, as the top bench does. The first main decision falls about eleven clock cycles (220 ns) after `cal_en`, and a search that starts as soon as the supply is up can take it before the bias lines have settled, so that it ends at main code 32 with the main current above its target.
 
@@ -21,25 +21,25 @@ logic (cal_sar.sv): clk, rst_n, cal_en, three comparators -> three codes, cal_ac
 
 ## Results
 
-Every figure of the amplifier below simulates the drawn core, extracted by Magic with its wiring capacitance, inside the schematic of the other blocks (sign-off's table marks these rows "schematic", since every other cell is one). They come from `signoff run` in the CI run of commit 91fd4dc in a clean clone, on the core redrawn with its power wiring on the top metals. The same design with the core's schematic in place of its extraction was not run: the combiner's primaries, the stage balun and the peak calibration levels are fitted to the extracted core. tt is 1.2 V and 27 C, the other corners are at 1.08 V, and the breakdown row is at 1.32 V.
+Every figure of the amplifier below simulates the drawn core, extracted by Magic with its wiring capacitance, inside the schematic of the other blocks (sign-off's table marks these rows "schematic", since every other cell is one). The rows of the benches that include the combiner (top, power_sweep, small_signal, breakdown, internal_stability and stage_stability) come from `signoff sim` of each bench at its corners on the tree of commit 12d3737, whose combiner has the high-pass z34. The other rows come from the CI run of commit 91fd4dc in a clean clone, since no deck or block that their benches simulate has changed since. Both are on the core redrawn with its power wiring on the top metals. The same design with the core's schematic in place of its extraction was not run: the combiner's primaries, the stage balun and the peak calibration levels are fitted to the extracted core. tt is 1.2 V and 27 C, the other corners are at 1.08 V, and the breakdown row is at 1.32 V.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| output power after its own trim, typical row (dBm) | at least 10 | 14.86 |  |  |  |
-| output power at full drive after its own trim (dBm) | at least 10 | 14.86 | 11.40 | 13.30 | 14.81 |
+| output power after its own trim, typical row (dBm) | at least 10 | 14.88 |  |  |  |
+| output power at full drive after its own trim (dBm) | at least 10 | 14.88 | 11.44 | 13.32 | 14.82 |
 | calibration time (cycles of 50 MHz) | at most 80 | 58.51 | 58.51 | 58.51 | 58.51 |
 | quiescent power after trim, RF off (mW) | at most 36 at tt | 30.03 |  |  |  |
-| saturated output power, 3 dB gain drop (dBm) | at least 10 | 15.15 | 13.51 | 13.70 | 14.58 |
-| collector efficiency at 9.5 dB back-off (%) | at least 12 | 17.25 | 14.65 | 15.80 | 17.94 |
-| small-signal gain at 26 GHz (dB) | at least 10 | 27.65 | 22.11 | 26.14 | 30.63 |
-| lowest mu, 1 to 60 GHz, 1.08 / 1.32 V | above 1 | 1.079 / 1.079 | 1.079 / 1.079 | 1.079 / 1.079 | 1.079 / 1.079 |
-| peak Vce over breakdown under base drive, saturating drive, 1.32 V | at most 1 | 0.850 | 0.974 | 0.806 | 0.887 |
+| saturated output power, 3 dB gain drop (dBm) | at least 10 | 15.18 | 13.54 | 13.73 | 14.61 |
+| collector efficiency at 9.5 dB back-off (%) | at least 12 | 17.34 | 14.75 | 15.90 | 18.03 |
+| small-signal gain at 26 GHz (dB) | at least 10 | 27.67 | 22.13 | 26.16 | 30.64 |
+| lowest mu, 1 to 60 GHz, 1.08 / 1.32 V | above 1 | 1.151 / 1.151 | 1.151 / 1.151 | 1.151 / 1.151 | 1.151 / 1.151 |
+| peak Vce over breakdown under base drive, saturating drive, 1.32 V | at most 1 | 0.849 | 0.971 | 0.804 | 0.883 |
 | main quiescent current within 8% after trim, 40 seeds at 1.08 V and 85 C | at least 0.95 | 0.975 |  |  |  |
-| saturated output power, stretch (dBm) | at least 13 | 15.15 | 13.51 | 13.70 | 14.58 |
+| saturated output power, stretch (dBm) | at least 13 | 15.18 | 13.54 | 13.73 | 14.61 |
 
 The mismatch row (iq_trim) runs the schematic stage, since its figure is the main stage's DC current, which the capacitance-only extraction does not move.
 
-The project's own rows, the plan's block budgets and the review's cases, from the same run. The DAC, comparator, bias and rectifier benches do not use the core:
+The project's own rows, the plan's block budgets and the review's cases, from the same runs. The DAC, comparator, bias and rectifier benches use neither the core nor the combiner:
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -52,11 +52,11 @@ The project's own rows, the plan's block budgets and the review's cases, from th
 | envelope bandwidth, rectifier current to line (GHz) | at least 1 | 1.68 | 1.22 | 1.10 | 1.62 |
 | peak-1 code | 4 to 59 | 33 | 20 | 25 | 30 |
 | peak-2 code | 4 to 59 | 32 | 19 | 24 | 29 |
-| peak-1 turn-on over saturating drive | 0.30 to 0.37 | 0.313 | 0.348 | 0.352 | 0.330 |
-| peak-2 turn-on over saturating drive | 0.45 to 0.56 | 0.460 | 0.536 | 0.513 | 0.468 |
+| peak-1 turn-on over saturating drive | 0.30 to 0.37 | 0.312 | 0.347 | 0.351 | 0.330 |
+| peak-2 turn-on over saturating drive | 0.45 to 0.56 | 0.460 | 0.536 | 0.513 | 0.469 |
 | driver compression at the Psat drive, delivered power (dB) | at most 0.5 | -1.53 | -0.32 | -1.40 | -2.50 |
 | lowest stage mu as a two-port, 1.08 / 1.32 V | at least 1 | 0.655 / 0.514 | 0.823 / 0.704 | 0.594 / 0.473 | 0.464 / 0.334 |
-| least damping ratio of the amplifier's poles | above 0 | 0.0657 | 0.0728 | 0.0721 | 0.0330 |
+| least damping ratio of the amplifier's poles | above 0 | 0.0658 | 0.0697 | 0.0706 | 0.0330 |
 
 The stage bench takes the main stage of the extracted core, where the base wiring and the 0.7 to 0.8 fF from each collector to the opposite base lower its mu.
 
@@ -64,15 +64,15 @@ The breakdown row is judged at the drive that saturates the amplifier. Its bench
 
 The `internal_stability` row judges whether the complete amplifier oscillates inside itself, which mu cannot show. Its bench runs the whole amplifier with the supplies and ground through their bond wires and 50 ohm at both RF ports, quiescent after its own trim and with the peaks held on. In each state it injects a small current at the driver's and each stage's bases, differentially and in common mode, and takes each driving-point impedance from 0.1 to 100 GHz on 403 log-spaced points. Each impedance is fitted by vector fitting at two orders, with unstable poles kept. A pole counts when both orders agree on it within 1%, it lies in the band, and it carries at least 1e-5 of the impedance somewhere in the band. The row prints the least damping ratio of the counted poles; a negative value would be a pole in the right half-plane. `make internal-kick` runs a one-sided transient kick at tt as a cross-check.
 
-The drawn core (`signoff/core.toml`, the same CI run): zero DRC errors, LVS matched, 626.5 by 37.4 um (23,405 um²), and the replica-to-stage current ratio within 0.44 to 0.65% of 16/24 at the main stage's 4 mA (limit 1%). The planted layout fault, one neutralization capacitor drawn uncrossed, fails LVS. Every unit, stage or replica, has the same ground pad and Metal5 strap to a ground bus along each long edge, and the whole of both buses is the gnd port. The collectors run on 2 um TopMetal1 and TopMetal2 bands fed from the middle. Each combiner primary is 0.5 nH and keeps at least 23.3 fF of its own tuning capacitance beside the extracted stage (`doc/core_layout.md`, "Primary tuning").
+The drawn core (`signoff/core.toml`, the CI run of commit 91fd4dc): zero DRC errors, LVS matched, 626.5 by 37.4 um (23,405 um²), and the replica-to-stage current ratio within 0.44 to 0.65% of 16/24 at the main stage's 4 mA (limit 1%). The planted layout fault, one neutralization capacitor drawn uncrossed, fails LVS. Every unit, stage or replica, has the same ground pad and Metal5 strap to a ground bus along each long edge, and the whole of both buses is the gnd port. The collectors run on 2 um TopMetal1 and TopMetal2 bands fed from the middle. Each combiner primary is 0.5 nH and keeps at least 23.3 fF of its own tuning capacitance beside the extracted stage (`doc/core_layout.md`, "Primary tuning").
 
 ![The drawn core, peak-1, main and peak-2 from left to right](doc/core_layout.png)
 
 The extraction is capacitance only. It merges every net, gnd included, into one node, so the resistance, IR drop, current crowding and inductance of the core's wiring are simulated nowhere, and the rows on DC currents (the replica ratio, iq_trim) cannot see them. They are kept small by construction and reckoned by hand in `doc/core_layout.md`, "Power paths", from the script's geometry and the kit's sheet resistances at 85 C: the replica units' emitters sit 0.010 mV from the stage units' at 4 mA (budget 0.25 mV), a side's spread collector resistance is 0.235 ohm (budget 0.5 ohm), a stage's common ground 0.029 ohm (budget 0.2 ohm), and every track and via array lies within the kit's current density. Counted through each unit's own via stack, a collector side has 0.66 ohm and one emitter 0.70 ohm, over those budgets (`core-unit-paths`). The wiring outside the core (baluns, splitter, combiner) is the lumped models' own, and the bond wires are the benches' 0.5 nH.
 
-Every row of the specification that can be run is met at every corner. Of the project's rows, only the stage's two-port mu is unmet: judged alone between its stage balun and its combiner primary, a power stage is only potentially stable (0.33 to 0.82 on the extracted core), while the amplifier's own poles all lie in the left half-plane and its mu of 1.079 is the combiner's at 1 GHz. The model, its agreement and EVM rows, the two-tone run and the datasheet are not built yet. At the crossed corners (`doc/crossed_corners.md`, earlier core) the peak bias loop stayed under 1 GHz at three hot crossings with fast MOS; neither the crossed corners nor the peak mismatch record were run on the redrawn core and the rebuilt envelope path. Every open item, with its figure and run, is in `signoff/pending`, which CI prints.
+Every row of the specification that can be run is met at every corner. Of the project's rows, only the stage's two-port mu is unmet: judged alone between its stage balun and its combiner primary, a power stage is only potentially stable (0.33 to 0.82 on the extracted core), while the amplifier's own poles all lie in the left half-plane and its lowest mu between the 50 ohm ports is 1.151, near 10 GHz. The model, its agreement and EVM rows, the two-tone run and the datasheet are not built yet. At the crossed corners (`doc/crossed_corners.md`, earlier core) the peak bias loop stayed under 1 GHz at three hot crossings with fast MOS; neither the crossed corners nor the peak mismatch record were run on the redrawn core, the rebuilt envelope path and the high-pass z34. Every open item, with its figure and run, is in `signoff/pending`, which CI prints.
 
-The drive sweep at tt on the extracted core, from the `sweep.txt` of the CI run of commit 91fd4dc through `scripts/plot_sweep.py`:
+The drive sweep at tt on the extracted core, from the `sweep.txt` of `signoff sim` of power_sweep at tt on commit 12d3737 through `scripts/plot_sweep.py`:
 
 ![Output power, gain and collector efficiency against input power at tt](doc/power_sweep_tt.png)
 
