@@ -28,6 +28,11 @@ power_sweep: start-up trim, then a stepped drive sweep at 26 GHz
 * 1 pS, with the peak levels at 75 and 85 uA (as in the breakdown bench)
 .option gmin=1e-10
 
+* KLU takes a pivot at 1% of its column's largest entry rather than 0.1%. At tt one trial point
+* of the main search reached its operating point only through the transient fallback at 0.1%,
+* once the combiner's z34 became a high-pass tee.
+.option pivrel=1e-2
+
 Vsup vsup 0 {vdd}
 Vsup_pa vsup_pa 0 {vdd}
 Xbw_cc vsup vcc bondwire
