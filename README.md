@@ -21,7 +21,7 @@ logic (cal_sar.sv): clk, rst_n, cal_en, three comparators -> three codes, cal_ac
 
 ## Results
 
-Every figure of the amplifier below simulates the drawn core, extracted by Magic with its wiring capacitance, inside the schematic of the other blocks (sign-off's table marks these rows "schematic", since every other cell is one). The rows of the benches that include the combiner (top, power_sweep, small_signal, breakdown, internal_stability and stage_stability) come from `signoff sim` of each bench at its corners on the tree of commit 12d3737, whose combiner has the high-pass z34. The other rows come from the CI run of commit 91fd4dc in a clean clone, since no deck or block that their benches simulate has changed since. Both are on the core redrawn with its power wiring on the top metals. The same design with the core's schematic in place of its extraction was not run: the combiner's primaries, the stage balun and the peak calibration levels are fitted to the extracted core. tt is 1.2 V and 27 C, the other corners are at 1.08 V, and the breakdown row is at 1.32 V.
+Every figure of the amplifier below simulates the drawn core, extracted by Magic with its wiring capacitance, inside the schematic of the other blocks (sign-off's table marks these rows "schematic", since every other cell is one). They come from `signoff run` in the CI run of commit 7425864 in a clean clone, on the core redrawn with its power wiring on the top metals and the combiner with its high-pass z34. The drive sweep's deck took its pivot threshold after that run (commit abc68c9), and `signoff sim` of it at the four corners gave the same figures. The same design with the core's schematic in place of its extraction was not run: the combiner's primaries, the stage balun and the peak calibration levels are fitted to the extracted core. tt is 1.2 V and 27 C, the other corners are at 1.08 V, and the breakdown row is at 1.32 V.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -39,7 +39,7 @@ Every figure of the amplifier below simulates the drawn core, extracted by Magic
 
 The mismatch row (iq_trim) runs the schematic stage, since its figure is the main stage's DC current, which the capacitance-only extraction does not move.
 
-The project's own rows, the plan's block budgets and the review's cases, from the same runs. The DAC, comparator, bias and rectifier benches use neither the core nor the combiner:
+The project's own rows, the plan's block budgets and the review's cases, from the same run. The DAC, comparator, bias and rectifier benches use neither the core nor the combiner:
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -64,7 +64,7 @@ The breakdown row is judged at the drive that saturates the amplifier. Its bench
 
 The `internal_stability` row judges whether the complete amplifier oscillates inside itself, which mu cannot show. Its bench runs the whole amplifier with the supplies and ground through their bond wires and 50 ohm at both RF ports, quiescent after its own trim and with the peaks held on. In each state it injects a small current at the driver's and each stage's bases, differentially and in common mode, and takes each driving-point impedance from 0.1 to 100 GHz on 403 log-spaced points. Each impedance is fitted by vector fitting at two orders, with unstable poles kept. A pole counts when both orders agree on it within 1%, it lies in the band, and it carries at least 1e-5 of the impedance somewhere in the band. The row prints the least damping ratio of the counted poles; a negative value would be a pole in the right half-plane. `make internal-kick` runs a one-sided transient kick at tt as a cross-check.
 
-The drawn core (`signoff/core.toml`, the CI run of commit 91fd4dc): zero DRC errors, LVS matched, 626.5 by 37.4 um (23,405 um²), and the replica-to-stage current ratio within 0.44 to 0.65% of 16/24 at the main stage's 4 mA (limit 1%). The planted layout fault, one neutralization capacitor drawn uncrossed, fails LVS. Every unit, stage or replica, has the same ground pad and Metal5 strap to a ground bus along each long edge, and the whole of both buses is the gnd port. The collectors run on 2 um TopMetal1 and TopMetal2 bands fed from the middle. Each combiner primary is 0.5 nH and keeps at least 23.3 fF of its own tuning capacitance beside the extracted stage (`doc/core_layout.md`, "Primary tuning").
+The drawn core (`signoff/core.toml`, the same CI run): zero DRC errors, LVS matched, 626.5 by 37.4 um (23,405 um²), and the replica-to-stage current ratio within 0.44 to 0.65% of 16/24 at the main stage's 4 mA (limit 1%). The planted layout fault, one neutralization capacitor drawn uncrossed, fails LVS. Every unit, stage or replica, has the same ground pad and Metal5 strap to a ground bus along each long edge, and the whole of both buses is the gnd port. The collectors run on 2 um TopMetal1 and TopMetal2 bands fed from the middle. Each combiner primary is 0.5 nH and keeps at least 23.3 fF of its own tuning capacitance beside the extracted stage (`doc/core_layout.md`, "Primary tuning").
 
 ![The drawn core, peak-1, main and peak-2 from left to right](doc/core_layout.png)
 
@@ -76,7 +76,7 @@ The drive sweep at tt on the extracted core, from the `sweep.txt` of `signoff si
 
 ![Output power, gain and collector efficiency against input power at tt](doc/power_sweep_tt.png)
 
-Time of each bench in the CI run of commit 91fd4dc, summed over its corners and points, one ngspice thread a run on 8 cores: breakdown 20.9 minutes over its 4 corners, power_sweep 19.7, small_signal 13.1 over 12 runs, top 11.9, rectifier 10.4, internal_stability 5.9, trim_mismatch 3.3 over 40 samples, stage_stability 2.8 over 8 points, comparator 0.9, bias 0.6, comparator_offset 0.5 over 40 samples and idac6 0.1. The planted faults add 39.7 (the DAC bit order on the iq_trim row 12.1, over-neutralization on the internal_stability row 11.4 and on the stage row 6.6, each with its layout rebuild, the comparator slip on the iq_trim row 7.0 and at the top bench 2.4, and the DAC bit order on the DAC's row 0.2), and the logic's bench and flow run once. These are the runs' own times from their file times, with up to eight runs side by side, so they read above what each would take alone. The whole of `.ci/run`, with `make top` first, took 23.4 minutes and 120.5 CPU-minutes (118.7 user, 1.8 system); the CI run of commit ad2b5eb, with the same benches but for the breakdown bench's last change and the envelope step, took 22.9 minutes and 114.6 CPU-minutes, and that of commit bfb460e, which differs from 91fd4dc only in documents, 19.5 minutes and 100.9 CPU-minutes (99.2 user) on an otherwise idle machine. Every run since the core was redrawn thus keeps within the plan's 120 CPU-minutes by user time and its 30 minutes, with a margin that moves with the machine's load.
+Time of each bench in the CI run of commit 7425864, summed over its corners and points, one ngspice thread a run on 8 cores: power_sweep 39.8 minutes over its 4 corners, breakdown 33.0, small_signal 31.9 over 12 runs, rectifier 20.6, top 19.8, internal_stability 9.8, stage_stability 7.0 over 8 points, trim_mismatch 6.5 over 40 samples, comparator 1.2, bias 0.8, comparator_offset 0.6 over 40 samples and idac6 0.2. The planted faults add 54.2 (the DAC bit order on the iq_trim row 19.5, over-neutralization on the internal_stability row 14.0 and on the stage row 6.9, the comparator slip on the iq_trim row 10.1 and at the top bench 3.4, and the DAC bit order on the DAC's row 0.3), and the logic's bench and flow run once. These are the runs' own times from their file times, with up to eight runs side by side. The whole of `.ci/run`, with `make top` first, took 41.0 minutes and 219.2 CPU-minutes (217.0 user, 2.2 system), over the plan's 30 minutes and 120 CPU-minutes (`cpu-budget` in `signoff/pending`). Benches that the combiner change does not touch took about twice their time in the CI run of commit 91fd4dc (rectifier 20.6 minutes against 10.4, trim_mismatch 6.5 against 3.3), so the machine ran these benches at about half the earlier speed, Run side by side at tt on this machine, commit 7730243 and commit 7425864 took 413 and 454 s for power_sweep, 432 and 408 s for breakdown and 289 and 291 s for top, and power_sweep took 370 s once its pivot threshold was set (commit abc68c9).
 
 ## Deviations from the specification
 

@@ -215,7 +215,7 @@ The stage peaks are 88 and 128 mV higher at code 63. The driver peak at tt is 0.
 
 **Operating points lost at 1.32 V under KLU.** At ss_hot and 1.32 V the transient operating point after the search failed gmin and source stepping and then the transient fallback ("timestep too small"), with a reset before it or without, though the same codes converged in a fresh run (scratch copies of the ss_hot deck of commit c4ac603). A gmin of 100 pS set just before the staircase let it converge. In a whole run of commit f91b871 (`signoff run -j 6`, extracted core) the search's very first operating point at tt then failed the same way, where it had converged in earlier runs with another stage balun. The bench keeps KLU, which halves its transients, and sets `gmin = 1e-10` for the whole deck (0.1 nA a volt across each junction, against the microamperes of the searches and the breakdown units); the failing tt deck converged with it, and so did the same deck on Sparse 1.3 with the default gmin (scratch copies of the tt deck of that run). The breakdown units also stay at 0 V until the breakdown sweep sets their sources, since at 85 C a unit held at 0.8 V drove its ballast past the model's voltage limit during the search.
 
-**Pivots on the high-pass combiner.** With z34 a high-pass tee, two operating points that had converged were lost: the breakdown bench's staircase after the search at ff_cold and 1.32 V (KLU, gmin stepping, source stepping and the transient fallback failed, and every node ended at NaN) and one trial of the small-signal bench's peak search at ss_hot and 1.32 V (Sparse 1.3, a singular matrix at the driver's internal HBT nodes). The circuit's DC solution is the same as before, since every node of the combiner sits at 0 V, so only the matrix changed. With the solvers' relative pivot threshold at 1e-2 instead of 1e-3 (`pivrel`) both converge. In a scratch copy of the ff_cold breakdown deck with the codes of its search (14, 25 and 24) set directly, `rshunt = 1e11` and `gminfactor = 3` converged as well, while `itl1 = 400`, `gmin = 1e-9`, `gminsteps = 50`, `srcsteps = 50`, `noopiter` and `pivtol = 1e-10` did not. Only the pivot threshold leaves the equations alone, so both benches take it. The breakdown figure at tt, ss_hot and ss_cold is the same to seven digits with it and the small-signal figures moved only in the fifth digit of the common-mode decay (`signoff sim` of both benches at their corners on the tree of commit 12d3737, with and without it). The breakdown corners took about as long, and the small-signal deck at tt took 134 s of CPU with it against 147 s without, run side by side.
+**Pivots on the high-pass combiner.** With z34 a high-pass tee, two operating points that had converged were lost: the breakdown bench's staircase after the search at ff_cold and 1.32 V (KLU, gmin stepping, source stepping and the transient fallback failed, and every node ended at NaN) and one trial of the small-signal bench's peak search at ss_hot and 1.32 V (Sparse 1.3, a singular matrix at the driver's internal HBT nodes). In the CI run of commit 7425864 a third, one trial of the drive sweep's main search at tt (KLU), was reached only through the transient fallback, which signoff notes as a node that may float or be unsettled. The DC solution is the same as before, since the combiner's secondary side, where the change lies, carries no DC current, so only the matrix changed. With the solvers' relative pivot threshold at 1e-2 instead of 1e-3 (`pivrel`) all three converge in gmin stepping. In a scratch copy of the ff_cold breakdown deck with the codes of its search (14, 25 and 24) set directly, `rshunt = 1e11` and `gminfactor = 3` converged as well, while `itl1 = 400`, `gmin = 1e-9`, `gminsteps = 50`, `srcsteps = 50`, `noopiter` and `pivtol = 1e-10` did not. The shunt changes the circuit, and the stepping factor only moves the path through gmin stepping, while the pivot threshold makes every factorization more stable, so the three benches take it. The breakdown figure at tt, ss_hot and ss_cold is the same to seven digits with it and the small-signal figures moved only in the fifth digit of the common-mode decay (`signoff sim` of both benches at their corners on the tree of commit 12d3737, with and without it). The drive sweep's figures are the same at the four corners but for the fifth digit of the added efficiency at ff_cold (`signoff sim` of power_sweep on the tree of commit abc68c9, against the CI run of commit 7425864). The breakdown corners took about as long, and the small-signal deck at tt took 134 s of CPU with it against 147 s without, run side by side.
 
 ## Stage stability
 
@@ -289,7 +289,7 @@ In the amplifier each stage sees the balun, splitter and combiner rather than th
 
 **Stage balun fitted again for the strapped core.** The ground straps added about 11 fF to ground on each base feed (32.6 fF against 21.5 fF), 24.5 fF differential beyond the first estimate against 16.6 fF. In the balun's scratch model (its windings, couplings and losses into the stage's 25 - j80 ohm with the wiring across it, which gives -55 dB for the earlier fit on the earlier load) the earlier values matched only at -16.6 dB, and the peaks turned on late: at ss_cold 0.386 and 0.603 of the saturating drive (`signoff sim` of power_sweep at ss_cold on the tree of commit 85ea173, extracted core). Fitted again (primary 116 pH and 60 fF, secondary 374 pH, -52 dB in the same model), the peaks turn on at 0.336 and 0.488 at tt, 0.313 and 0.479 at ss_hot, 0.371 and 0.553 at ss_cold and 0.341 and 0.479 at ff_cold, with Psat 15.12, 13.48, 13.67 and 14.58 dBm and 17.6, 14.9, 16.1 and 18.2% at back-off (`signoff sim` of power_sweep at each corner on the tree of commit 0633921, extracted core). Peak-1 still misses its row at ss_cold, by 0.001.
 
-**A high-pass line in the combiner.** The combiner is specified as a mix of low-pass and high-pass quarter-wave equivalents, and all three of its lines had been low-pass. At the carrier a high-pass line is a low-pass line followed by a polarity reversal (its ABCD matrix is the low-pass one times minus one), so z34, from the peak-2 node to the output, is now a high-pass tee of two series capacitors (Q 25) and a shunt inductor (Q 15), and the peak-1 and peak-2 secondaries are wound the other way. The network at 26 GHz, the splitter's phases, the primaries, the stage balun and the peak calibration levels therefore stay as they were. z14 and z23 stay low-pass tees, because their first inductors take up the baluns' leakage (about 41 ohm at 26 GHz). As high-pass tees their first capacitors would have to cancel that leakage as well, at 135 and 100 ohm of reactance. The arrangement also follows the reference's finding that low-pass and high-pass lines mixed in the peak paths, with low-pass lines next to the devices, hold the figures best over frequency (Kumaran et al., "A 26GHz Balun-First Three-Way Doherty PA in 40nm CMOS", Section II). In a scratch AC model of the combiner alone (ideal current sources at the primaries with the stage capacitances, 26 GHz, peak phases set for the most output) it passes 63.2% at full power and 46.6% with the main stage alone, against 63.1% and 46.3% all low-pass. z34 as a high-pass pi gave 62.9% and 46.2%, z23 as a high-pass tee 61.7% and 46.3%, z14 62.2% and 45.8%, and z14 with z23 61.0% and 45.8%. On the extracted core every row holds at every corner, each within about 0.1 dB, 0.1 points or 0.004 of its earlier figure, and breakdown improves by 0.001 to 0.004 (`signoff sim` of each bench at its corners on the tree of commit 12d3737, README table). The amplifier's lowest mu between its 50 ohm ports rises from 1.079 at 1 GHz to 1.151 near 10 GHz at every corner and supply end. The least damping of its poles falls from 0.073 to 0.070 at ss_hot and from 0.072 to 0.071 at ss_cold (a differential pole near 43 GHz) and stays at 0.066 and 0.033 at tt and ff_cold. The stage's two-port mu is the same to three digits, since its bench drives the combiner primary in common mode only. This was the second attempt at the mix, after the earlier combiner above.
+**A high-pass line in the combiner.** The combiner is specified as a mix of low-pass and high-pass quarter-wave equivalents, and all three of its lines had been low-pass. At the carrier a high-pass line is a low-pass line followed by a polarity reversal (its ABCD matrix is the low-pass one times minus one), so z34, from the peak-2 node to the output, is now a high-pass tee of two series capacitors (Q 25) and a shunt inductor (Q 15), and the peak-1 and peak-2 secondaries are wound the other way. The network at 26 GHz, the splitter's phases, the primaries, the stage balun and the peak calibration levels therefore stay as they were. z14 and z23 stay low-pass tees, because their first inductors take up the baluns' leakage (about 41 ohm at 26 GHz). As high-pass tees their first capacitors would have to cancel that leakage as well, at 135 and 100 ohm of reactance. The arrangement also follows the reference's finding that low-pass and high-pass lines mixed in the peak paths, with low-pass lines next to the devices, hold the figures best over frequency (Kumaran et al., "A 26GHz Balun-First Three-Way Doherty PA in 40nm CMOS", Section II). In a scratch AC model of the combiner alone (ideal current sources at the primaries with the stage capacitances, 26 GHz, peak phases set for the most output) it passes 63.2% at full power and 46.6% with the main stage alone, against 63.1% and 46.3% all low-pass. z34 as a high-pass pi gave 62.9% and 46.2%, z23 as a high-pass tee 61.7% and 46.3%, z14 62.2% and 45.8%, and z14 with z23 61.0% and 45.8%. On the extracted core every row holds at every corner, each within about 0.1 dB, 0.1 points or 0.004 of its earlier figure, and breakdown improves by 0.001 to 0.004 (the CI run of commit 7425864 in a clean clone, README table). The amplifier's lowest mu between its 50 ohm ports rises from 1.079 at 1 GHz to 1.151 near 10 GHz at every corner and supply end. The least damping of its poles falls from 0.073 to 0.070 at ss_hot and from 0.072 to 0.071 at ss_cold (a differential pole near 43 GHz) and stays at 0.066 and 0.033 at tt and ff_cold. The stage's two-port mu is the same to three digits, since its bench drives the combiner primary in common mode only. This was the second attempt at the mix, after the earlier combiner above.
 
 **Collector crest over breakdown at ff_cold.** At ff_cold, 1.32 V, full drive and code 63 the stages bottom out at about 0.15 V, and the collector crest is the fundamental plus harmonics: on peak-1, 1.13 V of fundamental, 0.44 V of third and 0.31 V of second harmonic, 2.95 V in all. Peak-1 swings highest, since the combiner gives its voltage as z23 (2 I_main - I_peak2), and at code 63 the main stage is over-biased while peak-2 is short of current. The supply ring adds almost nothing (vcc_pa peaks at 1.35 V). Attempts, in scratch copies of the breakdown deck at ff_cold with only the combiner changed (extracted core): 0.62 nH primaries alone took the crest to 2.766 V (third harmonic 0.30 V, second 0.20 V), all primaries at 0.5 nH to 2.748 V, and a series third-harmonic trap across the main and peak-1 primaries to about 2.70 V (not run through the bench). A load line of 92 ohm instead of 115 ohm, with the 0.62 nH primaries, takes the stages out of hard saturation and met the row at 0.995 (`signoff sim` of breakdown at ff_cold on commit e544526, before the stage balun was refitted, extracted core). The margin was small, and with the stage balun refitted for the base wiring, which delivers more drive to the bases, the row misses again at 1.015: peak-1 crests at 2.742 V against 2.700 V on its line (`signoff sim` of breakdown at ff_cold on commit 76a713a, extracted core). The row stays open.
 
