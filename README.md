@@ -21,7 +21,7 @@ logic (cal_sar.sv): clk, rst_n, cal_en, three comparators -> three codes, cal_ac
 
 ## Results
 
-Every figure of the amplifier below simulates the drawn core, extracted by Magic with its wiring capacitance, inside the schematic of the other blocks (sign-off's table marks these rows "schematic", since every other cell is one). They come from `signoff run` in the CI run of commit 7425864 in a clean clone, on the core redrawn with its power wiring on the top metals and the combiner with its high-pass z34. The drive sweep's deck took its pivot threshold after that run (commit abc68c9), and `signoff sim` of it at the four corners gave the same figures. The same design with the core's schematic in place of its extraction was not run: the combiner's primaries, the stage balun and the peak calibration levels are fitted to the extracted core. tt is 1.2 V and 27 C, the other corners are at 1.08 V, and the breakdown row is at 1.32 V.
+Every figure of the amplifier below simulates the drawn core, extracted by Magic with its wiring capacitance, inside the schematic of the other blocks (sign-off's table marks these rows "schematic", since every other cell is one). They come from `signoff run` in the CI run of commit 7b97014 in a clean clone, on the core redrawn with its power wiring on the top metals and the combiner with its high-pass z34. The same design with the core's schematic in place of its extraction was not run: the combiner's primaries, the stage balun and the peak calibration levels are fitted to the extracted core. tt is 1.2 V and 27 C, the other corners are at 1.08 V, and the breakdown row is at 1.32 V.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -76,7 +76,7 @@ The drive sweep at tt on the extracted core, from the `sweep.txt` of `signoff si
 
 ![Output power, gain and collector efficiency against input power at tt](doc/power_sweep_tt.png)
 
-Time of each bench in the CI run of commit 7425864, summed over its corners and points, one ngspice thread a run on 8 cores: power_sweep 39.8 minutes over its 4 corners, breakdown 33.0, small_signal 31.9 over 12 runs, rectifier 20.6, top 19.8, internal_stability 9.8, stage_stability 7.0 over 8 points, trim_mismatch 6.5 over 40 samples, comparator 1.2, bias 0.8, comparator_offset 0.6 over 40 samples and idac6 0.2. The planted faults add 54.2 (the DAC bit order on the iq_trim row 19.5, over-neutralization on the internal_stability row 14.0 and on the stage row 6.9, the comparator slip on the iq_trim row 10.1 and at the top bench 3.4, and the DAC bit order on the DAC's row 0.3), and the logic's bench and flow run once. These are the runs' own times from their file times, with up to eight runs side by side. The whole of `.ci/run`, with `make top` first, took 41.0 minutes and 219.2 CPU-minutes (217.0 user, 2.2 system), over the plan's 30 minutes and 120 CPU-minutes (`cpu-budget` in `signoff/pending`). Benches that the combiner change does not touch took about twice their time in the CI run of commit 91fd4dc (rectifier 20.6 minutes against 10.4, trim_mismatch 6.5 against 3.3), so the machine ran these benches at about half the earlier speed, Run side by side at tt on this machine, commit 7730243 and commit 7425864 took 413 and 454 s for power_sweep, 432 and 408 s for breakdown and 289 and 291 s for top, and power_sweep took 370 s once its pivot threshold was set (commit abc68c9).
+Time of each bench in the CI run of commit 7b97014, summed over its corners and points, one ngspice thread a run on 8 cores: power_sweep 35.6 minutes over its 4 corners, small_signal 32.9 over 12 runs, breakdown 32.1, rectifier 19.6, top 18.3, internal_stability 9.8, stage_stability 6.7 over 8 points, trim_mismatch 6.3 over 40 samples, comparator 1.2, bias 0.7, comparator_offset 0.6 over 40 samples and idac6 0.2. The planted faults add 60.4 (the DAC bit order on the iq_trim row 21.2, over-neutralization on the internal_stability row 15.2 and on the stage row 7.8, the comparator slip on the iq_trim row 11.7 and at the top bench 4.1, and the DAC bit order on the DAC's row 0.4), and the logic's bench and flow run once. These are the runs' own times from their file times, with up to eight runs side by side. The whole of `.ci/run`, with `make top` first, took 39.9 minutes and 216.6 CPU-minutes (214.4 user, 2.2 system), and that of commit 7425864 41.0 minutes and 219.2 CPU-minutes, over the plan's 30 minutes and 120 CPU-minutes (`cpu-budget` in `signoff/pending`). Benches that the combiner change does not touch took about twice their time in the CI run of commit 91fd4dc (rectifier 19.6 minutes against 10.4, trim_mismatch 6.3 against 3.3), so the machine ran these benches at about half the earlier speed. Run side by side at tt on this machine, commit 7730243 and commit 7425864 took 413 and 454 s for power_sweep, 432 and 408 s for breakdown and 289 and 291 s for top, and power_sweep took 370 s once its pivot threshold was set (commit abc68c9).
 
 ## Deviations from the specification
 
