@@ -18,8 +18,8 @@ breakdown: peak collector-emitter voltage at the saturating drive over breakdown
 .option gmin=1e-10
 
 * KLU takes a pivot at 1% of its column's largest entry rather than 0.1%. At ff_cold and 1.32 V
-* the staircase's operating point after the search went to NaN in gmin stepping at 0.1%, once
-* the combiner's z34 became a high-pass tee, and converged at 1%.
+* the staircase's operating point after the search failed gmin and source stepping and the
+* transient fallback at 0.1%, once the combiner's z34 became a high-pass tee, and converged at 1%.
 .option pivrel=1e-2
 
 Vsup vsup 0 {vdd}

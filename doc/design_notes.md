@@ -215,7 +215,7 @@ The stage peaks are 88 and 128 mV higher at code 63. The driver peak at tt is 0.
 
 **Operating points lost at 1.32 V under KLU.** At ss_hot and 1.32 V the transient operating point after the search failed gmin and source stepping and then the transient fallback ("timestep too small"), with a reset before it or without, though the same codes converged in a fresh run (scratch copies of the ss_hot deck of commit c4ac603). A gmin of 100 pS set just before the staircase let it converge. In a whole run of commit f91b871 (`signoff run -j 6`, extracted core) the search's very first operating point at tt then failed the same way, where it had converged in earlier runs with another stage balun. The bench keeps KLU, which halves its transients, and sets `gmin = 1e-10` for the whole deck (0.1 nA a volt across each junction, against the microamperes of the searches and the breakdown units); the failing tt deck converged with it, and so did the same deck on Sparse 1.3 with the default gmin (scratch copies of the tt deck of that run). The breakdown units also stay at 0 V until the breakdown sweep sets their sources, since at 85 C a unit held at 0.8 V drove its ballast past the model's voltage limit during the search.
 
-**Pivots on the high-pass combiner.** With z34 a high-pass tee, two operating points that had converged were lost: the breakdown bench's staircase after the search at ff_cold and 1.32 V (KLU, gmin stepping, source stepping and the transient fallback failed, and every node ended at NaN) and one trial of the small-signal bench's peak search at ss_hot and 1.32 V (Sparse 1.3, a singular matrix at the driver's internal HBT nodes). In the CI run of commit 7425864 a third, one trial of the drive sweep's main search at tt (KLU), was reached only through the transient fallback, which signoff notes as a node that may float or be unsettled. The DC solution is the same as before, since the combiner's secondary side, where the change lies, carries no DC current, so only the matrix changed. With the solvers' relative pivot threshold at 1e-2 instead of 1e-3 (`pivrel`) all three converge in gmin stepping. In a scratch copy of the ff_cold breakdown deck with the codes of its search (14, 25 and 24) set directly, `rshunt = 1e11` and `gminfactor = 3` converged as well, while `itl1 = 400`, `gmin = 1e-9`, `gminsteps = 50`, `srcsteps = 50`, `noopiter` and `pivtol = 1e-10` did not. The shunt changes the circuit, and the stepping factor only moves the path through gmin stepping, while the pivot threshold makes every factorization more stable, so the three benches take it. The breakdown figure at tt, ss_hot and ss_cold is the same to seven digits with it and the small-signal figures moved only in the fifth digit of the common-mode decay (`signoff sim` of both benches at their corners on the tree of commit 12d3737, with and without it). The drive sweep's figures are the same at the four corners but for the fifth digit of the added efficiency at ff_cold (`signoff sim` of power_sweep on the tree of commit abc68c9, against the CI run of commit 7425864). The breakdown corners took about as long, and the small-signal deck at tt took 134 s of CPU with it against 147 s without, run side by side.
+**Pivots on the high-pass combiner.** With z34 a high-pass tee, two operating points that had converged were lost: the breakdown bench's staircase after the search at ff_cold and 1.32 V (KLU, gmin stepping, source stepping and the transient fallback failed, and every node ended at NaN) and one trial of the small-signal bench's peak search at ss_hot and 1.32 V (Sparse 1.3, a singular matrix at the driver's internal HBT nodes). In the CI run of commit 7425864 a third, one trial of the drive sweep's main search at tt (KLU), was reached only through the transient fallback, which signoff notes as a node that may float or be unsettled. The DC solution is the same as before, since the combiner's secondary side, where the change lies, carries no DC current, so only the matrix changed. With the solvers' relative pivot threshold at 1e-2 instead of 1e-3 (`pivrel`) all three converge in gmin stepping. In a scratch copy of the ff_cold breakdown deck with the codes of its search (14, 25 and 24) set directly, `rshunt = 1e11` and `gminfactor = 3` converged as well, while `itl1 = 400`, `gmin = 1e-9`, `gminsteps = 50`, `srcsteps = 50`, `noopiter` and `pivtol = 1e-10` did not. The shunt changes the circuit, and the stepping factor only moves the path through gmin stepping, while the pivot threshold makes every factorization more stable, so the three benches take it. The breakdown figure at tt, ss_hot and ss_cold is the same to seven digits with it and the small-signal figures moved only in the fifth digit of the common-mode decay (`signoff sim` of both benches at their corners on the tree of commit 12d3737, with and without it). The drive sweep's figures are the same at the four corners but for the fifth digit of the added efficiency at ff_cold (`signoff sim` of power_sweep on the tree of commit abc68c9, against the CI run of commit 7425864). The breakdown corners took about as long, and the small-signal deck at tt took 134 s of CPU with it against 147 s without (the tt decks of those two runs run again side by side in scratch folders).
 
 ## Stage stability
 
