@@ -76,7 +76,7 @@ The drive sweep at tt on the extracted core, from the `sweep.txt` of `signoff si
 
 ![Output power, gain and collector efficiency against input power at tt](doc/power_sweep_tt.png)
 
-Time of each bench in the CI run of commit 7b97014, summed over its corners and points, one ngspice thread a run on 8 cores: power_sweep 35.6 minutes over its 4 corners, small_signal 32.9 over 12 runs, breakdown 32.1, rectifier 19.6, top 18.3, internal_stability 9.8, stage_stability 6.7 over 8 points, trim_mismatch 6.3 over 40 samples, comparator 1.2, bias 0.7, comparator_offset 0.6 over 40 samples and idac6 0.2. The planted faults add 60.4 (the DAC bit order on the iq_trim row 21.2, over-neutralization on the internal_stability row 15.2 and on the stage row 7.8, the comparator slip on the iq_trim row 11.7 and at the top bench 4.1, and the DAC bit order on the DAC's row 0.4), and the logic's bench and flow run once. These are the runs' own times from their file times, with up to eight runs side by side. The whole of `.ci/run`, with `make top` first, took 39.9 minutes and 216.6 CPU-minutes (214.4 user, 2.2 system), and that of commit 7425864 41.0 minutes and 219.2 CPU-minutes, over the plan's 30 minutes and 120 CPU-minutes (`cpu-budget` in `signoff/pending`). Benches that the combiner change does not touch took about twice their time in the CI run of commit 91fd4dc (rectifier 19.6 minutes against 10.4, trim_mismatch 6.3 against 3.3), so the machine ran these benches at about half the earlier speed. Run side by side at tt on this machine, commit 7730243 and commit 7425864 took 413 and 454 s for power_sweep, 432 and 408 s for breakdown and 289 and 291 s for top, and power_sweep took 370 s once its pivot threshold was set (commit abc68c9).
+Time of each bench in the CI run of commit a76a495 in a clean clone on an 8-core machine, summed over its corners and points, one ngspice thread a run: power_sweep 32.0 minutes over its 4 corners, small_signal 30.3 over 12 runs, breakdown 29.0, rectifier 17.1, top 16.4, internal_stability 8.5, stage_stability 6.2 over 8 points, trim_mismatch 5.3 over 40 samples, the flow 4.2, comparator 1.3, bias 0.7, comparator_offset 0.6 over 40 samples and idac6 0.3. The planted faults add 52.4 (over-neutralization on the internal_stability row 15.7 and on the stage row 9.4, the DAC bit order on the iq_trim row 15.1 and on the DAC's row 0.3, the comparator slip on the iq_trim row 8.8 and at the top bench 3.1), and the logic's bench runs once. These are the runs' own times from their file times, with up to eight runs side by side. The longest single runs were the drive sweep at ff_cold (10.9 minutes) and breakdown at ff_cold (9.3). The whole of `.ci/run`, with `make top` first, took 34.5 minutes and 187.4 CPU-minutes (185.6 user, 1.8 system), over the plan's 30 minutes and 120 CPU-minutes (`cpu-budget` in `signoff/pending`). The same commit took 54.3 minutes on the CI service's machine and ended in SIGNOFF FAIL on its spec check; the faults check took 2.1 times its time here, and the output kept of that run does not show the failing item (doc/design_notes.md, "Guards on a slower machine"). Benches that no recent change touched took about twice their time of the CI run of commit 91fd4dc (rectifier 17.1 minutes against 10.4, trim_mismatch 5.3 against 3.3), and the rectifier's tt run alone on an idle machine took 6.0 minutes an hour after that run against 4.2 with up to seven runs beside it in it, so the machines' speed, not the design, sets most of the spread. Each bench's wall-clock guard in `signoff/zebda.toml` (45 minutes for top, power_sweep, small_signal and breakdown, 30 for the rest) is a guard against a stalled run and judges no figure; each is at least four times the bench's longest run here.
 
 ## Deviations from the specification
 
