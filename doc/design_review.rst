@@ -181,9 +181,9 @@ the runs that their rows name.
        attempt at each operating point (``noopiter``) and trapezoidal
        integration were tried and not kept. Met on the redrawn core in the
        CI runs of commits ad2b5eb, 91fd4dc and bfb460e (99 to 119 user
-       CPU-minutes, 20 to 23 minutes); missed in the three runs since (186
-       to 217, 34.5 to 41.0 minutes), where untouched benches took twice
-       their time (``cpu-budget`` in ``signoff/pending``).
+       CPU-minutes, 20 to 23 minutes); missed in the four runs since (186
+       to 217, 34.5 to 41.0 minutes), where untouched benches took 1.5 to
+       2 times their time (``cpu-budget`` in ``signoff/pending``).
      - The README's bench-time paragraph.
    * - 15
      - Two blocks differ from the specification's list: the comparator and

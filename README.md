@@ -76,7 +76,7 @@ The drive sweep at tt on the extracted core, from the `sweep.txt` of `signoff si
 
 ![Output power, gain and collector efficiency against input power at tt](doc/power_sweep_tt.png)
 
-Time of each bench in the CI run of commit a76a495 in a clean clone on an 8-core machine, summed over its corners and points, one ngspice thread a run: power_sweep 32.0 minutes over its 4 corners, small_signal 30.3 over 12 runs, breakdown 29.0, rectifier 17.1, top 16.4, internal_stability 8.5, stage_stability 6.2 over 8 points, trim_mismatch 5.3 over 40 samples, the flow 4.2, comparator 1.3, bias 0.7, comparator_offset 0.6 over 40 samples and idac6 0.3. The planted faults add 52.4 (over-neutralization on the internal_stability row 15.7 and on the stage row 9.4, the DAC bit order on the iq_trim row 15.1 and on the DAC's row 0.3, the comparator slip on the iq_trim row 8.8 and at the top bench 3.1), and the logic's bench runs once. These are the runs' own times from their file times, with up to eight runs side by side. The longest single runs were the drive sweep at ff_cold (10.9 minutes) and breakdown at ff_cold (9.3). The whole of `.ci/run`, with `make top` first, took 34.5 minutes and 187.4 CPU-minutes (185.6 user, 1.8 system), over the plan's 30 minutes and 120 CPU-minutes (`cpu-budget` in `signoff/pending`). The same commit took 54.3 minutes on the CI service's machine and ended in SIGNOFF FAIL on its spec check; the faults check took 2.1 times its time here, and the output kept of that run does not show the failing item (doc/design_notes.md, "Guards on a slower machine"). Benches that no recent change touched took about twice their time of the CI run of commit 91fd4dc (rectifier 17.1 minutes against 10.4, trim_mismatch 5.3 against 3.3), and the rectifier's tt run alone on an idle machine took 6.0 minutes an hour after that run against 4.2 with up to seven runs beside it in it, so the machines' speed, not the design, sets most of the spread. Each bench's wall-clock guard in `signoff/zebda.toml` (45 minutes for top, power_sweep, small_signal and breakdown, 30 for the rest) is a guard against a stalled run and judges no figure; each is at least four times the bench's longest run here.
+Time of each bench in the CI run of commit 39d7fae in a clean clone on an 8-core machine, summed over its corners and points, one ngspice thread a run: power_sweep 36.9 minutes over its 4 corners, small_signal 28.0 over 12 runs, breakdown 26.6, top 22.1, rectifier 16.1, internal_stability 10.3, stage_stability 6.5 over 8 points, trim_mismatch 4.8 over 40 samples, the flow 3.4, comparator 1.0, bias 0.8, comparator_offset 0.6 over 40 samples and idac6 0.3. The planted faults add 61.7 (over-neutralization on the internal_stability row 17.9 and on the stage row 11.7, the DAC bit order on the iq_trim row 17.5 and on the DAC's row 0.5, the comparator slip on the iq_trim row 10.7 and at the top bench 3.4), and the logic's bench runs once. These are the runs' own times from their file times, with up to eight runs side by side. The longest single runs were the drive sweep at ff_cold (11.8 minutes) and ss_cold (9.1) and breakdown at ff_cold (9.0). The whole of `.ci/run`, with `make top` first, took 36.8 minutes and 191.9 CPU-minutes (190.0 user, 1.9 system), over the plan's 30 minutes and 120 CPU-minutes (`cpu-budget` in `signoff/pending`). Commit a76a495 took 34.5 minutes and 187.4 CPU-minutes in a clean clone here, and 54.3 minutes on the CI service's machine, where it ended in SIGNOFF FAIL on its spec check; the faults check there took 2.1 times its time here, and the output kept of that run does not show the failing item (doc/design_notes.md, "Guards on a slower machine"). Benches that no recent change touched took about 1.5 times their time of the CI run of commit 91fd4dc (rectifier 16.1 minutes against 10.4, trim_mismatch 4.8 against 3.3), and the rectifier's tt run alone on the idle machine took 6.0 minutes (`signoff sim -j 1` of rectifier at tt on commit a76a495) against 4.2 with up to seven runs beside it in the CI run of that commit, so the machines' speed, not the design, sets most of the spread. Each bench's wall-clock guard in `signoff/zebda.toml` (45 minutes for top, power_sweep, small_signal and breakdown, 30 for the rest) is a guard against a stalled run and judges no figure; each is at least 3.8 times the bench's longest run in either run.
 
 ## Deviations from the specification
 

@@ -325,4 +325,4 @@ In the amplifier each stage sees the balun, splitter and combiner rather than th
 
 **Rectifier figures and reltol.** The rectifier bench's amplitudes and lifts moved by 4 to 10% between reltol 1e-4 and 1e-3, so their truncation error at 1e-4 is not known. It stays at 1e-4.
 
-**Guards on a slower machine.** The CI run of commit a76a495 on the CI service's machine took 54.3 minutes and ended in SIGNOFF FAIL on its spec check, where the clean-clone runs here of that commit and of the two before it passed 29 of 31 items, the two others being listed misses. The output kept of that run begins after the spec check, so the failing item was not seen. Its faults check took 1036 s against 495 s in the clean-clone run of the same commit on the 8-core machine here, 2.1 times, and its faults failed as here, the DAC bit-order run losing the same sample's operating point, which suggests that its simulations compute what they compute here and that the difference is speed. A time-out is a failure in signoff, and the breakdown bench had a wall-clock guard of 15 minutes a run: its ff_cold and ss_cold runs took 9.3 and 7.5 minutes here, which at 2.1 times is 19.4 and 15.7 minutes, so a breakdown time-out is the likeliest cause; it was not reproduced here. The guard dates from before the bench ran its own trim and drive staircase. At that ratio only two other runs come above half their guard: the flow (4.2 minutes here, 8.9 at 2.1 times, against 12) and the drive sweep at ff_cold (10.9 and 22.9 against 45). The breakdown guard is now 45 minutes, as for the drive sweep, the top bench and the small-signal bench, and the flow's is 30, so every guard is at least four times the bench's longest run here. The guards judge no figure, and no deck changed.
+**Guards on a slower machine.** The CI run of commit a76a495 on the CI service's machine took 54.3 minutes and ended in SIGNOFF FAIL on its spec check, where the clean-clone runs here of that commit and of the two before it passed 29 of 31 items, the two others being listed misses. The output kept of that run begins after the spec check, so the failing item was not seen. Its faults check took 1036 s against 495 s in the clean-clone run of the same commit on the 8-core machine here, 2.1 times, and its faults failed as here, the DAC bit-order run losing the same sample's operating point, which suggests that its simulations compute what they compute here and that the difference is speed. A time-out is a failure in signoff, and the breakdown bench had a wall-clock guard of 15 minutes a run: its ff_cold and ss_cold runs took 9.3 and 7.5 minutes here, which at 2.1 times is 19.4 and 15.7 minutes, so a breakdown time-out is the likeliest cause; it was not reproduced here. The guard dates from before the bench ran its own trim and drive staircase. At that ratio only two other runs come above half their guard: the flow (4.2 minutes here, 8.9 at 2.1 times, against 12) and the drive sweep at ff_cold (10.9 and 22.9 against 45). The breakdown guard is now 45 minutes, as for the drive sweep, the top bench and the small-signal bench, and the flow's is 30, so every guard is at least four times the bench's longest run in that run here (3.8 times for the drive sweep at ff_cold, 11.8 minutes, in the CI run of commit 39d7fae). The guards judge no figure, and no deck changed.
